@@ -1,0 +1,1 @@
+"""Measurements and link calculations for the Belcoil benches."""

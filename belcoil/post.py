@@ -1,0 +1,184 @@
+"""Bench post steps: read the run's table and print figures as name = number."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from belcoil import measure
+from belcoil.waveform import MeasurementError, average, last_cycles, read_table
+
+# NMOS gate level taken as conducting, below the g5v0d10v5 threshold at every corner
+GATE_ON = 0.7
+
+# Charge current tolerance of the receiver benches
+CHARGE_TOLERANCE = 0.05
+
+MEASURED_CYCLES = 10
+
+# Idle current is averaged over the last 5 us of the run
+IDLE_WINDOW = 5e-6
+
+# Half cycles counted for pulses start 1 us after a release
+SETTLED_AFTER = 1e-6
+
+# VBAT slope at the active start is taken over the 1 us before it
+SLOPE_SPAN = 1e-6
+
+
+def receiver(folder):
+    table = read_table(os.path.join(folder, "rx.dat"),
+                       ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq"])
+    time = table["time"]
+    start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    target = table["target"][0]
+
+    charge = measure.mean_current(time, table["iout"], start, stop)
+    figures = {"charge_ma": 1000 * charge}
+    figures["efficiency_pct"] = measure.efficiency_pct(time, table["pin"], table["pout"], start, stop)
+
+    # MN1 conducts while the coil current leaves AC1, MN2 while it leaves AC2
+    icoil = table["icoil"]
+    windows1 = measure.half_cycles(time, icoil, start, stop, "fall")
+    windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
+    figures["reverse_pct"] = max(
+        measure.reverse_pct(time, icoil, table["gate1"], GATE_ON, windows1),
+        measure.reverse_pct(time, -icoil, table["gate2"], GATE_ON, windows2))
+    figures["battery_reverse_pct"] = measure.returned_pct(time, table["iout"], start, stop)
+
+    level = average(time, table["vbat"], start, stop) / 2
+    counts = (measure.pulse_counts(time, table["gate1"], level, windows1)
+              + measure.pulse_counts(time, table["gate2"], level, windows2))
+    figures["pulse_faults"] = measure.pulse_faults(counts)
+    figures["half_cycles"] = len(counts)
+
+    error = abs(charge - target) / target
+    if error > CHARGE_TOLERANCE:
+        show(figures)
+        raise MeasurementError(
+            f"charge current {1000 * charge:.2f} mA is {100 * error:.1f}% from {1000 * target:.2f} mA")
+    return figures
+
+
+def transmitter(folder):
+    table = read_table(os.path.join(folder, "tx.dat"),
+                       ["pbat", "ptank", "gn1", "gn2", "gp1", "gp2", "vbat", "freq"])
+    time = table["time"]
+    start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    supplied = average(time, table["pbat"], start, stop)
+    delivered = average(time, table["ptank"], start, stop)
+    if supplied <= 0:
+        raise MeasurementError(f"battery power is {supplied:g} W, not positive")
+
+    vbat = average(time, table["vbat"], start, stop)
+    dead = (measure.dead_times(time, table["gn1"], table["gp1"], vbat, start, stop)
+            + measure.dead_times(time, table["gn2"], table["gp2"], vbat, start, stop))
+    return {"efficiency_pct": 100 * delivered / supplied,
+            "output_mw": 1000 * delivered,
+            "battery_mw": 1000 * supplied,
+            "dead_ns": 1e9 * min(dead),
+            "dead_max_ns": 1e9 * max(dead)}
+
+
+def idle(folder, bench):
+    table = read_table(os.path.join(folder, f"{bench}.dat"), ["ibat", "gate1", "gate2", "vbat"])
+    time = table["time"]
+    stop = float(time[-1])
+    start = stop - IDLE_WINDOW
+    if start <= time[0]:
+        raise MeasurementError("the run is shorter than the idle window")
+    level = table["vbat"] / 2
+    pulses = measure.pulse_counts(time, table["gate1"], level, [(start, stop)])[0] \
+        + measure.pulse_counts(time, table["gate2"], level, [(start, stop)])[0]
+    return {"idd_ua": 1e6 * average(time, table["ibat"], start, stop),
+            "gate_pulses": pulses}
+
+
+def leg_overlap(time, table, start, stop):
+    return 1e9 * max(
+        measure.overlap_time(time, table["gate1"], table["gatep1"], table["vbat"], start, stop),
+        measure.overlap_time(time, table["gate2"], table["gatep2"], table["vbat"], start, stop))
+
+
+def release_figures(time, table, release, stop):
+    """Active start, pulses and overlap after the coil short is released at release."""
+    icoil = table["icoil"]
+    windows1 = measure.half_cycles(time, icoil, release, stop, "fall")
+    windows2 = measure.half_cycles(time, icoil, release, stop, "rise")
+    level = table["vbat"] / 2
+    active = measure.active_start(time, table["gate1"], table["gate2"], level, windows1, windows2)
+    settled = [window for window in windows1 + windows2 if window[0] >= release + SETTLED_AFTER]
+    counts = measure.pulse_counts(time, table["gate1"], level, [w for w in settled if w in windows1]) \
+        + measure.pulse_counts(time, table["gate2"], level, [w for w in settled if w in windows2])
+    return {"active_us": 1e6 * (active - release),
+            "pulse_faults": measure.pulse_faults(counts),
+            "overlap_ns": leg_overlap(time, table, float(time[0]), stop),
+            "discharge_peak_ma": -1000 * min(0.0, float(np.min(table["iout"])))}
+
+
+def wake(folder):
+    table = read_table(os.path.join(folder, "wake.dat"),
+                       ["pd", "icoil", "iout", "gate1", "gate2", "gatep1", "gatep2", "vbat"])
+    time = table["time"]
+    falls = measure.crossings(time, table["pd"] - table["vbat"] / 2, 0.0, "fall")
+    if len(falls) != 1:
+        raise MeasurementError(f"PD falls {len(falls)} times, not once")
+    figures = release_figures(time, table, float(falls[0]), float(time[-1]))
+    figures["wake_us"] = figures.pop("active_us")
+    return figures
+
+
+def release(folder):
+    table = read_table(os.path.join(folder, "release.dat"),
+                       ["icoil", "iout", "eoc", "gate1", "gate2", "gatep1", "gatep2", "vbat"])
+    time = table["time"]
+    falls = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "fall")
+    if len(falls) != 1:
+        raise MeasurementError(f"EOC falls {len(falls)} times, not once")
+    return release_figures(time, table, float(falls[0]), float(time[-1]))
+
+
+def coldstart(folder):
+    table = read_table(os.path.join(folder, "coldstart.dat"), ["icoil", "gate1", "gate2", "vbat", "eoc"])
+    time = table["time"]
+    start, stop = float(time[0]), float(time[-1])
+    icoil = table["icoil"]
+    windows1 = measure.half_cycles(time, icoil, start, stop, "fall")
+    windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
+    level = table["vbat"] / 2
+    active = measure.active_start(time, table["gate1"], table["gate2"], level, windows1, windows2)
+    vbat = table["vbat"]
+    slope = np.interp([active - SLOPE_SPAN, active], time, vbat)
+    return {"active_v": float(np.interp(active, time, vbat)),
+            "active_us": 1e6 * active,
+            "slope_v_per_us": float(slope[1] - slope[0]) / (1e6 * SLOPE_SPAN),
+            "peak_v": float(np.max(vbat))}
+
+
+BENCHES = {"rx": receiver, "tx": transmitter, "wake": wake, "release": release,
+           "coldstart": coldstart,
+           "pd": lambda folder: idle(folder, "pd"), "bias": lambda folder: idle(folder, "bias")}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a bench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](arguments.folder)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    show(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+* Belcoil starting from a flat output through the body diodes
+.include $ROOT/cells/belcoil.spice
+.include $ROOT/benches/link.spice
+
+* The link starts at rest and is driven as for 50 mA into the corner's battery
+.param steady=0
+.param vrefin=1.20
+
+* OUTPUT
+* no battery, only the output capacitor
+COUT vbat_pin 0 330n
+
+* HOST PINS
+* host unpowered, its pins held near ground by its own protection
+RPD pd 0 100k
+RMODE mode 0 100k
+RCLK clk 0 100k
+VREFERENCE reference 0 {vrefin}
+RREF reference vref 1k
+CREF vref 0 10p
+
+XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
+CEOC eoc 0 0.1p
+
+VFREQ freq 0 {fdrive}
+
+.tran 20p 25u 0 100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vi) v(vbat_pin) v(xdut.gn1) v(xdut.gn2) v(eoc) v(freq)
+run
+let icoil = i(vi)
+let gate1 = v(xdut.gn1)
+let gate2 = v(xdut.gn2)
+let vbat = v(vbat_pin)
+let eoc = v(eoc)
+let freq = v(freq)
+wrdata coldstart.dat icoil gate1 gate2 vbat eoc freq
+.endc
+.end

@@ -1,0 +1,61 @@
+* LINK
+* Two identical series tanks (560 nH, 1 nF, 350 mOhm), k = 0.3, driven at
+* 6.78 MHz, 0.8% above their resonance. The primary amplitude comes from the
+* phasor solution of the link for the target charge current, with the
+* rectifier taken as its equivalent resistance 8 VBAT / (pi^2 eta icharge).
+* The deck scales the drive by 'drive' after its first run.
+
+.param pinum=3.141592653589793 fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3
+.param icharge=0.05 drive=1 etaguess=0.9 steady=1
+.param wdrive={2*pinum*fdrive} mutual={kcoil*lcoil} wm={wdrive*mutual}
+.param xcoil={wdrive*lcoil-1/(wdrive*ccoil)}
+
+* SECONDARY CURRENT
+* Peak coil current of a full-wave rectifier, cosine phase: the current is at
+* its peak at t = 0, so the operating point has the rectifier conducting.
+.param rload={8*vdd/(pinum*pinum*etaguess*icharge)}
+.param i2pk={pinum/2*icharge}
+.param r2={rcoil+rload}
+
+* PRIMARY CURRENT AND DRIVE
+.param i1re={-i2pk*xcoil/wm} i1im={i2pk*r2/wm}
+.param vsre={rcoil*i1re-xcoil*i1im}
+.param vsim={rcoil*i1im+xcoil*i1re+wm*i2pk}
+
+* INCREMENTAL SLOPE
+* d|Vs|/d|I2| with the rectifier as a voltage sink behind 2 Ohm of switches,
+* used for the one correction of the drive.
+.param r2inc={rcoil+2}
+.param slopere={wm+(rcoil*r2inc-xcoil*xcoil)/wm} slopeim={xcoil*(rcoil+r2inc)/wm}
+.param slope={sqrt(slopere*slopere+slopeim*slopeim)}
+.param vsmag={sqrt(vsre*vsre+vsim*vsim)}
+
+* STEADY-STATE START
+* Across each series capacitor a current source carries the coil current
+* through the operating point, and in series with it a source stands for the
+* difference between the loop voltage at the operating point and the
+* capacitor's steady-state voltage. Both step to zero in the first 100 ps,
+* so the tank starts on its steady-state orbit. The secondary estimate takes
+* the rectifier at VBAT plus 0.15 V. With steady = 0 the link starts at rest.
+.param i1start={steady*i1re} i2start={steady*i2pk}
+.param vc1={steady*i1im/(wdrive*ccoil)}
+.param vdc1={drive*vsre-rcoil*i1start-vc1}
+.param vdc2={-steady*(vdd+0.15)-rcoil*i2start}
+
+* primary
+VSA p1 p0 sin(0 {drive*vsre} {fdrive} 0 0 90)
+VSB p0 0 sin(0 {-drive*vsim} {fdrive} 0 0 0)
+R1 p1 p2 {rcoil}
+L1 p2 p3 {lcoil}
+C1 p3 p4 {ccoil}
+I1 p3 p4 pwl(0 {i1start} 100p 0)
+V1 p4 0 pwl(0 {vdc1} 100p 0)
+
+* secondary, coil current i(VI) flows from ac1 into the coil
+VI ac1 s1 0
+R2 s1 s2 {rcoil}
+L2 s2 s3 {lcoil}
+C2 s3 s4 {ccoil}
+I2 s3 s4 pwl(0 {i2start} 100p 0)
+V2 s4 ac2 pwl(0 {vdc2} 100p 0)
+K12 L1 L2 {kcoil}

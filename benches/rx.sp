@@ -1,0 +1,66 @@
+* Belcoil receiver charging the battery through the link
+.include $ROOT/cells/belcoil.spice
+.include $ROOT/benches/link.spice
+
+* BATTERY
+VBATTERY battery 0 {vdd}
+RBATTERY battery vbat 50m
+CDECOUPLE vbat 0 1u
+VOUT vbat_pin vbat 0
+
+* HOST PINS
+* PD and MODE held low, CLK idle, VREF at 1.30 V to keep the trip clear
+VHOST host 0 0
+RMODE host mode 1k
+RPD host pd 1k
+RCLK host clk 1k
+VREFERENCE reference 0 1.30
+RREF reference vref 1k
+CREF vref 0 10p
+
+XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
+CEOC eoc 0 0.1p
+
+* RECORDED PARAMETERS
+VTARGET target 0 {icharge}
+VFREQ freq 0 {fdrive}
+VSLOPE slope 0 {slope}
+VSMAG vsmag 0 {vsmag}
+
+* 4.5 us of settling, then 10 cycles
+.tran 20p 5.975u 0 100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(slope) v(vsmag)
+run
+
+* DRIVE CORRECTION
+meas tran first_charge avg i(vout) from=4.5u to=5.975u
+let target_peak = 1.5707963 * v(target)[0]
+let measured_peak = 1.5707963 * first_charge
+let drive_new = 1 + v(slope)[0] * (target_peak - measured_peak) / v(vsmag)[0]
+let first_ma = 1000 * first_charge
+echo "first_charge_ma = $&first_ma"
+echo "drive = $&drive_new"
+alterparam drive = $&drive_new
+reset
+run
+
+* FIGURES
+meas tran eoc_max max v(eoc) from=4.5u to=5.975u
+echo "eoc_v = $&eoc_max"
+let pin = (v(ac2) - v(ac1)) * i(vi)
+let pout = v(vbat) * i(vout)
+let icoil = i(vi)
+let iout = i(vout)
+let gate1 = v(xdut.gn1)
+let gate2 = v(xdut.gn2)
+let vbat = v(vbat)
+let target = v(target)
+let freq = v(freq)
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq
+.endc
+.end

@@ -1,0 +1,33 @@
+* BELCOIL TOP
+.include power_bridge.spice
+.include active_diode.spice
+.include gate_driver.spice
+.include eoc_comparator.spice
+.include bias_reference.spice
+
+.subckt belcoil VBAT GND AC1 AC2 MODE PD CLK VREF EOC
+
+* BIAS AND END OF CHARGE
+XBIAS VBAT RX IBC1 IBC2 IBE BIASOK GND bias_reference
+XEOC VBAT VREF BIASOK IBE EOC GND eoc_comparator
+
+* CONTROL
+XMODE MODE PD EOC BIASOK GN1 GN2 RX TX FORCE HOLD ENC VBAT GND mode_control
+XPHASE CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT GND nonoverlap
+
+* HIGH SIDE
+XHIGH1 PH1P AC2 GP1 TX HOLD VBAT GND highside_driver
+XHIGH2 PH2P AC1 GP2 TX HOLD VBAT GND highside_driver
+XPMOS AC1 AC2 GP1 GP2 VBAT power_pmos
+
+* LOW SIDE
+XDIODE1 AC1 GN1 GN2 PH1N TX FORCE ENC IBC1 VBAT GND active_diode
+XDIODE2 AC2 GN2 GN1 PH2N TX FORCE ENC IBC2 VBAT GND active_diode
+
+* ESTIMATED WIRE LOAD
+* control lines to both legs; the bias lines carry theirs in bias_reference
+CWF FORCE GND 0.1p
+CWH HOLD GND 0.1p
+CWE ENC GND 0.1p
+CWT TX GND 0.1p
+.ends belcoil

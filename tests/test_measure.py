@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from belcoil import measure
+from belcoil.waveform import MeasurementError
+
+FREQUENCY = 6.78e6
+PERIOD = 1 / FREQUENCY
+OMEGA = 2 * math.pi * FREQUENCY
+
+
+def grid(cycles=4, points=4000):
+    return np.linspace(0, cycles * PERIOD, cycles * points + 1)
+
+
+def test_efficiency_known_answer():
+    time = grid()
+    power_in = np.full_like(time, 0.2)
+    power_out = 0.15 + 0.01 * np.sin(OMEGA * time)
+    start, stop = 0, 4 * PERIOD
+    assert measure.efficiency_pct(time, power_in, power_out, start, stop) == pytest.approx(75, abs=0.01)
+    assert measure.efficiency_pct(time, power_out, power_in, start, stop) == pytest.approx(133.33, abs=0.01)
+
+
+def test_efficiency_needs_input_power():
+    time = grid()
+    with pytest.raises(MeasurementError):
+        measure.efficiency_pct(time, -np.ones_like(time), np.ones_like(time), 0, PERIOD)
+
+
+def late_gate(time, lateness):
+    """Gate high from each rising zero crossing of sin to the falling one plus lateness."""
+    phase = (time % PERIOD)
+    return np.where((phase > 0) & (phase < PERIOD / 2 + lateness), 3.7, 0.0)
+
+
+def test_reverse_charge_matches_lateness():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = [(k * PERIOD - PERIOD / 4, (k + 1) * PERIOD - PERIOD / 4) for k in range(1, 3)]
+    share = measure.reverse_pct(time, current, late_gate(time, 6e-9), 0.7, windows)
+    assert share == pytest.approx(100 * (OMEGA * 6e-9 / 2) ** 2, rel=0.02)
+
+
+def test_reverse_charge_early_turn_off_is_zero():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = [(PERIOD * 0.75, PERIOD * 1.75)]
+    assert measure.reverse_pct(time, current, late_gate(time, -5e-9), 0.7, windows) == 0
+
+
+def test_reverse_charge_sign_of_current_matters():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = [(PERIOD * 0.75, PERIOD * 1.75)]
+    gate = late_gate(time, 6e-9)
+    assert measure.reverse_pct(time, -current, gate, 0.7, windows) > 50
+
+
+def test_reverse_charge_picks_worst_in_both_orders():
+    time = grid(cycles=4, points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    phase = time % PERIOD
+    cycle = np.floor(time / PERIOD)
+    lateness = np.where(cycle == 1, 8e-9, 3e-9)
+    gate = np.where((phase > 0) & (phase < PERIOD / 2 + lateness), 3.7, 0.0)
+    early = (PERIOD * 0.75, PERIOD * 1.75)
+    late = (PERIOD * 1.75, PERIOD * 2.75)
+    worst = 100 * (OMEGA * 8e-9 / 2) ** 2
+    assert measure.reverse_pct(time, current, gate, 0.7, [early, late]) == pytest.approx(worst, rel=0.03)
+    assert measure.reverse_pct(time, current, gate, 0.7, [late, early]) == pytest.approx(worst, rel=0.03)
+
+
+def test_reverse_charge_without_forward_fails():
+    time = grid()
+    with pytest.raises(MeasurementError):
+        measure.reverse_pct(time, -np.ones_like(time), np.zeros_like(time), 0.7, [(0, PERIOD)])
+
+
+def test_half_cycles_follow_direction():
+    time = grid(cycles=4)
+    current = np.sin(OMEGA * time - 0.3)
+    rising = measure.half_cycles(time, current, 0, 4 * PERIOD, "rise")
+    falling = measure.half_cycles(time, current, 0, 4 * PERIOD, "fall")
+    assert rising[0][0] == pytest.approx(0.3 / OMEGA, rel=1e-3)
+    assert falling[0][0] == pytest.approx((0.3 + math.pi) / OMEGA, rel=1e-3)
+    assert rising[0][1] - rising[0][0] == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_pulse_counts_and_faults():
+    time = np.linspace(0, 3e-6, 30001)
+    gate = np.zeros_like(time)
+    for start in (0.2e-6, 1.2e-6, 1.6e-6):
+        gate[(time > start) & (time < start + 0.1e-6)] = 3.7
+    windows = [(0, 1e-6), (1e-6, 2e-6), (2e-6, 3e-6)]
+    counts = measure.pulse_counts(time, gate, 1.85, windows)
+    assert counts == [1, 2, 0]
+    assert measure.pulse_faults(counts) == 2
+    assert measure.pulse_faults([1, 1]) == 0
+    with pytest.raises(MeasurementError):
+        measure.pulse_faults([])
+
+
+def test_returned_charge_share():
+    time = grid(points=20000)
+    current = 0.05 + 0.1 * np.sin(OMEGA * time)
+    share = measure.returned_pct(time, current, 0, 4 * PERIOD)
+    # negative lobe of 0.05 + 0.1 sin: known closed form
+    angle = math.asin(0.5)
+    lobe = 2 * 0.1 * math.cos(angle) - 0.05 * (math.pi - 2 * angle)
+    positive = lobe + 0.05 * 2 * math.pi
+    assert share == pytest.approx(100 * lobe / positive, rel=1e-3)
+
+
+def test_dead_times_sign_and_size():
+    time = np.linspace(0, 2 * PERIOD, 200001)
+    phase = time % PERIOD
+    half = PERIOD / 2
+    # NMOS on in the first half, PMOS on in the second half with 3 ns dead time before,
+    # and 2 ns of overlap at the PMOS turn-off
+    gate_n = np.where(phase < half, 3.7, 0.0)
+    gate_n = np.where(phase > PERIOD - 2e-9, 3.7, gate_n)
+    gate_p = np.where((phase > half + 3e-9) & (phase < PERIOD), 0.0, 3.7)
+    dead = measure.dead_times(time, gate_n, gate_p, 3.7, 0.5 * PERIOD, 1.9 * PERIOD)
+    assert min(dead) == pytest.approx(-2e-9, abs=0.05e-9)
+    assert max(dead) == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_dead_times_need_both_switches():
+    time = grid()
+    with pytest.raises(MeasurementError):
+        measure.dead_times(time, np.zeros_like(time), np.full_like(time, 3.7), 3.7, 0, PERIOD)
+
+
+def test_settle_time():
+    time = np.linspace(0, 10e-6, 1001)
+    values = 1 - np.exp(-time / 1e-6)
+    settle = measure.settle_time(time, values, 1.0, 0.02, 0.0)
+    assert settle == pytest.approx(-1e-6 * math.log(0.02), abs=0.02e-6)
+    assert measure.settle_time(time, values, 1.0, 0.02, 8e-6) == 0.0
+    with pytest.raises(MeasurementError):
+        measure.settle_time(time, values, 2.0, 0.02, 0.0)
+
+
+def rectifier_gates(time, lateness1, lateness2):
+    """Gate 1 on while sin > 0, gate 2 while sin < 0, each turning off late."""
+    phase = time % PERIOD
+    gate1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 + lateness1), 3.7, 0.0)
+    gate2 = np.where((phase > PERIOD / 2 + 1e-9) | (phase < lateness2), 3.7, 0.0)
+    return gate1, gate2
+
+
+def test_active_start_finds_sustained_pulses():
+    time = grid(cycles=8, points=4000)
+    current = np.sin(OMEGA * time)
+    gate1, gate2 = rectifier_gates(time, -5e-9, -5e-9)
+    # both gates silent for the first three cycles
+    gate1[time < 3 * PERIOD] = 0
+    gate2[time < 3 * PERIOD] = 0
+    windows1 = measure.half_cycles(time, current, 0, time[-1], "fall")
+    windows2 = measure.half_cycles(time, current, 0, time[-1], "rise")
+    start = measure.active_start(time, gate1, gate2, 1.85, windows1, windows2)
+    assert start == pytest.approx(3 * PERIOD + 1e-9, abs=0.1e-9)
+    # the same with the diodes' roles given in the other order
+    again = measure.active_start(time, gate2, gate1, 1.85, windows2, windows1)
+    assert again == pytest.approx(start)
+
+
+def test_active_start_needs_pulses():
+    time = grid(cycles=4)
+    current = np.sin(OMEGA * time)
+    windows = measure.half_cycles(time, current, 0, time[-1], "fall")
+    silent = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        measure.active_start(time, silent, silent, 1.85, windows, windows)
+
+
+def test_overlap_time():
+    time = np.linspace(0, 100e-9, 10001)
+    gate_n = np.where(time < 50e-9, 3.7, 0.0)
+    gate_p = np.where(time > 46e-9, 0.0, 3.7)
+    vbat = np.full_like(time, 3.7)
+    assert measure.overlap_time(time, gate_n, gate_p, vbat, 0, 100e-9) == pytest.approx(4e-9, abs=0.05e-9)
+    assert measure.overlap_time(time, gate_n, np.full_like(time, 3.7), vbat, 0, 100e-9) == 0
