@@ -133,10 +133,16 @@ def release(folder):
     table = read_table(os.path.join(folder, "release.dat"),
                        ["icoil", "iout", "eoc", "gate1", "gate2", "gatep1", "gatep2", "vbat"])
     time = table["time"]
+    rises = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "rise")
     falls = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "fall")
-    if len(falls) != 1:
-        raise MeasurementError(f"EOC falls {len(falls)} times, not once")
-    return release_figures(time, table, float(falls[0]), float(time[-1]))
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasurementError(f"EOC rises {len(rises)} and falls {len(falls)} times, not once each in order")
+    figures = release_figures(time, table, float(falls[0]), float(time[-1]))
+    shorted = (float(rises[0]) + SETTLED_AFTER, float(falls[0]))
+    if shorted[1] <= shorted[0]:
+        raise MeasurementError("the trip held for less than 1 us")
+    figures["tripped_charge_ma"] = 1000 * average(time, table["iout"], *shorted)
+    return figures
 
 
 def coldstart(folder):
@@ -147,13 +153,20 @@ def coldstart(folder):
     windows1 = measure.half_cycles(time, icoil, start, stop, "fall")
     windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
     level = table["vbat"] / 2
-    active = measure.active_start(time, table["gate1"], table["gate2"], level, windows1, windows2)
     vbat = table["vbat"]
+    figures = {"peak_v": float(np.max(vbat))}
+
+    # A run that never turns active prints no active figures, so its row fails.
+    try:
+        active = measure.active_start(time, table["gate1"], table["gate2"], level, windows1, windows2)
+    except MeasurementError as error:
+        print(f"note: {error}", file=sys.stderr)
+        return figures
     slope = np.interp([active - SLOPE_SPAN, active], time, vbat)
-    return {"active_v": float(np.interp(active, time, vbat)),
-            "active_us": 1e6 * active,
-            "slope_v_per_us": float(slope[1] - slope[0]) / (1e6 * SLOPE_SPAN),
-            "peak_v": float(np.max(vbat))}
+    figures.update({"active_v": float(np.interp(active, time, vbat)),
+                    "active_us": 1e6 * active,
+                    "slope_v_per_us": float(slope[1] - slope[0]) / (1e6 * SLOPE_SPAN)})
+    return figures
 
 
 BENCHES = {"rx": receiver, "tx": transmitter, "wake": wake, "release": release,

@@ -25,6 +25,7 @@ RCOIL ac1 c1 0.35
 LCOIL c1 c2 560n
 CCOIL c2 ac2 1n
 
+.options klu
 .tran 10n 20u 0 20n
 
 .control

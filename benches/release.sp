@@ -1,10 +1,11 @@
-* Belcoil leaving the end-of-charge short with the coil driven
+* Belcoil entering and leaving the end-of-charge short with the coil driven
 .include $ROOT/cells/belcoil.spice
 .include $ROOT/benches/link.spice
 
 * BATTERY
-* 4.25 V holds the trip, the step to 4.00 V at 2 us releases it
-VBATTERY battery 0 pwl(0 4.25 2u 4.25 2.1u 4.00)
+* charging at 4.10 V, a ramp through the 4.20 V trip, then a step to 4.00 V
+* that releases it
+VBATTERY battery 0 pwl(0 4.10 1u 4.10 2u 4.25 3.5u 4.25 3.6u 4.00)
 RBATTERY battery vbat 50m
 CDECOUPLE vbat 0 1u
 VOUT vbat_pin vbat 0
@@ -23,7 +24,8 @@ CEOC eoc 0 0.1p
 
 VFREQ freq 0 {fdrive}
 
-.tran 20p 8u 0 100p
+.options klu
+.tran 1n 9u 0 1n
 
 .control
 set num_threads=1

@@ -27,18 +27,18 @@ VFREQ freq 0 {fdrive}
 VSLOPE slope 0 {slope}
 VSMAG vsmag 0 {vsmag}
 
-* 4.5 us of settling, then 10 cycles
-.tran 20p 5.975u 0 100p
+.options klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(slope) v(vsmag)
-run
 
 * DRIVE CORRECTION
-meas tran first_charge avg i(vout) from=4.5u to=5.975u
+* 3 us of settling, then 5 cycles
+tran 1n 3.7375u 0 1n
+meas tran first_charge avg i(vout) from=3u to=3.7375u
 let target_peak = 1.5707963 * v(target)[0]
 let measured_peak = 1.5707963 * first_charge
 let drive_new = 1 + v(slope)[0] * (target_peak - measured_peak) / v(vsmag)[0]
@@ -47,10 +47,11 @@ echo "first_charge_ma = $&first_ma"
 echo "drive = $&drive_new"
 alterparam drive = $&drive_new
 reset
-run
 
 * FIGURES
-meas tran eoc_max max v(eoc) from=4.5u to=5.975u
+* 3 us of settling, then 10 cycles
+tran 1n 4.4749u 0 1n
+meas tran eoc_max max v(eoc) from=3u to=4.4749u
 echo "eoc_v = $&eoc_max"
 let pin = (v(ac2) - v(ac1)) * i(vi)
 let pout = v(vbat) * i(vout)

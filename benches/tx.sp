@@ -23,16 +23,18 @@ XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
 * TANK
-* the series coil of the link, terminated with 40 Ohm
+* the series coil of the link with its termination, 40 Ohm unless a run sets rterm
 VTANK ac1 t1 0
-RTANK t1 t2 40.35
+RTANK t1 t2 {0.35+rterm}
 LTANK t2 t3 560n
 CTANK t3 ac2 1n
 
+.param rterm=40
 VFREQ freq 0 6.78e6
 
 * 3 us of settling, then 10 cycles
-.tran 20p 4.4749u 0 100p
+.options klu
+.tran 1n 4.4749u 0 1n
 
 .control
 set num_threads=1

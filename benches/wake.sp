@@ -24,7 +24,8 @@ CEOC eoc 0 0.1p
 
 VFREQ freq 0 {fdrive}
 
-.tran 20p 12u 0 100p
+.options klu
+.tran 1n 12u 0 1n
 
 .control
 set num_threads=1

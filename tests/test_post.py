@@ -61,3 +61,78 @@ def test_idle_current(tmp_path):
     figures = post.idle(str(tmp_path), "bias")
     assert figures["idd_ua"] == pytest.approx(150, rel=1e-6)
     assert figures["gate_pulses"] == 0
+
+
+def gate_pulses(time, active_from):
+    phase = time % PERIOD
+    gate1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 - 3e-9) & (time > active_from), 3.7, 0.0)
+    gate2 = np.where((phase > PERIOD / 2 + 1e-9) & (phase < PERIOD - 3e-9) & (time > active_from), 3.7, 0.0)
+    return gate1, gate2
+
+
+def write_release(folder, trip_from, trip_to, active_from, stop=40 * PERIOD, overlap=False):
+    time = np.linspace(0, stop, int(stop / PERIOD) * 2000 + 1)
+    icoil = 0.0785 * np.sin(OMEGA * time)
+    eoc = np.where((time > trip_from) & (time < trip_to), 4.1, 0.0)
+    gate1, gate2 = gate_pulses(time, active_from)
+    gatep1 = np.full_like(time, 4.1)
+    if overlap:
+        gatep1[(time % PERIOD > 10e-9) & (time % PERIOD < 12e-9)] = 0.0
+    iout = np.where(eoc > 0, 0.0, np.abs(icoil))
+    columns = [time, icoil, iout, eoc, gate1, gate2, gatep1, np.full_like(time, 4.1),
+               np.full_like(time, 4.1), np.full_like(time, FREQUENCY)]
+    names = "time icoil iout eoc gate1 gate2 gatep1 gatep2 vbat freq"
+    np.savetxt(folder / "release.dat", np.column_stack(columns), header=names, comments="")
+
+
+def test_release_figures(tmp_path):
+    write_release(tmp_path, 5 * PERIOD, 15 * PERIOD, 20 * PERIOD)
+    figures = post.release(str(tmp_path))
+    assert figures["active_us"] == pytest.approx(1e6 * (5 * PERIOD + 1e-9), abs=0.01)
+    assert figures["pulse_faults"] == 0
+    assert figures["overlap_ns"] == 0
+    assert figures["tripped_charge_ma"] == pytest.approx(0, abs=1e-9)
+
+
+def test_release_overlap_is_counted(tmp_path):
+    write_release(tmp_path, 5 * PERIOD, 15 * PERIOD, 20 * PERIOD, overlap=True)
+    figures = post.release(str(tmp_path))
+    # 2 ns of overlap in each cycle with gate 1 high, accumulated over the run
+    assert figures["overlap_ns"] == pytest.approx(2 * 20, rel=0.1)
+
+
+def test_release_without_trip_fails(tmp_path):
+    write_release(tmp_path, 50 * PERIOD, 60 * PERIOD, 20 * PERIOD)
+    with pytest.raises(post.MeasurementError, match="EOC"):
+        post.release(str(tmp_path))
+
+
+def test_release_never_active_fails(tmp_path):
+    write_release(tmp_path, 5 * PERIOD, 15 * PERIOD, 100 * PERIOD)
+    with pytest.raises(post.MeasurementError):
+        post.release(str(tmp_path))
+
+
+def test_coldstart_active_voltage(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 80001)
+    vbat = 0.17e6 * time
+    icoil = 0.0785 * np.sin(OMEGA * time)
+    gate1, gate2 = gate_pulses(time, 20 * PERIOD)
+    columns = [time, icoil, gate1, gate2, vbat, np.zeros_like(time), np.full_like(time, FREQUENCY)]
+    np.savetxt(tmp_path / "coldstart.dat", np.column_stack(columns),
+               header="time icoil gate1 gate2 vbat eoc freq", comments="")
+    figures = post.coldstart(str(tmp_path))
+    assert figures["active_v"] == pytest.approx(0.17e6 * (20 * PERIOD + 1e-9), rel=1e-3)
+    assert figures["slope_v_per_us"] == pytest.approx(0.17, rel=1e-3)
+    assert figures["peak_v"] == pytest.approx(0.17e6 * 40 * PERIOD, rel=1e-3)
+
+
+def test_coldstart_never_active_prints_no_active_figure(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 40001)
+    columns = [time, 0.0785 * np.sin(OMEGA * time), np.zeros_like(time), np.zeros_like(time),
+               np.full_like(time, 2.5), np.zeros_like(time), np.full_like(time, FREQUENCY)]
+    np.savetxt(tmp_path / "coldstart.dat", np.column_stack(columns),
+               header="time icoil gate1 gate2 vbat eoc freq", comments="")
+    figures = post.coldstart(str(tmp_path))
+    assert "active_v" not in figures
+    assert figures["peak_v"] == pytest.approx(2.5)
