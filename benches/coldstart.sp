@@ -31,7 +31,17 @@ VFREQ freq 0 {fdrive}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vi) v(vbat_pin) v(xdut.gn1) v(xdut.gn2) v(eoc) v(freq)
+save v(ac1) v(ac2) i(vi) v(vbat_pin) v(xdut.gn1) v(xdut.gn2) v(eoc) v(freq)
+
+* LINK OPERATING POINT
+op
+let vcoil = v(ac1) - v(ac2)
+alterparam vcoilop = $&vcoil
+reset
+
+* The run ends once the output passes 3.3 V, above the 3.0 V that the
+* active start must come below.
+stop when v(vbat_pin) > 3.3
 run
 let icoil = i(vi)
 let gate1 = v(xdut.gn1)

@@ -35,12 +35,16 @@
 * through the operating point, and in series with it a source stands for the
 * difference between the loop voltage at the operating point and the
 * capacitor's steady-state voltage. Both step to zero in the first 100 ps,
-* so the tank starts on its steady-state orbit. The secondary estimate takes
-* the rectifier at VBAT plus 0.15 V. With steady = 0 the link starts at rest.
+* so the tank starts on its steady-state orbit. The loop voltage of the
+* secondary depends on the rectifier's state, so the deck reads the coil
+* terminals' difference (vcoilop) from an operating point first. With
+* steady = 0 the link starts at rest. The 1 GOhm across each capacitor
+* keeps the operating-point matrix regular with num_threads set.
+.param vcoilop={-steady*vdd}
 .param i1start={steady*i1re} i2start={steady*i2pk}
 .param vc1={steady*i1im/(wdrive*ccoil)}
 .param vdc1={drive*vsre-rcoil*i1start-vc1}
-.param vdc2={-steady*(vdd+0.15)-rcoil*i2start}
+.param vdc2={vcoilop-rcoil*i2start}
 
 * primary
 VSA p1 p0 sin(0 {drive*vsre} {fdrive} 0 0 90)
@@ -49,6 +53,7 @@ R1 p1 p2 {rcoil}
 L1 p2 p3 {lcoil}
 C1 p3 p4 {ccoil}
 I1 p3 p4 pwl(0 {i1start} 100p 0)
+RP1 p3 p4 1g
 V1 p4 0 pwl(0 {vdc1} 100p 0)
 
 * secondary, coil current i(VI) flows from ac1 into the coil
@@ -57,5 +62,6 @@ R2 s1 s2 {rcoil}
 L2 s2 s3 {lcoil}
 C2 s3 s4 {ccoil}
 I2 s3 s4 pwl(0 {i2start} 100p 0)
+RP2 s3 s4 1g
 V2 s4 ac2 pwl(0 {vdc2} 100p 0)
 K12 L1 L2 {kcoil}

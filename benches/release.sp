@@ -31,7 +31,13 @@ VFREQ freq 0 {fdrive}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vi) v(vbat) i(vout) v(eoc) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(eoc) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
+
+* LINK OPERATING POINT
+op
+let vcoil = v(ac1) - v(ac2)
+alterparam vcoilop = $&vcoil
+reset
 run
 let icoil = i(vi)
 let iout = i(vout)

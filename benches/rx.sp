@@ -26,6 +26,8 @@ VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 VSLOPE slope 0 {slope}
 VSMAG vsmag 0 {vsmag}
+VDRIVECOS drivecos 0 {drive*vsre}
+VDRIVESIN drivesin 0 {-drive*vsim}
 
 .options klu
 
@@ -33,25 +35,36 @@ VSMAG vsmag 0 {vsmag}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(slope) v(vsmag)
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(slope) v(vsmag) v(drivecos) v(drivesin)
 
-* DRIVE CORRECTION
-* 3 us of settling, then 5 cycles
-tran 1n 3.7375u 0 1n
-meas tran first_charge avg i(vout) from=3u to=3.7375u
-let target_peak = 1.5707963 * v(target)[0]
-let measured_peak = 1.5707963 * first_charge
-let drive_new = 1 + v(slope)[0] * (target_peak - measured_peak) / v(vsmag)[0]
-let first_ma = 1000 * first_charge
-echo "first_charge_ma = $&first_ma"
-echo "drive = $&drive_new"
-alterparam drive = $&drive_new
+* LINK OPERATING POINT
+op
+let vcoil = v(ac1) - v(ac2)
+alterparam vcoilop = $&vcoil
 reset
 
+* DRIVE CORRECTION
+* 4 us of settling and 10 cycles at the phasor drive, then the drive is
+* scaled once and the run goes on for 3 us of settling and 10 cycles.
+stop when time > 5.4749u
+tran 1n 9.9498u 0 1n
+meas tran first_charge avg i(vout) from=4u to=5.4749u
+let target_peak = 1.5707963 * v(target)[0]
+let measured_peak = 1.5707963 * first_charge
+let scale = 1 + v(slope)[0] * (target_peak - measured_peak) / v(vsmag)[0]
+let first_ma = 1000 * first_charge
+echo "first_charge_ma = $&first_ma"
+echo "drive = $&scale"
+let cosine = v(drivecos)[0] * scale
+let sine = v(drivesin)[0] * scale
+let frequency = v(freq)[0]
+alter @vsa[sin] = [ 0 $&cosine $&frequency 0 0 90 ]
+alter @vsb[sin] = [ 0 $&sine $&frequency 0 0 0 ]
+delete all
+resume
+
 * FIGURES
-* 3 us of settling, then 10 cycles
-tran 1n 4.4749u 0 1n
-meas tran eoc_max max v(eoc) from=3u to=4.4749u
+meas tran eoc_max max v(eoc) from=8.4749u to=9.9498u
 echo "eoc_v = $&eoc_max"
 let pin = (v(ac2) - v(ac1)) * i(vi)
 let pout = v(vbat) * i(vout)

@@ -41,6 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ac1) v(ac2) i(vtank) v(vbat) i(vin) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
+
+* A bare tank (rterm = 0) runs away, so the run stops at 1.5 A.
+stop when i(vtank) > 1.5
 run
 let pbat = v(vbat) * i(vin)
 let ptank = (v(ac1) - v(ac2)) * i(vtank)
@@ -51,7 +54,7 @@ let gp2 = v(xdut.gp2)
 let vbat = v(vbat)
 let freq = v(freq)
 wrdata tx.dat pbat ptank gn1 gn2 gp1 gp2 vbat freq
-meas tran tank_peak max i(vtank) from=3u to=4.4749u
+meas tran tank_peak max i(vtank)
 let tank_peak_ma = 1000 * tank_peak
 echo "tank_peak_ma = $&tank_peak_ma"
 .endc

@@ -1,0 +1,54 @@
+"""Wall time of each bench run in a signoff output folder, as an RST table."""
+
+import argparse
+import os
+import sys
+
+
+def run_times(folder):
+    """Minutes of each run, keyed by bench and point, from the run folders' file times."""
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise FileNotFoundError(f"{spec} is not a folder")
+    times = {}
+    for bench in sorted(os.listdir(spec)):
+        path = os.path.join(spec, bench)
+        if not os.path.isdir(path):
+            continue
+        for point in sorted(os.listdir(path)):
+            start = os.path.join(path, point, "run.log.cmd")
+            end = os.path.join(path, point, "run.log")
+            if not (os.path.exists(start) and os.path.exists(end)):
+                continue
+            seconds = os.path.getmtime(end) - os.path.getmtime(start)
+            times.setdefault(bench, {})[point] = seconds / 60
+    if not times:
+        raise ValueError(f"no bench runs in {spec}")
+    return times
+
+
+def table(times):
+    lines = ["=========  ====  ===================================  ==============",
+             "Bench      Runs  Slowest run                          Minutes",
+             "=========  ====  ===================================  =============="]
+    for bench, points in sorted(times.items()):
+        slowest = max(points, key=points.get)
+        lines.append(f"{bench:<9}  {len(points):>4}  {slowest:<35}  {points[slowest]:>14.1f}")
+    lines.append(lines[0])
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bench times of a signoff run")
+    parser.add_argument("folder", help="the run's output folder, such as build/signoff/belcoil")
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(run_times(arguments.folder)))
+    except (FileNotFoundError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+* ACTIVE DIODE COMPARATOR
+
+.subckt adiode_comparator AC GN GNX EN FORCE IB OUT VBAT GND
+
+* BIAS
+* IB sits one VSG below VBAT. Every PMOS current source below is built from
+* the same 2 um by 2 um unit, so the ratios hold across the model bins.
+XMPIB IB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ 5 uA reference diode, two 2.5 uA units
+* With over 3 V across it the kit's PMOS nearly doubles its current at ff,
+* so a wide series device takes the voltage and leaves XMPVG near 0.3 V.
+XMPVG VGM IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ two units, so VG recovers from the AC kick
+XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8 $ self-cascode of XMPVG
+XMN0 VG VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=2 $ two fingers of the input devices, 12.5 uA per branch
+XMPVC VC IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 $ about 1.3 uA into the cascode bias
+XMNVC VC VC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 $ long, holds the cascode sources near 0.3 V
+XCVG VG GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds VG against the AC swing coupled through XMN1B
+
+* COMMON-GATE INPUT PAIR
+* The two input devices are matched and drawn interdigitated. The A side
+* is the replica of the AC side, with its source on GND.
+XMN1A CA VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ weak inversion, 1.6 mV sigma with its twin
+XMN1B CB VG AC GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ matched to XMN1A
+XMNCA RA VC CA GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ cascode, hides the input drain from RA
+XMNCB RB VC CB GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ matched to XMNCA
+XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ diode load
+XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ matched to XMPDA
+XMPLA SA IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA, 2.4 times its bias
+XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA while AC sits on the body diode
+
+* REVERSE-CURRENT OFFSET
+* Extra current into RB moves the trip below GND, so the switch opens
+* before the current reverses.
+XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ one unit, sets the offset near 10 mV
+XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ offset switch
+
+* SECOND STAGE
+XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 $ 12.5 uA tail
+* The tail doubles while the gate is on, which is when the turn-off
+* decision is made, so the idle and body-diode currents stay as they were.
+XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 $ 12.5 uA more while on
+XMPTS T GNB TB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ boost switch
+XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 $ weak inversion for gm
+XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 $ matched to XMP2A
+XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ mirror load
+XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ matched to XMN2A
+
+* DECISION
+XMPT1 T1M Z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ strong, raises the Z threshold
+XMPT2 T1 MINON T1M VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ wide, so the stack does not slow the turn-off edge
+XMNT1 T1 Z T1S GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 $ small gate on Z
+XMNT3 T1S VBAT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 $ weak, raises the Z threshold
+XMNT2 T1 MINON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* OUTPUT
+* OUT = !(T1 | OFFQ | RST). RST also blocks the output while AC sits high or
+* the other gate is on, so a comparator still recovering from the body-diode
+* swing cannot fire once the latches have been cleared.
+XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
+XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
+XMPO3 OUT RST O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
+XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ fast on the turn-off edge
+XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNO3 OUT RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* GATE SENSING
+XMPS1 GNB GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNS1 GNB GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPS2 GNS GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNS2 GNS GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPS3 GNXB GNX VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* MINIMUM ON-TIME
+* A starved inverter into a MOS capacitor delays GN by about 10 ns.
+XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 $ starved, sets the delay
+XMND1 DLY GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 $ starved, sets the delay
+XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 $ delay capacitor
+XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPD3 GNLATEB GNLATE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMND3 GNLATEB GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* MINON = GN & !GNLATE, for the first 10 ns of every gate pulse
+XMPM1 M1 GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPM2 MINON GNLATE M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNM1 MINON GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNM2 MINON GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* SETOFF = !GN & GNLATE, for the first 10 ns after every gate pulse
+XMPF1 F1 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPF2 SETOFF GNLATEB F1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNF1 SETOFF GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNF2 SETOFF GNLATEB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* POWER-ON RESET
+* PO follows a fast VBAT step through the capacitor and decays through
+* the long NMOS, so PORB stays low for some tens of ns.
+XMCPO VBAT PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 $ coupling capacitor
+XMNPO PO VBAT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 $ weak discharge, sets the pulse length
+XMPPO PORB PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNPO2 PORB PO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* CLEAR = FORCE | !EN | power-on
+XMPE1 ENB EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNE1 ENB EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPE2 FORCEB FORCE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNE2 FORCEB FORCE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPC1 CLR FORCEB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPC2 CLR EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPC3 CLR PORB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNC1 CLR FORCEB C1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
+XMNC2 C1 EN C2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
+XMNC3 C2 PORB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
+XMPC4 CLRB CLR VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNC4 CLRB CLR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* AC COMMUTATED
+* ACLB falls once AC has swung up to the battery, which ends the half cycle
+* even when the other leg missed its pulse and ran on its body diode.
+XMPAC ACLB AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNAC ACLB AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* RESET = GNX | CLEAR | AC high, for both latches
+* Without the AC term one missed pulse leaves both hard-off latches set,
+* each waiting for the other gate, and both switches stay off.
+XMPR1 RST GNXB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPR2 RST CLRB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPR3 RST ACLB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNR1 RST GNXB R1 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
+XMNR2 R1 CLRB R2 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
+XMNR3 R2 ACLB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
+
+* OFFSET LATCH
+* Set while GN is high, cleared when the other leg turns on.
+XMPA1 A1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPA2 RCCQ RCCB A1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNA1 RCCQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNA2 RCCQ RCCB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPA3 A2 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPA4 RCCB RCCQ A2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNA3 RCCB GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNA4 RCCB RCCQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
+* HARD-OFF LATCH
+* Set on the falling edge of GN, cleared when the other leg turns on. It
+* keeps the body-diode conduction that follows an early turn-off from
+* firing a second pulse.
+XMPB1 B1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPB2 OFFQ OFFB B1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNB1 OFFQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNB2 OFFQ OFFB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPB3 B2 SETOFF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMPB4 OFFB OFFQ B2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNB3 OFFB SETOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNB4 OFFB OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+.ends adiode_comparator

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design, by hand calculation of concrete
+cases, and a second set of cases was raised later from the plan and the specification alone. The
+table keeps each finding with its failing case, its severity, the fix, and what covers it now. A
+finding marked "not covered yet" has no bench or row yet, and its part is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Cold start with the host unpowered: VREF at 0 V disabled the trip, and the output ran
+       towards 13 V.
+     - critical
+     - The trip is enabled by BIASOK, so a missing VREF trips at once and stops charging.
+     - Row ``coldstart_no_reference`` (coldstart bench with VREF at 0 V, highest output at most
+       4.3 V, ff_hot). The eoc bench with VREF applied late is not covered yet.
+   * - DR2
+     - Both one-shots set when the forced state releases, each waiting for the other gate, so
+       both NMOS stay off.
+     - high
+     - EN low or FORCE high resets every latch, ENC stays low for about 100 ns after both gates
+       are sensed low, a power-on reset, and the latches are also reset when the AC node swings
+       to the battery (added after the deadlock was met in a receive run).
+     - Rows ``release_pulses`` (end-of-charge release with the coil driven, tt and ff_hot) and
+       ``wake_pulses`` (PD release, every corner).
+   * - DR3
+     - HOLD and FORCE released together at ff_hot let a PMOS and the NMOS of its leg conduct
+       together.
+     - high
+     - FORCE releases first, HOLD only after both NMOS gates are sensed low; HOLD whenever both
+       NMOS gates are high.
+     - Rows ``release_overlap`` (tt, ff_hot), ``wake_overlap`` (every corner) and
+       ``modes_overlap``, ``modes_hold_lead``, ``modes_release_gap`` (mode_control through PD,
+       EOC and both MODE changes). A MODE step of the whole circuit with the coil driven is not
+       covered yet.
+   * - DR4
+     - A 10 ns turn-off delay with a 3 mV offset left 3.0 to 3.5% of reverse charge.
+     - high
+     - Net lateness at most 6 ns, turn-off delay at most 7 ns at the slow corners, offset at least
+       4 mV after 3 sigma.
+     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. The
+       30-sample mismatch run of the adiode bench is not covered yet.
+   * - DR5
+     - At ff_hot the 4.2 V receive run sat on the 4.20 V trip.
+     - high
+     - The rx and wake benches set VREF to 1.30 V (trip at 4.55 V).
+     - Row ``receive_trip_clear`` (rx prints ``eoc_v``, at most 0.5 V, 5 and 50 mA, every
+       corner).
+   * - DR6
+     - The tuned-link formula gave the wrong drive (46 mA for 50 mA, and far off at 5 mA).
+     - high
+     - The drive comes from the exact phasor solution with the detuning, is corrected once from
+       the measured charge current, the link starts at its steady state, and a run more than 5%
+       from the target fails.
+     - Rows ``charge_current_50ma`` and ``charge_current_5ma``; the rx post step fails a run
+       beyond 5%.
+   * - DR7
+     - On 100 nF with 5 us of bias start-up, active rectification began at 4.1 to 4.6 V.
+     - high
+     - Bias chain active within 1.5 us of VBAT reaching 2.0 V, and the bench uses 330 nF.
+     - Row ``cold_start`` at every corner (coldstart prints ``active_v`` and
+       ``slope_v_per_us``), and ``bias_active`` on the startup bench.
+   * - DR8
+     - The model left out 1.6 points of loss.
+     - medium
+     - The model takes bias, gate charge and AC node capacitance from block runs.
+     - Not covered yet: the model is not built.
+   * - DR9
+     - The cross-coupled PMOS return charge from the battery after each current reversal.
+     - medium
+     - Counted separately from the active diodes' reverse charge and bounded by the efficiency
+       rows.
+     - rx prints ``battery_reverse_pct`` at 5 and 50 mA.
+   * - DR10
+     - The CPU budget had no margin.
+     - medium
+     - Steady-state link start, merged fingers in extracted netlists, times recorded.
+     - ``doc/bench_times.rst`` records each bench's time from the CI run.
+   * - DR11
+     - Parked or at end of charge under a strong field, each NMOS carries 0.7 A peak.
+     - medium
+     - The field is stated, and the straps are to be drawn for it.
+     - Not covered yet: pd and eoc with the coil driven by the transmitting bridge.
+   * - DR12
+     - The power-device gate budgets were too small.
+     - low
+     - 10 pF and 22 pF budgets, dead time at most 6 ns at ss_cold.
+     - Rows ``driver_dead_min``, ``driver_dead_max``, ``transmit_dead_time`` and ``adiode_ron``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - R1
+     - A flat battery with the host off charges to about 2.6 V, BIASOK enables the trip against
+       VREF at 0 V, and the coil is shorted below the 3.0 V at which the host could start. The
+       battery never recharges.
+     - high
+     - Holds for the plan. The fix needs a reference that is powered from VBAT and valid before
+       BIASOK, so the trip no longer depends on the host. Not built yet.
+     - The coldstart run with VREF at 0 V shows the short (``coldstart_no_reference``). A
+       coldstart that derives VREF from the battery and charges past 3.0 V is not built yet.
+   * - R2
+     - Transmitting with no receiver present, the bare tank draws amperes through the bridge.
+     - high
+     - Holds for the plan. A current limit in transmit is not built yet.
+     - Row ``transmit_unloaded_peak`` (tx with no termination, tt) measures the peak, and is
+       listed as unmet.
+   * - R3
+     - Entry to the shorted state with the coil driven rests on an unchecked HOLD-to-FORCE delay,
+       because mode_control does not sense the PMOS gates.
+     - high
+     - Holds for the plan. The delay is shown (``modes_hold_lead``), and the release bench runs
+       the entry through the trip with the coil driven (``release_overlap``,
+       ``tripped_charge``). Gating FORCE on the sensed PMOS gates is not built yet.
+     - release bench (tt, ff_hot), modes bench.
+   * - R4
+     - The active-diode offset is never simulated under mismatch, though the reverse charge
+       depends on it.
+     - medium
+     - Holds for the plan. A 30-sample run of the comparator's trip gave a mean less 3 sigma of
+       4.0 mV at ff_hot, outside CI. The mismatch rows of the adiode bench are not built yet.
+     - Not covered yet.

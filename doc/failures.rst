@@ -1,0 +1,122 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was
+made. Figures are from schematic runs at the corner named.
+
+Link and benches
+----------------
+
+**Primary drive started off its steady state.** The first link start put a DC source in series
+with each tank capacitor. At the operating point the capacitor and the source are one open branch,
+so the loop voltage, not the source, set the capacitor's voltage, and the primary current began at
+a fifth of its steady amplitude. The source now steps from its value to zero in the first 100 ps,
+which leaves the capacitor at its steady-state voltage.
+
+**Secondary capacitor voltage depended on the rectifier's state.** The start estimated the coil
+terminals' difference at the operating point as VBAT plus 0.15 V. With the active diode's gate low
+at the operating point the terminals sat 0.6 V further apart, the secondary capacitor started
+0.6 V off, and the link beat at plus or minus 40% for 3 us (rx, tt). Each link deck now reads the
+difference from an operating point first and sets the capacitor's source from it.
+
+**Operating point singular with one thread.** With `num_threads` set, ngspice found the linear
+link's operating-point matrix singular at the capacitor nodes (a current source across an open
+capacitor), and gmin stepping failed. A 1 GOhm resistor across each tank capacitor keeps the matrix
+regular and draws nothing measurable.
+
+**Drive correction by restarting doubled the run.** Restarting from the operating point after the
+correction cost a second settling time, and the beat from the start made the first charge reading
+uncertain. The correction now stops the run after the first 10 measured cycles, scales the drive
+sources in place and resumes, so only the small step of the correction has to settle.
+
+**Whole-circuit runs were too slow.** With a 100 ps maximum step the receiver took 14 minutes for
+6 us (tt). A 1 ns maximum step, with the simulator's own step control at the edges, and the KLU
+solver cut this to about 40 s a microsecond. The gate-drive bench gave the same dead times to
+within 10 ps with 1 ns steps.
+
+**Zero crossings counted ringing.** The coil current rings near zero during commutation, and plain
+crossings found three or four per half cycle. Crossings of the coil current now count only once the
+current has left plus or minus 10% of its peak.
+
+Active diode
+------------
+
+**Both hard-off latches set at once.** In the whole receiver at tt and 50 mA, the link's start-up
+beat made one leg miss a pulse. Its hard-off latch waited for the other leg's gate, which in turn
+waited for the first, and both switches stayed off for the rest of the run (the failure of the
+design review's second finding, met in normal operation). The latches are now also reset when the
+AC node swings up to the battery, which ends every half cycle whether or not the other leg pulsed.
+
+**Long devices would not load.** The starved delay inverter used L = 24 um, for which the kit has
+no g5v0d10v5 model. Every long device is now 20 um or shorter.
+
+**Mirror ratios off across model bins.** A 2 um and a 4 um wide PMOS fall in different model
+bins, so mirrored currents came out far from their ratios. Every PMOS current source is now a
+multiple of one 2/2 unit, and the input devices are fingers of one width.
+
+**Gate bias doubled at ff_hot.** With over 3 V across it the bias mirror nearly doubled its
+current, the replica branch hit its limiter and the comparator stayed off. A self-cascode device
+now takes that voltage.
+
+**Gate bias kicked by the AC swing.** The input device's gate-source capacitance pulled the gate
+bias down 0.3 V when AC fell to the body diode, and the switch opened 34 ns early at ss_cold. Twice
+the bias current and a 0.8 pF MIM capacitor on the gate bias fixed it.
+
+**Branch limiter saturating at ff_hot.** With 17.5 uA branches and a 27 uA limiter the turn-off
+was 9.7 ns late and the reverse charge 4.2%. The branches now run at 12.5 uA with the limiter at
+2.4 times that.
+
+**Turn-off delay over budget.** The comparator's delay is 8.9 to 9.8 ns against the 7 ns budget
+(adiode, all corners). The offset of 9 to 13 mV leads by 5 to 7 ns, so the block bench's lateness
+is 2 to 3 ns, but the whole receiver turns off 4.9 ns late and returns 3.0% (rx, tt, 50 mA). This
+is still open and listed.
+
+**Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
+AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
+a cycle with battery current spikes of -200 mA (rx, tt). This is still open and listed.
+
+Gate drivers and mode control
+-----------------------------
+
+**Parameter named `ln`.** ngspice reads it as the logarithm, and the netlist failed to expand. The
+length parameters are now `lenp` and `lenn`.
+
+**High-side output stage crowbarred.** With equal paths to the pull-up and pull-down, the two
+overlapped by about 50 ps, and re-timing moved the overlap to the other edge. Each half now turns on
+only once the other's gate is sensed off.
+
+**Dead time 0.84 ns at ff_hot.** Two inverters after each gate sense in the non-overlap cell raised
+it to 1.59 ns.
+
+**TX and ENC inverted.** Two inverters after a NAND left TX high in receive. The stage count was
+corrected.
+
+**TX fell before HOLD on a change to receive.** TX took MODE directly. It now depends only on the
+release signal and the delayed mode.
+
+**Pull-down current read twice its DC value.** The pull-down's long channels take microseconds to
+settle. The current is now measured in a second short run started from an operating point with both
+pins at VBAT.
+
+Bias reference and end-of-charge comparator
+-------------------------------------------
+
+**Reference current over budget.** The first sizing drew 20 uA of its own at tt. A 23 kOhm core
+resistor and a 1.4 MOhm detector divider brought it to 10.9 uA.
+
+**False BIASOK at the enable edge.** The start-up node, which also flags that the core runs, was
+held low while disabled, so BIASOK pulsed before the core started. It is now held high while
+disabled, and the injection device is switched by EN.
+
+**Settling current rang after a step.** Trapezoidal integration rang point to point on the output
+current after the EN step at ff_hot, and the settle measure found no crossing. The reference
+benches use gear integration.
+
+**BIASOK and EOC pulsed during a cold ramp.** At VBAT of 1.05 to 1.2 V both outputs rose for about
+1 us, because the BIASOK delay capacitor was returned to GND. It now returns to VBAT.
+
+**BIASOK too late for cold start.** A 2.65 V trip with 1.1 to 1.6 us of delay raised BIASOK at
+2.91 V on a fast ramp at ss_cold. The trip is now about 2.5 V and the delay 0.5 us.
+
+**End-of-charge comparator lag.** A large second-stage device delayed the output by about 3 us,
+0.6 mV of trip at the bench's ramp. A 2/2 device cut it to 0.2 mV.
