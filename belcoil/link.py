@@ -11,6 +11,9 @@ CAPACITANCE = 1e-9
 RESISTANCE = 0.35
 COUPLING = 0.3
 
+# Primary source resistance, the two switches of a transmitting bridge
+SOURCE_RESISTANCE = 1.7
+
 
 @dataclass
 class Drive:
@@ -46,7 +49,7 @@ def solve(battery, charge, efficiency=0.9, frequency=FREQUENCY):
     secondary = complex(math.pi / 2 * charge, 0)
     loop2 = complex(RESISTANCE + load, detuning)
     primary = -secondary * loop2 / (1j * mutual)
-    loop1 = complex(RESISTANCE, detuning)
+    loop1 = complex(RESISTANCE + SOURCE_RESISTANCE, detuning)
     source = primary * loop1 + 1j * mutual * secondary
     return Drive(load, secondary, primary, source)
 

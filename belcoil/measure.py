@@ -125,7 +125,7 @@ def dead_times(time, gate_n, gate_p, vbat, start, stop, margin=1.0):
 
 
 def active_start(time, gate1, gate2, level, windows1, windows2, sustain=4):
-    """First gate rise from which every later half cycle has exactly one pulse.
+    """First gate rise from which every later half cycle has a pulse.
 
     Each diode's windows are taken in time order; the run must hold at least
     sustain such half cycles after that point.
@@ -139,7 +139,7 @@ def active_start(time, gate1, gate2, level, windows1, windows2, sustain=4):
     marked.sort()
     first = None
     for start, count, rise in marked:
-        if count != 1:
+        if count == 0:
             first = None
         elif first is None:
             first = (start, rise)

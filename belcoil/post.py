@@ -20,7 +20,7 @@ MEASURED_CYCLES = 10
 # Idle current is averaged over the last 5 us of the run
 IDLE_WINDOW = 5e-6
 
-# Half cycles counted for pulses start 1 us after a release
+# The trip's charge current is averaged from 1 us after it asserts
 SETTLED_AFTER = 1e-6
 
 # VBAT slope at the active start is taken over the 1 us before it
@@ -108,9 +108,13 @@ def release_figures(time, table, release, stop):
     windows2 = measure.half_cycles(time, icoil, release, stop, "rise")
     level = table["vbat"] / 2
     active = measure.active_start(time, table["gate1"], table["gate2"], level, windows1, windows2)
-    settled = [window for window in windows1 + windows2 if window[0] >= release + SETTLED_AFTER]
-    counts = measure.pulse_counts(time, table["gate1"], level, [w for w in settled if w in windows1]) \
-        + measure.pulse_counts(time, table["gate2"], level, [w for w in settled if w in windows2])
+
+    # exactly one pulse in each half cycle of the last cycles, once the link has settled
+    start, _ = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    if start < active:
+        raise MeasurementError("the run ends within 10 cycles of the active start")
+    counts = measure.pulse_counts(time, table["gate1"], level, [w for w in windows1 if w[0] >= start]) \
+        + measure.pulse_counts(time, table["gate2"], level, [w for w in windows2 if w[0] >= start])
     return {"active_us": 1e6 * (active - release),
             "pulse_faults": measure.pulse_faults(counts),
             "overlap_ns": leg_overlap(time, table, float(time[0]), stop),
@@ -119,7 +123,7 @@ def release_figures(time, table, release, stop):
 
 def wake(folder):
     table = read_table(os.path.join(folder, "wake.dat"),
-                       ["pd", "icoil", "iout", "gate1", "gate2", "gatep1", "gatep2", "vbat"])
+                       ["pd", "icoil", "iout", "gate1", "gate2", "gatep1", "gatep2", "vbat", "freq"])
     time = table["time"]
     falls = measure.crossings(time, table["pd"] - table["vbat"] / 2, 0.0, "fall")
     if len(falls) != 1:
@@ -131,7 +135,7 @@ def wake(folder):
 
 def release(folder):
     table = read_table(os.path.join(folder, "release.dat"),
-                       ["icoil", "iout", "eoc", "gate1", "gate2", "gatep1", "gatep2", "vbat"])
+                       ["icoil", "iout", "eoc", "gate1", "gate2", "gatep1", "gatep2", "vbat", "freq"])
     time = table["time"]
     rises = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "rise")
     falls = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "fall")

@@ -3,10 +3,12 @@
 * 6.78 MHz, 0.8% above their resonance. The primary amplitude comes from the
 * phasor solution of the link for the target charge current, with the
 * rectifier taken as its equivalent resistance 8 VBAT / (pi^2 eta icharge).
-* The deck scales the drive by 'drive' after its first run.
+* The primary source has the 1.7 Ohm of a transmitting bridge's two switches;
+* with a stiffer source the link's beat after a step lasts several us.
 
 .param pinum=3.141592653589793 fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3
-.param icharge=0.05 drive=1 etaguess=0.9 steady=1
+.param icharge=0.05 drive=1 etaguess=0.9 steady=1 rsource=1.7
+.param r1={rcoil+rsource}
 .param wdrive={2*pinum*fdrive} mutual={kcoil*lcoil} wm={wdrive*mutual}
 .param xcoil={wdrive*lcoil-1/(wdrive*ccoil)}
 
@@ -19,14 +21,14 @@
 
 * PRIMARY CURRENT AND DRIVE
 .param i1re={-i2pk*xcoil/wm} i1im={i2pk*r2/wm}
-.param vsre={rcoil*i1re-xcoil*i1im}
-.param vsim={rcoil*i1im+xcoil*i1re+wm*i2pk}
+.param vsre={r1*i1re-xcoil*i1im}
+.param vsim={r1*i1im+xcoil*i1re+wm*i2pk}
 
 * INCREMENTAL SLOPE
 * d|Vs|/d|I2| with the rectifier as a voltage sink behind 2 Ohm of switches,
 * used for the one correction of the drive.
 .param r2inc={rcoil+2}
-.param slopere={wm+(rcoil*r2inc-xcoil*xcoil)/wm} slopeim={xcoil*(rcoil+r2inc)/wm}
+.param slopere={wm+(r1*r2inc-xcoil*xcoil)/wm} slopeim={xcoil*(r1+r2inc)/wm}
 .param slope={sqrt(slopere*slopere+slopeim*slopeim)}
 .param vsmag={sqrt(vsre*vsre+vsim*vsim)}
 
@@ -43,13 +45,13 @@
 .param vcoilop={-steady*vdd}
 .param i1start={steady*i1re} i2start={steady*i2pk}
 .param vc1={steady*i1im/(wdrive*ccoil)}
-.param vdc1={drive*vsre-rcoil*i1start-vc1}
+.param vdc1={drive*vsre-r1*i1start-vc1}
 .param vdc2={vcoilop-rcoil*i2start}
 
 * primary
 VSA p1 p0 sin(0 {drive*vsre} {fdrive} 0 0 90)
 VSB p0 0 sin(0 {-drive*vsim} {fdrive} 0 0 0)
-R1 p1 p2 {rcoil}
+R1 p1 p2 {r1}
 L1 p2 p3 {lcoil}
 C1 p3 p4 {ccoil}
 I1 p3 p4 pwl(0 {i1start} 100p 0)

@@ -22,8 +22,8 @@ XMN1A CA VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ weak inversi
 XMN1B CB VG AC GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ matched to XMN1A
 XMNCA RA VC CA GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ cascode, hides the input drain from RA
 XMNCB RB VC CB GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ matched to XMNCA
-XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ diode load
-XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ matched to XMPDA
+XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ diode load
+XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ matched to XMPDA
 XMPLA SA IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA, 2.4 times its bias
 XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA while AC sits on the body diode
 
@@ -35,32 +35,37 @@ XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ offset switch
 
 * SECOND STAGE
 XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 $ 12.5 uA tail
-* The tail doubles while the gate is on, which is when the turn-off
-* decision is made, so the idle and body-diode currents stay as they were.
-XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 $ 12.5 uA more while on
-XMPTS T GNB TB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ boost switch
-XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 $ weak inversion for gm
-XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 $ matched to XMP2A
+XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 $ weak inversion for gm
+XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 $ matched to XMP2A
 XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ mirror load
 XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ matched to XMN2A
 
 * DECISION
 XMPT1 T1M Z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ strong, raises the Z threshold
-XMPT2 T1 MINON T1M VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ wide, so the stack does not slow the turn-off edge
-XMNT1 T1 Z T1S GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 $ small gate on Z
-XMNT3 T1S VBAT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 $ weak, raises the Z threshold
+XMPT2 T1 MINON T1M VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ logic
+XMNT1 T1 Z GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 $ weak, raises the Z threshold
 XMNT2 T1 MINON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
 
+* AC INTERLOCK
+* ACHI is high while AC is above about 0.8 V and blocks the output, so the
+* switch never turns on while its drain is up at the battery. Without it a
+* comparator still settling after enable decided late in a wake run and
+* shorted a leg through the cross-coupled PMOS.
+XMPAL ACLO AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 $ weak, trips near 0.8 V
+XMNAL ACLO AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ strong, trips near 0.8 V
+XMPAH ACHI ACLO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
+XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+
 * OUTPUT
-* OUT = !(T1 | OFFQ | RST). RST also blocks the output while AC sits high or
-* the other gate is on, so a comparator still recovering from the body-diode
-* swing cannot fire once the latches have been cleared.
-XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
-XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
-XMPO3 OUT RST O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 $ logic, stack of three
-XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ fast on the turn-off edge
+* OUT = !(T1 | OFFQ | !EN | ACHI)
+XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
+XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
+XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
+XMPO4 OUT ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
+XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ fast on the turn-off edge
 XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNO3 OUT RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNO3 OUT ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMNO4 OUT ACHI GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
 
 * GATE SENSING
 XMPS1 GNB GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic

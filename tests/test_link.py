@@ -17,7 +17,8 @@ def test_solution_at_resonance():
     omega_m = 2 * math.pi * resonance * link.COUPLING * link.INDUCTANCE
     r2 = link.RESISTANCE + drive.load
     current = math.pi / 2 * 0.05
-    expected = current * (link.RESISTANCE * r2 + omega_m ** 2) / omega_m
+    r1 = link.RESISTANCE + link.SOURCE_RESISTANCE
+    expected = current * (r1 * r2 + omega_m ** 2) / omega_m
     assert abs(drive.source) == pytest.approx(expected, rel=1e-9)
     assert drive.primary.real == pytest.approx(0, abs=1e-12)
 
@@ -27,7 +28,7 @@ def test_solution_detuned_link():
     assert link.reactance() == pytest.approx(0.3818, abs=1e-3)
     assert drive.load == pytest.approx(66.65, abs=0.01)
     assert abs(drive.primary) == pytest.approx(0.7352, abs=1e-3)
-    assert abs(drive.source) == pytest.approx(0.8651, abs=1e-3)
+    assert abs(drive.source) == pytest.approx(2.0879, abs=1e-3)
 
 
 def test_charge_current_inverts_solution():

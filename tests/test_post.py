@@ -136,3 +136,16 @@ def test_coldstart_never_active_prints_no_active_figure(tmp_path):
     figures = post.coldstart(str(tmp_path))
     assert "active_v" not in figures
     assert figures["peak_v"] == pytest.approx(2.5)
+
+
+def test_release_double_pulse_in_last_cycles_is_a_fault(tmp_path):
+    write_release(tmp_path, 5 * PERIOD, 15 * PERIOD, 20 * PERIOD)
+    table = np.loadtxt(tmp_path / "release.dat", skiprows=1)
+    time = table[:, 0]
+    gap = (time % PERIOD > 30e-9) & (time % PERIOD < 35e-9) & (time > 35 * PERIOD) & (time < 36 * PERIOD)
+    table[gap, 4] = 0.0
+    names = open(tmp_path / "release.dat").readline()
+    np.savetxt(tmp_path / "release.dat", table, header=names.strip(), comments="")
+    figures = post.release(str(tmp_path))
+    assert figures["pulse_faults"] == 1
+    assert figures["active_us"] == pytest.approx(1e6 * (5 * PERIOD + 1e-9), abs=0.01)

@@ -1,0 +1,4 @@
+Bench times
+===========
+
+BENCH_TIMES_TEXT
