@@ -28,6 +28,10 @@ def reactance(frequency=FREQUENCY):
     return omega * INDUCTANCE - 1 / (omega * CAPACITANCE)
 
 
+# Share of the rectifier's square-wave fundamental in phase with the coil current
+IN_PHASE = 0.78
+
+
 def rectifier_load(battery, charge, efficiency):
     """8 VBAT / (pi^2 eta I), the input resistance of a full-wave rectifier."""
     if charge <= 0 or battery <= 0 or not 0 < efficiency <= 1:
@@ -64,6 +68,15 @@ def charge_current(source, battery, efficiency=0.9, frequency=FREQUENCY):
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def zero_scale(battery, charge, in_phase=IN_PHASE, frequency=FREQUENCY):
+    """Drive scale at which the secondary's open-circuit EMF equals the back EMF."""
+    drive = solve(battery, charge, frequency=frequency)
+    mutual = 2 * math.pi * frequency * COUPLING * INDUCTANCE
+    primary = abs(complex(RESISTANCE + SOURCE_RESISTANCE, reactance(frequency)))
+    back = in_phase * 4 / math.pi * battery
+    return back * primary / (mutual * abs(drive.source))
 
 
 def capacitor_voltage(current, frequency=FREQUENCY):

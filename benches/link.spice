@@ -7,7 +7,7 @@
 * with a stiffer source the link's beat after a step lasts several us.
 
 .param pinum=3.141592653589793 fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3
-.param icharge=0.05 drive=1 etaguess=0.9 steady=1 rsource=1.7
+.param icharge=0.05 drive=1 etaguess=0.9 inphase=0.78 steady=1 rsource=1.7
 .param r1={rcoil+rsource}
 .param wdrive={2*pinum*fdrive} mutual={kcoil*lcoil} wm={wdrive*mutual}
 .param xcoil={wdrive*lcoil-1/(wdrive*ccoil)}
@@ -24,13 +24,16 @@
 .param vsre={r1*i1re-xcoil*i1im}
 .param vsim={r1*i1im+xcoil*i1re+wm*i2pk}
 
-* INCREMENTAL SLOPE
-* d|Vs|/d|I2| with the rectifier as a voltage sink behind 2 Ohm of switches,
-* used for the one correction of the drive.
-.param r2inc={rcoil+2}
-.param slopere={wm+(r1*r2inc-xcoil*xcoil)/wm} slopeim={xcoil*(r1+r2inc)/wm}
-.param slope={sqrt(slopere*slopere+slopeim*slopeim)}
+* CORRECTION
+* The charge current is taken as proportional to the secondary's open-circuit
+* EMF less the rectifier's back EMF, so it vanishes at the drive scale
+* zeroscale. Commutation delays the rectifier's edges, so only 0.78 of the
+* square wave's fundamental (4 VBAT / pi) is in phase with the current, as
+* read from two receive runs each at 5 and 50 mA, tt.
+.param backemf={inphase*4/pinum*vdd}
+.param zmag={sqrt(r1*r1+xcoil*xcoil)}
 .param vsmag={sqrt(vsre*vsre+vsim*vsim)}
+.param zeroscale={backemf*zmag/(wm*vsmag)}
 
 * STEADY-STATE START
 * Across each series capacitor a current source carries the coil current

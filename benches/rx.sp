@@ -24,8 +24,7 @@ CEOC eoc 0 0.1p
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
-VSLOPE slope 0 {slope}
-VSMAG vsmag 0 {vsmag}
+VZERO zeroscale 0 {zeroscale}
 VDRIVECOS drivecos 0 {drive*vsre}
 VDRIVESIN drivesin 0 {-drive*vsim}
 
@@ -35,7 +34,7 @@ VDRIVESIN drivesin 0 {-drive*vsim}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(slope) v(vsmag) v(drivecos) v(drivesin)
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(zeroscale) v(drivecos) v(drivesin)
 
 * LINK OPERATING POINT
 op
@@ -49,9 +48,8 @@ reset
 stop when time > 5.4749u
 tran 1n 9.9498u 0 1n
 meas tran first_charge avg i(vout) from=4u to=5.4749u
-let target_peak = 1.5707963 * v(target)[0]
-let measured_peak = 1.5707963 * first_charge
-let scale = 1 + v(slope)[0] * (target_peak - measured_peak) / v(vsmag)[0]
+let zero = v(zeroscale)[0]
+let scale = zero + (1 - zero) * v(target)[0] / first_charge
 let first_ma = 1000 * first_charge
 echo "first_charge_ma = $&first_ma"
 echo "drive = $&scale"

@@ -29,6 +29,12 @@ correction cost a second settling time, and the beat from the start made the fir
 uncertain. The correction now stops the run after the first 10 measured cycles, scales the drive
 sources in place and resumes, so only the small step of the correction has to settle.
 
+**Link beat lasted for microseconds.** With the primary driven by an ideal sine through its coil's
+350 mOhm alone, the link's natural modes were barely damped, because a rectifier into a battery
+adds almost no damping to a change of amplitude. After PD release at 3.0 V the coil current still
+beat between 40 and 170 mA 10 us later (wake, tt). The primary source now has the 1.7 Ohm of a
+transmitting bridge's two switches, which the phasor solution includes.
+
 **Whole-circuit runs were too slow.** With a 100 ps maximum step the receiver took 14 minutes for
 6 us (tt). A 1 ns maximum step, with the simulator's own step control at the edges, and the KLU
 solver cut this to about 40 s a microsecond. The gate-drive bench gave the same dead times to
@@ -46,6 +52,12 @@ beat made one leg miss a pulse. Its hard-off latch waited for the other leg's ga
 waited for the first, and both switches stayed off for the rest of the run (the failure of the
 design review's second finding, met in normal operation). The latches are now also reset when the
 AC node swings up to the battery, which ends every half cycle whether or not the other leg pulsed.
+
+**Shoot-through at wake.** About 0.5 us after PD release the comparator, whose bias had only just
+settled, decided 5 ns late, and the gate rose while the AC node was already back at the battery.
+The leg conducted through the cross-coupled PMOS and the NMOS together, with 2.65 ns of overlap and
+a 1.1 A battery spike (wake, tt). The comparator output is now blocked while the AC node is above
+about 0.8 V, so the switch can never turn on with its drain up at the battery.
 
 **Long devices would not load.** The starved delay inverter used L = 24 um, for which the kit has
 no g5v0d10v5 model. Every long device is now 20 um or shorter.

@@ -41,3 +41,15 @@ def test_capacitor_voltage_lags_current():
     voltage = link.capacitor_voltage(1.0)
     assert link.phase_degrees(voltage) == pytest.approx(-90)
     assert abs(voltage) == pytest.approx(1 / (2 * math.pi * 6.78e6 * 1e-9))
+
+
+def test_zero_scale_at_the_back_emf():
+    # open-circuit EMF of the secondary at the zero scale equals 0.78 of 4 VBAT / pi
+    drive = link.solve(3.7, 0.05)
+    scale = link.zero_scale(3.7, 0.05)
+    omega_m = 2 * math.pi * link.FREQUENCY * link.COUPLING * link.INDUCTANCE
+    primary = abs(complex(link.RESISTANCE + link.SOURCE_RESISTANCE, link.reactance()))
+    emf = omega_m * scale * abs(drive.source) / primary
+    assert emf == pytest.approx(0.78 * 4 / math.pi * 3.7, rel=1e-9)
+    assert 0.45 < scale < 0.55
+    assert link.zero_scale(3.7, 0.005) > scale
