@@ -35,6 +35,13 @@ adds almost no damping to a change of amplitude. After PD release at 3.0 V the c
 beat between 40 and 170 mA 10 us later (wake, tt). The primary source now has the 1.7 Ohm of a
 transmitting bridge's two switches, which the phasor solution includes.
 
+**One drive correction misses the charge current.** The first correction scaled the drive by the
+phasor's incremental slope and landed 5.0% above 50 mA at tt; the second assumed the charge current
+proportional to the secondary's EMF less 0.78 of the rectifier's square-wave fundamental and landed
+5.8 to 7.2% below it at every corner (rx, CI run). The charge current is not linear in the drive near
+that point, and the link still beats a little after 3 us. The receive rows are not measured until a
+correction lands within 5%; this is still open and listed.
+
 **Whole-circuit runs were too slow.** With a 100 ps maximum step the receiver took 14 minutes for
 6 us (tt). A 1 ns maximum step, with the simulator's own step control at the edges, and the KLU
 solver cut this to about 40 s a microsecond. The gate-drive bench gave the same dead times to

@@ -49,12 +49,61 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. Every figure is from the schematic (transistors with estimated wire loads); nothing is
-extracted yet and the model is not built. RESULTS_RUN
+extracted yet and the model is not built. The table is the `spec/table.md` that
+`signoff run signoff/belcoil.toml` wrote in the `.ci/run` of 2026-12-20 on a clean clone, copied
+unchanged. A row reads "not measured" where every run failed, mostly because the receive bench
+rejects a run whose charge current lands more than 5% from its target.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 |  | % |  |  |  | not measured |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 |  | % |  |  |  | not measured |
+| Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
+| Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 |  | % |  |  |  | not measured (stretch) |
+| Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.236 | % | ss_hot vdd=4.2 | 95.236 | 95.898 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.665 | % | tt vdd=4.2 | 95.665 | 95.665 | met on the schematic |
+| Active rectification after PD release, 3.0 V battery | at most 10 | 0.88645 | us | ff_hot vdd=3.0 | 0.74065 | 0.88645 | met on the schematic |
+| Current reference settled after a battery ramp from 0 V | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.6592 | V | ss_cold | 2.5985 | 2.6592 | met on the schematic |
+| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.16553 | uA | ff_hot temp=85 vdd=4.2 | 0.031739 | 0.16553 | met on the schematic |
+| End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2194 | V | ff_hot, 3sigma of 30 samples | 4.1816 | 4.2194 | met on the schematic |
+| Battery current in receive mode, no coil input, no switching | at most 250 | 96.563 | uA | tt | 96.563 | 96.563 | met on the schematic |
+| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 |  | points |  |  |  | not measured |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 |  | mA |  |  |  | not measured |
+| Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
+| EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
+| Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
+| Half cycles without exactly one gate pulse from 1 us after PD release | at most 0 | 0 |  | tt vdd=3.0 | 0 | 0 | met on the schematic |
+| Time a PMOS and the NMOS of its leg are both on, through the end-of-charge trip and its release with the coil driven | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Half cycles without exactly one gate pulse from 1 us after the end-of-charge release | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic |
+| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 2.6186 | V | ff_hot vrefin=0 | 2.6186 | 2.6186 | met on the schematic |
+| Gate pulses in the idle receive run, whose current excludes switching | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Reference output settled after EN rises | at most 3 | 0.2871 | us | ss_hot | 0.2237 | 0.2871 | met on the schematic |
+| Current of the bias reference itself | at most 20 | 10.925 | uA | tt | 10.925 | 10.925 | met on the schematic |
+| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.439 | ns | ss_cold vdd=4.2 | 1.439 | 1.7983 | met on the schematic |
+| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1526.9 | mA | tt rterm=0 vdd=4.2 | 1526.9 | 1526.9 | missed on the schematic |
+| Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57852 | Ohm | ss_hot icharge=0.05 | 0.40137 | 0.57852 | met on the schematic |
+| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2693 | ns | ss_hot icharge=0.05 | -21.011 | 3.2693 | met on the schematic |
+| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 9.981 | ns | ss_hot icharge=0.05 | 9.6364 | 9.981 | missed on the schematic |
+| Reverse charge of one active diode, against the 2% budget | at most 2 | 0.48302 | % | ss_hot icharge=0.05 | 0 | 0.48302 | met on the schematic |
+| Half cycles without exactly one gate pulse, one active diode | at most 0 | 0 |  | tt icharge=0.005 | 0 | 0 | met on the schematic |
+| Reverse-current-control offset, against the 4 mV budget | at least 4 | 8.6999 | mV | ff_hot icharge=0.05 | 8.6999 | 12.819 | met on the schematic |
+| Comparator and driver current, against the 80 uA budget | at most 80 | 78.649 | uA | ff_hot icharge=0.005 | 62.344 | 78.649 | met on the schematic |
+| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.5885 | ns | ff_hot | 1.5885 | 2.7217 | met on the schematic |
+| Longest dead time, against the 6 ns budget | at most 6 | 3.5311 | ns | ss_hot | 2.1465 | 3.5311 | met on the schematic |
+| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 26.27 | ns | ff_hot | 26.27 | 52.349 | met on the schematic |
+| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 68.996 | ns | ff_hot | 68.996 | 130.04 | met on the schematic |
+| Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.6488 | uA | ff_hot | 0.21886 | 0.6488 | met on the schematic |
+| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.13481 | mA | tt | -0.19163 | -0.13481 | met on the schematic |
 
-The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
-which CI prints.
+The receive runs that failed the charge check still printed their figures in the same CI run: 93.5
+to 94.6% efficiency at 46.4 to 47.1 mA into 3.7 V over the four corners, and 94.4% at tt. The rows
+that are not met, with their best figures and reasons, are listed in `signoff/pending`, which CI
+prints.
 
 ## Use
 
