@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from belcoil.waveform import MeasurementError, average, crossings, integral, uniform
+from belcoil.waveform import MeasurementError, average, crossings, uniform
 
 # Grid for products of waveforms with gate windows
 STEP = 10e-12

@@ -139,5 +139,6 @@ Second review
        depends on it.
      - medium
      - Holds for the plan. A 30-sample run of the comparator's trip gave a mean less 3 sigma of
-       4.0 mV at ff_hot, outside CI. The mismatch rows of the adiode bench are not built yet.
+       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). The
+       mismatch rows of the adiode bench are not built yet.
      - Not covered yet.
