@@ -6,7 +6,7 @@ CORNER ?= tt
 VBAT ?=
 TEMP ?=
 ICHARGE ?=
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
 BENCHES := rx tx wake eoc pd bias startup coldstart release adiode driver modes

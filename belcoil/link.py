@@ -28,18 +28,22 @@ def reactance(frequency=FREQUENCY):
     return omega * INDUCTANCE - 1 / (omega * CAPACITANCE)
 
 
-# Share of the rectifier's square-wave fundamental in phase with the coil current
-IN_PHASE = 0.78
+# Rectifier fundamental in phase with the coil current: a back EMF of
+# IN_PHASE times the square wave's 4 VBAT / pi, plus RECTIFIER_RESISTANCE
+# times the current. Fitted to receive runs at 5 and 50 mA, tt.
+IN_PHASE = 0.96
+RECTIFIER_RESISTANCE = 4.4
 
 
-def rectifier_load(battery, charge, efficiency):
-    """8 VBAT / (pi^2 eta I), the input resistance of a full-wave rectifier."""
-    if charge <= 0 or battery <= 0 or not 0 < efficiency <= 1:
-        raise ValueError("battery, charge and efficiency must be positive")
-    return 8 * battery / (math.pi ** 2 * efficiency * charge)
+def rectifier_load(battery, charge):
+    """Equivalent resistance of the rectifier at a charge current."""
+    if charge <= 0 or battery <= 0:
+        raise ValueError("battery and charge must be positive")
+    peak = math.pi / 2 * charge
+    return RECTIFIER_RESISTANCE + IN_PHASE * 4 / math.pi * battery / peak
 
 
-def solve(battery, charge, efficiency=0.9, frequency=FREQUENCY):
+def solve(battery, charge, frequency=FREQUENCY):
     """Primary drive for a charge current, coil current in cosine phase.
 
     The secondary loop is Z2 I2 + j w M I1 = 0 with the rectifier as a
@@ -48,7 +52,7 @@ def solve(battery, charge, efficiency=0.9, frequency=FREQUENCY):
     omega = 2 * math.pi * frequency
     mutual = omega * COUPLING * INDUCTANCE
     detuning = reactance(frequency)
-    load = rectifier_load(battery, charge, efficiency)
+    load = rectifier_load(battery, charge)
 
     secondary = complex(math.pi / 2 * charge, 0)
     loop2 = complex(RESISTANCE + load, detuning)
@@ -58,25 +62,16 @@ def solve(battery, charge, efficiency=0.9, frequency=FREQUENCY):
     return Drive(load, secondary, primary, source)
 
 
-def charge_current(source, battery, efficiency=0.9, frequency=FREQUENCY):
+def charge_current(source, battery, frequency=FREQUENCY):
     """Charge current that a drive amplitude gives, by bisection on solve()."""
     low, high = 1e-6, 10.0
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(solve(battery, middle, efficiency, frequency).source) < abs(source):
+        if abs(solve(battery, middle, frequency).source) < abs(source):
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
-
-
-def zero_scale(battery, charge, in_phase=IN_PHASE, frequency=FREQUENCY):
-    """Drive scale at which the secondary's open-circuit EMF equals the back EMF."""
-    drive = solve(battery, charge, frequency=frequency)
-    mutual = 2 * math.pi * frequency * COUPLING * INDUCTANCE
-    primary = abs(complex(RESISTANCE + SOURCE_RESISTANCE, reactance(frequency)))
-    back = in_phase * 4 / math.pi * battery
-    return back * primary / (mutual * abs(drive.source))
 
 
 def capacitor_voltage(current, frequency=FREQUENCY):

@@ -1,4 +1,4 @@
-"""Wall time of each bench run in a signoff output folder, as an RST table."""
+"""Minutes of each bench run in a signoff output folder, as an RST table."""
 
 import argparse
 import os
@@ -6,7 +6,11 @@ import sys
 
 
 def run_times(folder):
-    """Minutes of each run, keyed by bench and point, from the run folders' file times."""
+    """Minutes of each run, keyed by bench and point, from the run folders' file times.
+
+    Each run is one ngspice process on one thread, so with no more jobs than
+    cores its wall time is its CPU time.
+    """
     spec = os.path.join(folder, "spec")
     if not os.path.isdir(spec):
         raise FileNotFoundError(f"{spec} is not a folder")
@@ -21,20 +25,31 @@ def run_times(folder):
             if not (os.path.exists(start) and os.path.exists(end)):
                 continue
             seconds = os.path.getmtime(end) - os.path.getmtime(start)
+            if seconds < 0:
+                raise ValueError(f"{bench} {point}: the log is older than its command")
             times.setdefault(bench, {})[point] = seconds / 60
     if not times:
         raise ValueError(f"no bench runs in {spec}")
     return times
 
 
+RULE = "=========  ====  ========  ===================================  ======="
+
+
 def table(times):
-    lines = ["=========  ====  ===================================  ==============",
-             "Bench      Runs  Slowest run                          Minutes",
-             "=========  ====  ===================================  =============="]
+    lines = [RULE,
+             "Bench      Runs  Minutes   Slowest run                          Minutes",
+             RULE]
+    total = 0.0
     for bench, points in sorted(times.items()):
         slowest = max(points, key=points.get)
-        lines.append(f"{bench:<9}  {len(points):>4}  {slowest:<35}  {points[slowest]:>14.1f}")
-    lines.append(lines[0])
+        minutes = sum(points.values())
+        total += minutes
+        lines.append(f"{bench:<9}  {len(points):>4}  {minutes:>8.1f}  {slowest:<35}  {points[slowest]:>7.1f}")
+    lines.append(RULE)
+    runs = sum(len(points) for points in times.values())
+    lines.append(f"{'total':<9}  {runs:>4}  {total:>8.1f}")
+    lines.append(RULE)
     return "\n".join(lines)
 
 

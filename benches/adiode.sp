@@ -57,10 +57,10 @@ let per = 1/6.78e6
 * the current through the closed switch then finds the AC level at which
 * the comparator lets go with its offset applied. The static current is
 * the largest of idle, switch on, and body diode after the trip.
-save v(ac1) v(xdut.out) v(vbat) i(vsup)
 alterparam ksin=0
 alterparam kpre=1
 reset
+save v(ac1) v(xdut.out) v(vbat) i(vsup)
 tran 0.5n 2u 0 0.5n
 let vhalf = v(vbat)[0]/2
 let iidle = -1
@@ -90,10 +90,10 @@ set istaticval = $&istatic
 destroy all
 
 * SINUSOIDAL RUN
-save v(ac1) v(gn1) i(vic) i(vsup) v(vbat) v(par)
 alterparam ksin=1
 alterparam kpre=0
 reset
+save v(ac1) v(gn1) i(vic) i(vsup) v(vbat) v(par)
 tran 0.05n 1.04u 0 0.05n
 let ich = v(par)[0]
 let vos = -$vtripval

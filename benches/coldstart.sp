@@ -8,7 +8,7 @@
 
 * OUTPUT
 * no battery, only the output capacitor
-COUT vbat_pin 0 330n
+COUT vbat_pin 0 100n
 
 * HOST PINS
 * host unpowered, its pins held near ground by its own protection
@@ -24,14 +24,19 @@ CEOC eoc 0 0.1p
 
 VFREQ freq 0 {fdrive}
 
+* TRIP TIMER
+* rises 1 V for every microsecond that EOC is high
+BTRIP 0 tripped I = 1u*(v(eoc) > 1.5)
+CTRIP tripped 0 1u
+RTRIP tripped 0 1g
+
 .options klu
-.tran 1n 25u 0 1n
+.tran 1n 10u 0 1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) i(vi) v(vbat_pin) v(xdut.gn1) v(xdut.gn2) v(eoc) v(freq)
 
 * LINK OPERATING POINT
 op
@@ -39,9 +44,13 @@ let vcoil = v(ac1) - v(ac2)
 alterparam vcoilop = $&vcoil
 reset
 
+* The save list is lost at reset, so it follows it.
+save v(ac1) v(ac2) i(vi) v(vbat_pin) v(xdut.gn1) v(xdut.gn2) v(eoc) v(freq) v(tripped)
+
 * The run ends once the output passes 3.3 V, above the 3.0 V that the
-* active start must come below.
+* active start must come below, or 1 us after the end-of-charge trip.
 stop when v(vbat_pin) > 3.3
+stop when v(tripped) > 1
 run
 let icoil = i(vi)
 let gate1 = v(xdut.gn1)

@@ -1,13 +1,13 @@
 * LINK
 * Two identical series tanks (560 nH, 1 nF, 350 mOhm), k = 0.3, driven at
 * 6.78 MHz, 0.8% above their resonance. The primary amplitude comes from the
-* phasor solution of the link for the target charge current, with the
-* rectifier taken as its equivalent resistance 8 VBAT / (pi^2 eta icharge).
-* The primary source has the 1.7 Ohm of a transmitting bridge's two switches;
-* with a stiffer source the link's beat after a step lasts several us.
+* phasor solution of the link for the target charge current. A bench can trim
+* the amplitude through the node drivetrim. The primary source has the 1.7 Ohm
+* of a transmitting bridge's two switches; with a stiffer source the link's
+* beat after a step lasts several us.
 
 .param pinum=3.141592653589793 fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3
-.param icharge=0.05 drive=1 etaguess=0.9 inphase=0.78 steady=1 rsource=1.7
+.param icharge=0.05 drive=1 steady=1 rsource=1.7 inphase=0.96 rrect=4.4
 .param r1={rcoil+rsource}
 .param wdrive={2*pinum*fdrive} mutual={kcoil*lcoil} wm={wdrive*mutual}
 .param xcoil={wdrive*lcoil-1/(wdrive*ccoil)}
@@ -15,25 +15,18 @@
 * SECONDARY CURRENT
 * Peak coil current of a full-wave rectifier, cosine phase: the current is at
 * its peak at t = 0, so the operating point has the rectifier conducting.
-.param rload={8*vdd/(pinum*pinum*etaguess*icharge)}
+* The rectifier's fundamental in phase with the current is a back EMF of
+* inphase times the square wave's 4 VBAT / pi, plus rrect times the current.
+* Both were fitted to receive runs at 5 and 50 mA, tt; commutation delays
+* the square wave, so inphase is below 1.
 .param i2pk={pinum/2*icharge}
-.param r2={rcoil+rload}
+.param backemf={inphase*4/pinum*vdd}
+.param r2={rcoil+rrect+backemf/i2pk}
 
 * PRIMARY CURRENT AND DRIVE
 .param i1re={-i2pk*xcoil/wm} i1im={i2pk*r2/wm}
 .param vsre={r1*i1re-xcoil*i1im}
 .param vsim={r1*i1im+xcoil*i1re+wm*i2pk}
-
-* CORRECTION
-* The charge current is taken as proportional to the secondary's open-circuit
-* EMF less the rectifier's back EMF, so it vanishes at the drive scale
-* zeroscale. Commutation delays the rectifier's edges, so only 0.78 of the
-* square wave's fundamental (4 VBAT / pi) is in phase with the current, as
-* read from two receive runs each at 5 and 50 mA, tt.
-.param backemf={inphase*4/pinum*vdd}
-.param zmag={sqrt(r1*r1+xcoil*xcoil)}
-.param vsmag={sqrt(vsre*vsre+vsim*vsim)}
-.param zeroscale={backemf*zmag/(wm*vsmag)}
 
 * STEADY-STATE START
 * Across each series capacitor a current source carries the coil current
@@ -51,9 +44,14 @@
 .param vdc1={drive*vsre-r1*i1start-vc1}
 .param vdc2={vcoilop-rcoil*i2start}
 
+* DRIVE TRIM
+* The drive is scaled by 1 + v(drivetrim), which stays at 0 unless a bench
+* regulates the amplitude by integrating into the node.
+CTRIM drivetrim 0 1
+RTRIM drivetrim 0 1e12
+
 * primary
-VSA p1 p0 sin(0 {drive*vsre} {fdrive} 0 0 90)
-VSB p0 0 sin(0 {-drive*vsim} {fdrive} 0 0 0)
+BSOURCE p1 0 V = {drive}*(1+v(drivetrim))*({vsre}*cos({wdrive}*time)-{vsim}*sin({wdrive}*time))
 R1 p1 p2 {r1}
 L1 p2 p3 {lcoil}
 C1 p3 p4 {ccoil}

@@ -3,9 +3,9 @@
 .include $ROOT/benches/link.spice
 
 * BATTERY
-* charging at 4.10 V, a ramp through the 4.20 V trip, then a step to 4.00 V
-* that releases it
-VBATTERY battery 0 pwl(0 4.10 1u 4.10 2u 4.25 3.5u 4.25 3.6u 4.00)
+* charging at 4.00 V, below the falling trip so that EOC starts low, a ramp
+* through the 4.20 V trip, then a step back to 4.00 V that releases it
+VBATTERY battery 0 pwl(0 4.00 0.3u 4.00 0.9u 4.25 2.0u 4.25 2.1u 4.00)
 RBATTERY battery vbat 50m
 CDECOUPLE vbat 0 1u
 VOUT vbat_pin vbat 0
@@ -25,19 +25,21 @@ CEOC eoc 0 0.1p
 VFREQ freq 0 {fdrive}
 
 .options klu
-.tran 1n 12u 0 1n
+.tran 1n 6u 0 1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(eoc) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 
 * LINK OPERATING POINT
 op
 let vcoil = v(ac1) - v(ac2)
 alterparam vcoilop = $&vcoil
 reset
+
+* The save list is lost at reset, so it follows it.
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(eoc) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 run
 let icoil = i(vi)
 let iout = i(vout)

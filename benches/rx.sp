@@ -21,12 +21,19 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
+* AMPLITUDE LOOP
+* The bench regulates the primary amplitude on the charge current, as a
+* transmitter's power control would, and freezes it before the measured
+* cycles. The charge current is filtered over about one cycle.
+.param loopgain=6e6 tfilter=150n tfreeze=1.6u
+BSENSE 0 chargesense I = i(VOUT)
+RSENSE chargesense 0 1
+CSENSE chargesense 0 {tfilter}
+BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > 1p)*(time < {tfreeze})
+
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
-VZERO zeroscale 0 {zeroscale}
-VDRIVECOS drivecos 0 {drive*vsre}
-VDRIVESIN drivesin 0 {-drive*vsim}
 
 .options klu
 
@@ -34,7 +41,6 @@ VDRIVESIN drivesin 0 {-drive*vsim}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(zeroscale) v(drivecos) v(drivesin)
 
 * LINK OPERATING POINT
 op
@@ -42,27 +48,15 @@ let vcoil = v(ac1) - v(ac2)
 alterparam vcoilop = $&vcoil
 reset
 
-* DRIVE CORRECTION
-* 4 us of settling and 10 cycles at the phasor drive, then the drive is
-* scaled once and the run goes on for 3 us of settling and 10 cycles.
-stop when time > 5.4749u
-tran 1n 9.9498u 0 1n
-meas tran first_charge avg i(vout) from=4u to=5.4749u
-let zero = v(zeroscale)[0]
-let scale = zero + (1 - zero) * v(target)[0] / first_charge
-let first_ma = 1000 * first_charge
-echo "first_charge_ma = $&first_ma"
-echo "drive = $&scale"
-let cosine = v(drivecos)[0] * scale
-let sine = v(drivesin)[0] * scale
-let frequency = v(freq)[0]
-alter @vsa[sin] = [ 0 $&cosine $&frequency 0 0 90 ]
-alter @vsb[sin] = [ 0 $&sine $&frequency 0 0 0 ]
-delete all
-resume
+* The save list is lost at reset, so it follows it.
+save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
+tran 1n 3.0749u 0 1n
 
 * FIGURES
-meas tran eoc_max max v(eoc) from=8.4749u to=9.9498u
+let trim_end = v(drivetrim)[length(v(drivetrim))-1]
+let drive = 1 + trim_end
+echo "drive = $&drive"
+meas tran eoc_max max v(eoc) from=1.6u to=3.0749u
 echo "eoc_v = $&eoc_max"
 let pin = (v(ac2) - v(ac1)) * i(vi)
 let pout = v(vbat) * i(vout)
@@ -73,6 +67,8 @@ let gate2 = v(xdut.gn2)
 let vbat = v(vbat)
 let target = v(target)
 let freq = v(freq)
-wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq
+let sense = v(chargesense)
+let trim = v(drivetrim)
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim
 .endc
 .end

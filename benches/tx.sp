@@ -32,9 +32,12 @@ CTANK t3 ac2 1n
 .param rterm=40
 VFREQ freq 0 6.78e6
 
-* 3 us of settling, then 10 cycles
+* 0.75 us of settling, then 10 cycles. The loaded tank settles in about
+* 30 ns and the battery current is taken behind the decoupling. A bare tank
+* (rterm = 0) runs away, so that run goes on for 6 us and stops at 1.5 A.
+.param tstop={rterm > 1 ? 2.2249u : 6u}
 .options klu
-.tran 1n 4.4749u 0 1n
+.tran 1n {tstop} 0 1n
 
 .control
 set num_threads=1
@@ -42,7 +45,6 @@ set wr_singlescale
 set wr_vecnames
 save v(ac1) v(ac2) i(vtank) v(vbat) i(vin) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 
-* A bare tank (rterm = 0) runs away, so the run stops at 1.5 A.
 stop when i(vtank) > 1.5
 run
 let pbat = v(vbat) * i(vin)

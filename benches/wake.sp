@@ -9,8 +9,8 @@ CDECOUPLE vbat 0 1u
 VOUT vbat_pin vbat 0
 
 * HOST PINS
-* PD released at 1 us with a 5 ns edge, VREF at 1.30 V to keep the trip clear
-VPARK park 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+* PD released at 0.5 us with a 5 ns edge, VREF at 1.30 V to keep the trip clear
+VPARK park 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
 RPD park pd 1k
 VLOW low 0 0
 RMODE low mode 1k
@@ -25,19 +25,21 @@ CEOC eoc 0 0.1p
 VFREQ freq 0 {fdrive}
 
 .options klu
-.tran 1n 12u 0 1n
+.tran 1n 4u 0 1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ac1) v(ac2) v(pd) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 
 * LINK OPERATING POINT
 op
 let vcoil = v(ac1) - v(ac2)
 alterparam vcoilop = $&vcoil
 reset
+
+* The save list is lost at reset, so it follows it.
+save v(ac1) v(ac2) v(pd) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 run
 let pd = v(pd)
 let icoil = i(vi)

@@ -61,15 +61,16 @@ First review
    * - DR6
      - The tuned-link formula gave the wrong drive (46 mA for 50 mA, and far off at 5 mA).
      - high
-     - The drive comes from the exact phasor solution with the detuning, is corrected once from
-       the measured charge current, the link starts at its steady state, and a run more than 5%
-       from the target fails.
+     - The drive comes from the exact phasor solution with the detuning, the link starts at its
+       steady state, the rx bench regulates the amplitude on the charge current and freezes it
+       before the measured cycles, and a run more than 5% from the target fails.
      - Rows ``charge_current_50ma`` and ``charge_current_5ma``; the rx post step fails a run
        beyond 5%.
    * - DR7
      - On 100 nF with 5 us of bias start-up, active rectification began at 4.1 to 4.6 V.
      - high
-     - Bias chain active within 1.5 us of VBAT reaching 2.0 V, and the bench uses 330 nF.
+     - Bias chain active within 1.5 us of VBAT reaching 2.0 V. The bench first used 330 nF and
+       now uses 100 nF, the faster ramp (about 0.5 V/us).
      - Row ``cold_start`` at every corner (coldstart prints ``active_v`` and
        ``slope_v_per_us``), and ``bias_active`` on the startup bench.
    * - DR8
@@ -87,7 +88,7 @@ First review
      - The CPU budget had no margin.
      - medium
      - Steady-state link start, merged fingers in extracted netlists, times recorded.
-     - ``doc/bench_times.rst`` records each bench's time from the CI run.
+     - ``doc/bench_times.rst`` records each bench's CPU time from the CI run and the total.
    * - DR11
      - Parked or at end of charge under a strong field, each NMOS carries 0.7 A peak.
      - medium
@@ -142,3 +143,75 @@ Second review
        4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). The
        mismatch rows of the adiode bench are not built yet.
      - Not covered yet.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - C1
+     - The cold start with VREF at 0 V stops at 3.3 V, so its peak cannot exceed the 4.3 V row,
+       and an open VREF floats.
+     - critical
+     - Holds. The run now stops 1 us after the trip instead of running to the end of the
+       transient; VREF has no pull-down yet and the open-VREF case is not run.
+     - ``coldstart_no_reference`` (ff_hot). Listed under ``vbat_reference``.
+   * - C2
+     - One drive correction lands 46.4 to 47.1 mA at 50 mA and far off at 5 mA.
+     - high
+     - Fixed at 50 mA by the bench's amplitude loop. At 5 mA the runs still miss the 5%.
+     - Rows ``charge_current_50ma`` (met at every corner) and ``charge_current_5ma`` (listed).
+   * - C3
+     - The RCC offset exceeds the switch drop at 5 mA.
+     - high
+     - Holds. Not fixed yet.
+     - ``single_pulse`` and ``receive_light_stretch`` at 5 mA, listed.
+   * - C4
+     - The adiode bench feeds ideal bias and an ideal other leg, and passes where the receiver
+       fails.
+     - high
+     - Holds. Not fixed yet.
+     - Listed under ``adiode_bench_real_legs``.
+   * - C5
+     - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
+     - medium
+     - Holds. Not fixed yet.
+     - Listed under ``junction_areas``.
+   * - C6
+     - The start-up figures clip times before the end of a 50 us ramp to 0.
+     - medium
+     - Holds. Not fixed yet.
+     - Listed under ``startup_unclipped``.
+   * - C7
+     - Overlap and dead time are read 1.0 V from each rail, and fast cold at 4.2 V is never run.
+     - medium
+     - Holds. Not fixed yet.
+     - Listed under ``crossing_runs``.
+   * - C8
+     - pd's PD pull-up sits ahead of the ammeter, and modes presets its figures to passing
+       values.
+     - low
+     - Holds. Not fixed yet.
+     - Listed under ``bench_presets``.
+   * - C9
+     - The sign-off run cost 318 CPU-minutes and cannot land on 2 cores.
+     - high
+     - Every whole-circuit run was shortened: rx 3.07 us with the drive regulated from the start,
+       tx 2.2 us, wake 4 us, release 6 us, cold start on 100 nF, and every ``save`` follows the
+       last ``reset``.
+     - ``doc/bench_times.rst``.
+   * - A1 to A5
+     - The coarse trip, the reference hand-over, the transmit limit's threshold and FORCE gating
+       on one leg's PMOS.
+     - high to medium
+     - Parts of the plan not built yet.
+     - Listed under ``vbat_reference``, ``eoc_late_reference``, ``transmit_current_limit`` and
+       ``force_gated_by_pmos``.
+

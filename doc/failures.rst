@@ -38,9 +38,31 @@ transmitting bridge's two switches, which the phasor solution includes.
 **One drive correction misses the charge current.** The first correction scaled the drive by the
 phasor's incremental slope and landed 5.0% above 50 mA at tt; the second assumed the charge current
 proportional to the secondary's EMF less 0.78 of the rectifier's square-wave fundamental and landed
-5.8 to 7.2% below it at every corner (rx, CI run). The charge current is not linear in the drive near
-that point, and the link still beats a little after 3 us. The receive rows are not measured until a
-correction lands within 5%; this is still open and listed.
+5.8 to 7.2% below it at every corner (rx, CI run). The charge current moves 3 to 4% for 1% of drive
+at 50 mA, so no open-loop step lands reliably. The rx bench now regulates the primary amplitude on
+the filtered charge current with an integrator, as a transmitter's power control would, and freezes
+it 1.6 us into the run, before the 10 measured cycles. The phasor's rectifier model was refitted at
+the same time (a back EMF of 0.96 of the square wave's fundamental plus 4.4 Ohm), so the loop starts
+within 1% of its final drive. At 50 mA the runs land at 49.6 to 50.2 mA at every corner (rx,
+schematic, `signoff sim` at each corner).
+
+**Receiver alternates between two states at ff_hot.** At ff_hot and 3.7 V the receiver
+rectifies well for a few cycles (93%, gate pulses of about 60 ns) and then for about 0.7 us gives
+only the 16 ns minimum on-time in each half cycle, with the body diodes carrying the rest (82%).
+The comparator lets go at the end of the minimum on-time although the switch drop is about 30 mV,
+so its trip point moves with its state. With the amplitude loop the charge current swings between
+25 and 69 mA and the 3.7 V run measures 30.3 mA; a loop that starts at 0.5 us measured 28.5 mA,
+and one at half the gain 42.0 mA (rx, ff_hot, schematic). The 4.2 V run at 50 mA lands at
+50.2 mA. This is still open and listed.
+
+**End-of-charge run started inside the hysteresis band.** With the battery at 4.10 V at t = 0,
+between the 4.05 V falling and the 4.20 V rising trips, the operating point could leave EOC high,
+and the shortened release run found EOC rising 0 times (release, tt). The run now starts at 4.00 V,
+below both trips.
+
+**A stop condition on an unsaved vector.** The cold start's stop on the trip timer named a node that
+was not in the save list, and every time point printed an error that voided the run. The node is
+now saved.
 
 **Whole-circuit runs were too slow.** With a 100 ps maximum step the receiver took 14 minutes for
 6 us (tt). A 1 ns maximum step, with the simulator's own step control at the edges, and the KLU
@@ -85,6 +107,15 @@ the bias current and a 0.8 pF MIM capacitor on the gate bias fixed it.
 was 9.7 ns late and the reverse charge 4.2%. The branches now run at 12.5 uA with the limiter at
 2.4 times that.
 
+**Comparator rework not adopted.** A faster comparator (narrower second stage, extra tail current
+while on, a poly-RC turn-on filter and minimum on-time, the hard-off state taken from the offset
+latch) met the 7 ns delay at the slow corners (6.8 ns at ss_hot) and gave 94 to 95.3% at 50 mA with
+0.01 to 0.8% reverse charge. At ss_cold it misses whole gate pulses: as the turn-on filter releases
+the output, the offset latch flips to its set state although the gate is still low, and the output
+stays blocked for the half cycle (rx, ss_cold, schematic, with the latch nodes saved). Doubling the
+latch devices and loading its nodes did not stop it. The misses restarted the active start of the
+cold start at 3.2 V, above the 3.0 V that the first cut meets, so the rework was set aside.
+
 **Turn-off delay over budget.** The comparator's delay is 8.9 to 9.8 ns against the 7 ns budget
 (adiode, all corners). The offset of 9 to 13 mV leads by 5 to 7 ns, so the block bench's lateness
 is 2 to 3 ns, but the whole receiver turns off 4.9 ns late and returns 3.0% (rx, tt, 50 mA). This
@@ -92,7 +123,10 @@ is still open and listed.
 
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
 AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
-a cycle with battery current spikes of -200 mA (rx, tt). This is still open and listed.
+a cycle with battery current spikes of -200 mA (rx, tt). With the amplitude loop the 5 mA runs
+measure 3.8 to 4.6 mA, outside the bench's 5%, because the charge current moves about 24% for 1% of
+drive there and the pulses still come and go (rx, every corner, schematic). This is still open and
+listed.
 
 Gate drivers and mode control
 -----------------------------

@@ -6,14 +6,19 @@ from belcoil import link
 
 
 def test_rectifier_load():
-    assert link.rectifier_load(3.7, 0.05, 1.0) == pytest.approx(8 * 3.7 / (math.pi ** 2 * 0.05))
+    # back EMF 0.96 * 4 * 3.7 / pi = 4.522 V over a 78.54 mA peak, plus 4.4 Ohm
+    assert link.rectifier_load(3.7, 0.05) == pytest.approx(4.4 + 4.5222 / 0.078540, rel=1e-4)
+    # the back EMF weighs ten times more at a tenth of the current
+    assert link.rectifier_load(3.7, 0.005) - 4.4 == pytest.approx(10 * (link.rectifier_load(3.7, 0.05) - 4.4))
     with pytest.raises(ValueError):
-        link.rectifier_load(3.7, 0.0, 0.9)
+        link.rectifier_load(3.7, 0.0)
+    with pytest.raises(ValueError):
+        link.rectifier_load(-3.7, 0.05)
 
 
 def test_solution_at_resonance():
     resonance = 1 / (2 * math.pi * math.sqrt(link.INDUCTANCE * link.CAPACITANCE))
-    drive = link.solve(3.7, 0.05, 1.0, resonance)
+    drive = link.solve(3.7, 0.05, resonance)
     omega_m = 2 * math.pi * resonance * link.COUPLING * link.INDUCTANCE
     r2 = link.RESISTANCE + drive.load
     current = math.pi / 2 * 0.05
@@ -26,9 +31,9 @@ def test_solution_at_resonance():
 def test_solution_detuned_link():
     drive = link.solve(3.7, 0.05)
     assert link.reactance() == pytest.approx(0.3818, abs=1e-3)
-    assert drive.load == pytest.approx(66.65, abs=0.01)
-    assert abs(drive.primary) == pytest.approx(0.7352, abs=1e-3)
-    assert abs(drive.source) == pytest.approx(2.0879, abs=1e-3)
+    assert drive.load == pytest.approx(61.98, abs=0.01)
+    assert abs(drive.primary) == pytest.approx(0.6841, abs=1e-3)
+    assert abs(drive.source) == pytest.approx(1.9812, abs=1e-3)
 
 
 def test_charge_current_inverts_solution():
@@ -41,15 +46,3 @@ def test_capacitor_voltage_lags_current():
     voltage = link.capacitor_voltage(1.0)
     assert link.phase_degrees(voltage) == pytest.approx(-90)
     assert abs(voltage) == pytest.approx(1 / (2 * math.pi * 6.78e6 * 1e-9))
-
-
-def test_zero_scale_at_the_back_emf():
-    # open-circuit EMF of the secondary at the zero scale equals 0.78 of 4 VBAT / pi
-    drive = link.solve(3.7, 0.05)
-    scale = link.zero_scale(3.7, 0.05)
-    omega_m = 2 * math.pi * link.FREQUENCY * link.COUPLING * link.INDUCTANCE
-    primary = abs(complex(link.RESISTANCE + link.SOURCE_RESISTANCE, link.reactance()))
-    emf = omega_m * scale * abs(drive.source) / primary
-    assert emf == pytest.approx(0.78 * 4 / math.pi * 3.7, rel=1e-9)
-    assert 0.45 < scale < 0.55
-    assert link.zero_scale(3.7, 0.005) > scale

@@ -43,6 +43,18 @@ def test_receiver_charge_off_target_fails(tmp_path):
         post.receiver(str(tmp_path))
 
 
+def test_receiver_charge_below_target_fails(tmp_path):
+    write_receiver(tmp_path, 0.045, 0.05)
+    with pytest.raises(post.MeasurementError, match="10.0% from 50.00 mA"):
+        post.receiver(str(tmp_path))
+
+
+def test_receiver_charge_within_tolerance(tmp_path):
+    write_receiver(tmp_path, 0.048, 0.05)
+    figures = post.receiver(str(tmp_path))
+    assert figures["charge_ma"] == pytest.approx(48, rel=1e-3)
+
+
 def test_receiver_garbled_table_fails(tmp_path, capsys):
     (tmp_path / "rx.dat").write_text("time pin\n0 1\n1e-9 oops\n")
     assert post.main(["rx", "--folder", str(tmp_path)]) == 1

@@ -14,15 +14,30 @@ def make_run(root, bench, point, minutes):
     os.utime(folder / "run.log", (1000 + 60 * minutes, 1000 + 60 * minutes))
 
 
-def test_slowest_run_of_each_bench(tmp_path):
+def test_bench_sums_and_slowest_run(tmp_path):
     make_run(tmp_path, "rx", "tt_vdd_3.7", 7.0)
     make_run(tmp_path, "rx", "ss_cold_vdd_3.7", 9.5)
     make_run(tmp_path, "eoc", "tt_sample_1", 0.1)
     found = times.run_times(str(tmp_path))
     assert found["rx"]["ss_cold_vdd_3.7"] == pytest.approx(9.5)
     text = times.table(found)
-    assert "ss_cold_vdd_3.7" in text and "9.5" in text
+    rx = next(line for line in text.splitlines() if line.startswith("rx"))
+    assert rx.split() == ["rx", "2", "16.5", "ss_cold_vdd_3.7", "9.5"]
+    total = next(line for line in text.splitlines() if line.startswith("total"))
+    assert total.split() == ["total", "3", "16.6"]
     assert text.index("eoc") < text.index("rx")
+
+
+def test_slowest_run_in_either_order(tmp_path):
+    make_run(tmp_path, "tx", "ff_hot", 2.0)
+    make_run(tmp_path, "tx", "ss_cold", 1.0)
+    text = times.table(times.run_times(str(tmp_path)))
+    assert "ff_hot" in text and "ss_cold" not in text
+
+
+def test_log_older_than_command_fails(tmp_path):
+    make_run(tmp_path, "rx", "tt", -1.0)
+    assert times.main([str(tmp_path)]) == 1
 
 
 def test_missing_folder_fails(tmp_path):
