@@ -27,7 +27,7 @@ VFREQ freq 0 {fdrive}
 * TRIP TIMER
 * rises 1 V for every microsecond that EOC is high
 BTRIP 0 tripped I = 1u*(v(eoc) > 1.5)
-CTRIP tripped 0 1u
+CTRIP tripped 0 1p
 RTRIP tripped 0 1g
 
 .options klu

@@ -62,7 +62,8 @@ below both trips.
 
 **A stop condition on an unsaved vector.** The cold start's stop on the trip timer named a node that
 was not in the save list, and every time point printed an error that voided the run. The node is
-now saved.
+now saved. The timer's first capacitor was also a million times too large, so the run with VREF at
+0 V went on to the end of the transient; it now stops 1 us after the trip (coldstart, ff_hot).
 
 **Whole-circuit runs were too slow.** With a 100 ps maximum step the receiver took 14 minutes for
 6 us (tt). A 1 ns maximum step, with the simulator's own step control at the edges, and the KLU
