@@ -38,7 +38,7 @@ RULE = "=========  ====  ========  ===================================  ======="
 
 def table(times):
     lines = [RULE,
-             "Bench      Runs  Minutes   Slowest run                          Minutes",
+             "Bench      Runs  Total     Slowest run                          Minutes",
              RULE]
     total = 0.0
     for bench, points in sorted(times.items()):

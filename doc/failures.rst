@@ -110,8 +110,9 @@ was 9.7 ns late and the reverse charge 4.2%. The branches now run at 12.5 uA wit
 
 **Comparator rework not adopted.** A faster comparator (narrower second stage, extra tail current
 while on, a poly-RC turn-on filter and minimum on-time, the hard-off state taken from the offset
-latch) met the 7 ns delay at the slow corners (6.8 ns at ss_hot) and gave 94 to 95.3% at 50 mA with
-0.01 to 0.8% reverse charge. At ss_cold it misses whole gate pulses: as the turn-on filter releases
+latch) met the 7 ns delay at the slow corners (6.8 ns at ss_hot, adiode) and gave 94 to 95.3% at
+50 mA with 0.01 to 0.8% reverse charge (rx, tt, ss_cold and ff_hot), each from `signoff sim` at one
+corner on the schematic. At ss_cold it misses whole gate pulses: as the turn-on filter releases
 the output, the offset latch flips to its set state although the gate is still low, and the output
 stays blocked for the half cycle (rx, ss_cold, schematic, with the latch nodes saved). Doubling the
 latch devices and loading its nodes did not stop it. The misses restarted the active start of the
