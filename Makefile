@@ -9,13 +9,35 @@ ICHARGE ?=
 JOBS ?= $(shell nproc)
 
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
-BENCHES := rx tx wake eoc pd bias startup coldstart release adiode driver modes
+BENCHES := tx wake eoc pd bias startup coldstart release adiode driver modes
 
-.PHONY: $(BENCHES) layout pex model charge-curve test check
+.PHONY: rx $(BENCHES) crossings layout pex model charge-curve test check
 
 # BENCHES
+# rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
+# given. Both are always passed, because the rows name points of their own.
+CORNER_VDD = $(shell python3 -c 'import tomllib; print(next((c["vdd"] for c in tomllib.load(open("signoff/belcoil.limits.toml", "rb"))["corner"] if c["name"] == "$(CORNER)"), ""))')
+RXAT = --at vdd=$(or $(VBAT),$(CORNER_VDD)) --at icharge=$(or $(ICHARGE),0.05) $(if $(TEMP),--at temp=$(TEMP))
+
+rx:
+	$(if $(or $(VBAT),$(CORNER_VDD)),,$(error no corner $(CORNER) in signoff/belcoil.limits.toml))
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) rx --corner $(CORNER) -j 1 $(RXAT); \
+	status=$$?; echo "make rx: $$(( $$(date +%s) - start )) s"; exit $$status
+
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 $(AT)
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 $(AT); \
+	status=$$?; echo "make $@: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench at the crossings that the sign-off corners leave
+# out, once, outside CI. doc/crossings.rst records the result.
+crossings:
+	mkdir -p build/crossings
+	python3 -m belcoil.crossings $(CONFIG) signoff/belcoil.limits.toml build/crossings/crossings.toml
+	@signoff run build/crossings/crossings.toml -j $(JOBS) > build/crossings/run.log 2>&1; \
+	status=$$?; cat build/crossings/run.log; exit $$status
 
 # NOT BUILT YET
 layout pex model charge-curve:

@@ -7,6 +7,12 @@ from belcoil.waveform import MeasurementError, average, crossings, uniform
 # Grid for products of waveforms with gate windows
 STEP = 10e-12
 
+# Gate drive taken as on, from the source's rail. Both levels pass about
+# 15 nA/um at ff_hot (l = 0.5 um), where the thresholds at 1 uA/um are
+# 0.76 V for the NMOS and 0.97 V for the PMOS.
+ON_LEVEL = 0.5
+ON_LEVEL_P = 0.65
+
 
 def efficiency_pct(time, power_in, power_out, start, stop):
     """Output power over input power, each averaged over the same window."""
@@ -50,6 +56,9 @@ def reverse_pct(time, forward_current, gate, threshold, windows):
     """Worst share of reverse to forward charge over the windows, in percent."""
     worst = None
     for window in windows:
+        _, drive = uniform(time, gate, window[0], window[1], STEP)
+        if not np.any(drive > threshold):
+            raise MeasurementError(f"the gate is never on in the half cycle from {window[0]:g} s")
         forward, reverse = diode_charge(time, forward_current, gate, threshold, window)
         if forward <= 0:
             raise MeasurementError(f"no forward charge from {window[0]:g} s")
@@ -103,20 +112,22 @@ def settle_time(time, values, final, tolerance, start):
     return float(time[last_out[-1] + 1] - start)
 
 
-def dead_times(time, gate_n, gate_p, vbat, start, stop, margin=1.0):
+def dead_times(time, gate_n, gate_p, vbat, start, stop, margin=ON_LEVEL, margin_p=ON_LEVEL_P):
     """Dead times of one leg, each off edge paired with the nearest on edge of the other switch.
 
-    The NMOS is on above margin, the PMOS below vbat - margin. Negative is overlap.
+    The NMOS is on above margin, the PMOS below vbat - margin_p. Negative is overlap.
     """
     n_on = crossings(time, gate_n, margin, "rise")
     n_off = crossings(time, gate_n, margin, "fall")
-    p_on = crossings(time, gate_p, vbat - margin, "fall")
-    p_off = crossings(time, gate_p, vbat - margin, "rise")
+    p_on = crossings(time, gate_p, vbat - margin_p, "fall")
+    p_off = crossings(time, gate_p, vbat - margin_p, "rise")
     result = []
     for offs, ons in ((n_off, p_on), (p_off, n_on)):
         if len(ons) == 0:
             raise MeasurementError("a switch never turns on")
-        for edge in offs[(offs >= start) & (offs <= stop)]:
+        # an edge with no on edge on both sides is cut by the data's ends
+        inside = (offs >= start) & (offs <= stop) & (offs > ons[0]) & (offs < ons[-1])
+        for edge in offs[inside]:
             nearest = ons[np.argmin(np.abs(ons - edge))]
             result.append(float(nearest - edge))
     if not result:
@@ -151,10 +162,19 @@ def active_start(time, gate1, gate2, level, windows1, windows2, sustain=4):
     return first[1]
 
 
-def overlap_time(time, gate_n, gate_p, vbat, start, stop, margin=1.0):
-    """Time for which the NMOS and the PMOS of one leg are both on."""
+def overlap_time(time, gate_n, gate_p, vbat, start, stop, margin=ON_LEVEL, margin_p=ON_LEVEL_P):
+    """Time for which the NMOS and the PMOS of one leg are both on.
+
+    A switch that never turns on in the window cannot show an overlap, so it fails.
+    """
     grid, drive_n = uniform(time, gate_n, start, stop, STEP)
     _, drive_p = uniform(time, gate_p, start, stop, STEP)
     _, supply = uniform(time, vbat, start, stop, STEP)
-    both = (drive_n > margin) & (drive_p < supply - margin)
+    n_on = drive_n > margin
+    p_on = drive_p < supply - margin_p
+    if not np.any(n_on):
+        raise MeasurementError("the NMOS never turns on in the window")
+    if not np.any(p_on):
+        raise MeasurementError("the PMOS never turns on in the window")
+    both = n_on & p_on
     return float(np.count_nonzero(both[:-1]) * (grid[1] - grid[0]))

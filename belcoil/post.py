@@ -10,7 +10,7 @@ from belcoil import measure
 from belcoil.waveform import MeasurementError, average, last_cycles, read_table
 
 # NMOS gate level taken as conducting, below the g5v0d10v5 threshold at every corner
-GATE_ON = 0.7
+GATE_ON = measure.ON_LEVEL
 
 # Charge current tolerance of the receiver benches
 CHARGE_TOLERANCE = 0.05
@@ -42,9 +42,14 @@ def receiver(folder):
     icoil = table["icoil"]
     windows1 = measure.half_cycles(time, icoil, start, stop, "fall")
     windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
-    figures["reverse_pct"] = max(
-        measure.reverse_pct(time, icoil, table["gate1"], GATE_ON, windows1),
-        measure.reverse_pct(time, -icoil, table["gate2"], GATE_ON, windows2))
+    # A half cycle with no gate pulse leaves the reverse charge undefined, so
+    # the figure is left out and its row fails.
+    try:
+        figures["reverse_pct"] = max(
+            measure.reverse_pct(time, icoil, table["gate1"], GATE_ON, windows1),
+            measure.reverse_pct(time, -icoil, table["gate2"], GATE_ON, windows2))
+    except MeasurementError as error:
+        print(f"note: no reverse charge: {error}", file=sys.stderr)
     figures["battery_reverse_pct"] = measure.returned_pct(time, table["iout"], start, stop)
 
     level = average(time, table["vbat"], start, stop) / 2

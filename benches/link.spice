@@ -33,12 +33,14 @@
 * through the operating point, and in series with it a source stands for the
 * difference between the loop voltage at the operating point and the
 * capacitor's steady-state voltage. Both step to zero in the first 100 ps,
-* so the tank starts on its steady-state orbit. The loop voltage of the
-* secondary depends on the rectifier's state, so the deck reads the coil
-* terminals' difference (vcoilop) from an operating point first. With
+* so the tank starts on its steady-state orbit. At t = 0 the coil current
+* is at its peak through one NMOS and the opposite PMOS, about 1 Ohm in
+* all, which sets the coil terminals' difference (vcoilop); a bench that
+* starts in another state measures it from an operating point. With
 * steady = 0 the link starts at rest. The 1 GOhm across each capacitor
 * keeps the operating-point matrix regular with num_threads set.
-.param vcoilop={-steady*vdd}
+.param rbridge=1.0 vstart={vdd}
+.param vcoilop={-steady*(vstart+i2pk*rbridge)}
 .param i1start={steady*i1re} i2start={steady*i2pk}
 .param vc1={steady*i1im/(wdrive*ccoil)}
 .param vdc1={drive*vsre-r1*i1start-vc1}

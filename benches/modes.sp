@@ -116,12 +116,23 @@ let low2 = -1
 meas tran low1 when v(GN1)=1.0 fall=1 from=1.8u to=2.3u
 meas tran low2 when v(GN2)=1.0 fall=1 from=1.8u to=2.3u
 
-* SHOOT-THROUGH: time with both switches of a leg above threshold
-let on1 = (v(GN1) gt 1.0) * (v(GP1) lt (v(VBAT) - 1.0))
-let on2 = (v(GN2) gt 1.0) * (v(GP2) lt (v(VBAT) - 1.0))
+* SHOOT-THROUGH: time with both switches of a leg on
+* A switch counts as on at about 15 nA/um at ff_hot: 0.5 V from its rail
+* for the NMOS and 0.65 V for the PMOS, whose thresholds there are 0.76 V
+* and 0.97 V. Each PMOS must have switched, or the figure keeps its
+* failing preset.
+let on1 = (v(GN1) gt 0.5) * (v(GP1) lt (v(VBAT) - 0.65))
+let on2 = (v(GN2) gt 0.5) * (v(GP2) lt (v(VBAT) - 0.65))
 let both = on1 + on2
-let overlap = -1
-meas tran overlap integ both from=0 to=3.6u
+let overlap = 1
+let gp1_low = 99
+let gp2_low = 99
+meas tran gp1_low min v(GP1) from=2.4u to=3.1u
+meas tran gp2_low min v(GP2) from=2.4u to=3.1u
+let vlast = v(VBAT)[length(v(VBAT))-1]
+if (gp1_low lt (vlast - 0.65)) and (gp2_low lt (vlast - 0.65))
+  meas tran overlap integ both from=0 to=3.6u
+end
 
 let hold_lead_ns = 1e9 * min(min(force_eoc - hold_eoc, force_up - hold_up), min(force_down - hold_down, force_park - hold_park))
 let release_gap_ns = 1e9 * min(min(drop_eoc - free_eoc, drop_up - free_up), min(drop_down - free_down, drop_park - free_park))
@@ -148,8 +159,8 @@ alter @VBAT[pwl] = [ 0 $&vb 1u $&vb ]
 alter @VMODE[pwl] = [ 0 $&vb 1u $&vb ]
 alter @VPD[pwl] = [ 0 $&vb 1u $&vb ]
 tran 5n 50n
-let imode = 1
-let ipd = 1
+let imode = -1
+let ipd = -1
 meas tran imode avg i(VMODE) from=20n to=50n
 meas tran ipd avg i(VPD) from=20n to=50n
 let pulldown_ua = -1e6 * (imode + ipd)

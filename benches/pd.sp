@@ -8,8 +8,8 @@ CDECOUPLE vbat 0 1u
 VIN vbat vbat_pin 0
 
 * HOST PINS
-* PD held at the battery, so the pull-down current is counted
-RPD vbat pd 1k
+* PD held at the battery pin, after the ammeter, so the pull-down current is counted
+RPD vbat_pin pd 1k
 VLOW low 0 0
 RMODE low mode 1k
 RCLK low clk 1k

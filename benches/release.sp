@@ -24,6 +24,20 @@ CEOC eoc 0 0.1p
 
 VFREQ freq 0 {fdrive}
 
+* the battery starts at 4.00 V, whatever the corner's
+.param vstart=4.00
+
+* STARTING STATE
+* The coil current starts at its peak out of AC1, through MN1 and the PMOS
+* of the other leg, with the comparators enabled. The latches are set to
+* match. Without them the operating point fails gmin and source stepping
+* and falls back to a transient one, which leaves them in arbitrary states.
+.ic v(xdut.gn1)=4.00 v(xdut.gn2)=0 v(xdut.xmode.seen)=4.00 v(xdut.xmode.seenb)=0
++ v(xdut.xdiode1.xcmp.offq)=0 v(xdut.xdiode1.xcmp.offb)=4.00
++ v(xdut.xdiode1.xcmp.rccq)=4.00 v(xdut.xdiode1.xcmp.rccb)=0
++ v(xdut.xdiode2.xcmp.offq)=0 v(xdut.xdiode2.xcmp.offb)=4.00
++ v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)=4.00
+
 .options klu
 .tran 1n 6u 0 1n
 
@@ -32,13 +46,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* LINK OPERATING POINT
-op
-let vcoil = v(ac1) - v(ac2)
-alterparam vcoilop = $&vcoil
-reset
-
-* The save list is lost at reset, so it follows it.
 save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(eoc) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(freq)
 run
 let icoil = i(vi)

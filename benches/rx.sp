@@ -35,6 +35,17 @@ BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > 1p)*(time < 
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 
+* STARTING STATE
+* The coil current starts at its peak out of AC1, through MN1 and the PMOS
+* of the other leg, with the comparators enabled. The latches are set to
+* match. Without them the operating point fails gmin and source stepping
+* and falls back to a transient one, which leaves them in arbitrary states.
+.ic v(xdut.gn1)={vdd} v(xdut.gn2)=0 v(xdut.xmode.seen)={vdd} v(xdut.xmode.seenb)=0
++ v(xdut.xdiode1.xcmp.offq)=0 v(xdut.xdiode1.xcmp.offb)={vdd}
++ v(xdut.xdiode1.xcmp.rccq)={vdd} v(xdut.xdiode1.xcmp.rccb)=0
++ v(xdut.xdiode2.xcmp.offq)=0 v(xdut.xdiode2.xcmp.offb)={vdd}
++ v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)={vdd}
+
 .options klu
 
 .control
@@ -42,13 +53,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* LINK OPERATING POINT
-op
-let vcoil = v(ac1) - v(ac2)
-alterparam vcoilop = $&vcoil
-reset
-
-* The save list is lost at reset, so it follows it.
 save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
 tran 1n 3.0749u 0 1n
 

@@ -1,14 +1,15 @@
 bias reference start-up from a battery ramp, then an enable restart
 
 * BATTERY
-* 0 V to the corner voltage in 50 us, 50 mOhm and 1 uF
-VBATT SUPPLY 0 PWL(0 0 50u {vdd})
+* 0 V to the corner voltage at 1 V/us, twice the cold start's slope on 100 nF,
+* 50 mOhm and 1 uF
+VBATT SUPPLY 0 PWL(0 0 {vdd*1u} {vdd})
 RBATT SUPPLY VBAT 50m
 CBATT VBAT 0 1u
 
 * ENABLE
-* follows the battery as RX does, then steps low for 20 us
-VEN ENSRC 0 PWL(0 0 50u {vdd} 80u {vdd} 80.01u 0 100u 0 100.01u {vdd})
+* follows the battery as RX does, then steps low for 10 us
+VEN ENSRC 0 PWL(0 0 {vdd*1u} {vdd} 20u {vdd} 20.01u 0 30u 0 30.01u {vdd})
 REN ENSRC EN 10k
 
 * REFERENCE
@@ -30,66 +31,57 @@ XL3 L3 L3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 .control
 set num_threads=1
 save v(VBAT) v(BIASOK) i(VA1) i(VA2) i(VA3) i(VOWN)
-tran 20n 110u 0 50n
+tran 20n 40u 0 50n
 let i1 = -i(VA1)
 let i2 = -i(VA2)
 let i3 = -i(VA3)
 let iown = i(VOWN)
 
 * FINAL VALUES
-meas tran f1 avg i1 from=77u to=79u
-meas tran f2 avg i2 from=77u to=79u
-meas tran f3 avg i3 from=77u to=79u
-meas tran fown avg iown from=77u to=79u
-meas tran foff avg iown from=98u to=99.9u
+meas tran f1 avg i1 from=17u to=19u
+meas tran f2 avg i2 from=17u to=19u
+meas tran f3 avg i3 from=17u to=19u
+meas tran fown avg iown from=17u to=19u
+meas tran foff avg iown from=28u to=29.9u
 
-* SETTLING AFTER THE RAMP
+* SETTLING AFTER VBAT CROSSES 2.0 V
+* Times count from the crossing and are not clipped, so a reference that
+* is active before 2.0 V reads negative.
 let e1 = abs(i1/f1 - 1)
 let e2 = abs(i2/f2 - 1)
 let e3 = abs(i3/f3 - 1)
 let emax = e1 * (e1 ge e2) + e2 * (e2 gt e1)
 let emax = emax * (emax ge e3) + e3 * (e3 gt emax)
 let okd = v(BIASOK) - 0.5 * v(VBAT)
-let ts = 1
-let tok = 1
-let tv = 1
-let th = 1
-let tr = 1
-let iv = 0
+let ts = 999u
+let tok = 999u
+let tv = 0
+let th = 999u
+let tr = 999u
 let okend = -1
-meas tran ts when emax=0.02 fall=last from=0 to=79u
-meas tran tok when okd=0 rise=last from=0 to=79u
-meas tran okend find okd at=79u
+meas tran tv when v(VBAT)=2.0 rise=1
+meas tran ts when emax=0.02 fall=last from=0 to=19u
+meas tran tok when okd=0 rise=last from=0 to=19u
+meas tran okend find okd at=19u
 let settle = ts
 if tok gt ts
   let settle = tok
 end
-let settle = (settle - 50u) * 1e6
-if settle lt 0
-  let settle = 0
-end
+let settle = (settle - tv) * 1e6
 if okend lt 0
   let settle = 999
 end
 
-* ACTIVE AFTER 2.0 V
-meas tran tv when v(VBAT)=2.0 rise=1
-meas tran iv find i1 when v(VBAT)=2.0 rise=1
-meas tran th when i1=0.5*f1 rise=1 from=0 to=79u
+* ACTIVE: HALF THE FINAL CURRENT
+meas tran th when i1=0.5*f1 rise=1 from=0 to=19u
 let active = (th - tv) * 1e6
-if active lt 0
-  let active = 0
-end
-if iv gt 0.5*f1
-  let active = 0
-end
 
 * RESTART AFTER ENABLE
-meas tran tr when e1=0.02 fall=last from=100u to=110u
-let restart = (tr - 100u) * 1e6
-let tb = 1
-meas tran tb when okd=0 rise=1 from=100u to=110u
-let okdelay = (tb - 100u) * 1e6
+meas tran tr when e1=0.02 fall=last from=30u to=40u
+let restart = (tr - 30u) * 1e6
+let tb = 999u
+meas tran tb when okd=0 rise=1 from=30u to=40u
+let okdelay = (tb - 30u) * 1e6
 
 let ibias = fown * 1e6
 let ioff = foff * 1e9

@@ -133,15 +133,19 @@ XSD DOWN DOWNOFF VBAT GND gd_inv wp=1 wn=4                $ skewed, trips near 1
 * pull-up path: transmit with PH low, or HOLD, each once the pull-down is seen off
 XNU TXEN PHB DOWNOFF AWAYB VBAT GND gd_nand3 wp=4 wn=6    $ fan-out 4
 XHU HOLD DOWNOFF HELDB VBAT GND gd_nand2 wp=4 wn=4        $ fan-out 4
-XU1 HELDB AWAYB UPN VBAT GND gd_nand2 wp=20 wn=20         $ fan-out 4 into the gate buffer
-XU2 UPN UPB VBAT GND gd_inv wp=120 wn=40 nfp=12 nfn=4     $ 1.2 pF gate of the pull-up in under 1 ns
+XU1 HELDB AWAYB UPN VBAT GND gd_nand2 wp=32 wn=32         $ fan-out 4 into the gate buffer
+XU2 UPN UPB VBAT GND gd_inv wp=200 wn=66 nfp=20 nfn=6     $ 2 pF gate of the pull-up in under 1 ns
 XSU UPB UPOFFB VBAT GND gd_inv wp=8 wn=0.42 lenn=1        $ skewed, trips near VBAT - 1.2 V
 XSV UPOFFB UPOFF VBAT GND gd_inv wp=2 wn=1                $ one NAND input
 
 * output stage
 * In receive both halves are steered off through the paths above, with no series
 * device in the stack.
-XMU GP UPB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=174 as=174 pd=70 ps=70 $ 22 pF up through 1 V in about 1 ns at 3.0 V
+* The pull-up holds GP while HOLD is high and the NMOS of the leg is forced
+* on under a driven coil: the AC node then falls by about 5 V in 0.25 ns and
+* pulls GP down through the power PMOS's gate-drain overlap. At 600 um it
+* let GP dip 0.69 V below VBAT.
+XMU GP UPB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=290 as=290 pd=117 ps=117 $ holds GP within 0.45 V of VBAT through the forced turn-on
 XMD GP DOWN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=87 as=87 pd=35 ps=35 $ 22 pF down through 1 V in about 1 ns at 3.0 V
 
 * coupling switch enable

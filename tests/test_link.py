@@ -46,3 +46,15 @@ def test_capacitor_voltage_lags_current():
     voltage = link.capacitor_voltage(1.0)
     assert link.phase_degrees(voltage) == pytest.approx(-90)
     assert abs(voltage) == pytest.approx(1 / (2 * math.pi * 6.78e6 * 1e-9))
+
+
+def test_detuning_sign():
+    # above resonance the series tank is inductive, below it capacitive
+    resonance = 1 / (2 * math.pi * math.sqrt(link.INDUCTANCE * link.CAPACITANCE))
+    assert link.reactance(1.01 * resonance) > 0
+    assert link.reactance(0.99 * resonance) < 0
+    # the primary current leads the secondary by more than 90 degrees above resonance
+    above = link.solve(3.7, 0.05, 1.01 * resonance)
+    below = link.solve(3.7, 0.05, 0.99 * resonance)
+    assert link.phase_degrees(above.primary) > 90
+    assert link.phase_degrees(below.primary) < 90

@@ -24,6 +24,16 @@ def test_efficiency_known_answer():
     assert measure.efficiency_pct(time, power_out, power_in, start, stop) == pytest.approx(133.33, abs=0.01)
 
 
+def test_efficiency_window_with_unrelated_powers():
+    time = grid()
+    # input constant, output only in the second half of the window
+    power_in = np.full_like(time, 0.2)
+    power_out = np.where(time > 2 * PERIOD, 0.3, 0.0)
+    assert measure.efficiency_pct(time, power_in, power_out, 0, 4 * PERIOD) == pytest.approx(75, abs=0.1)
+    assert measure.efficiency_pct(time, power_in, power_out, 2 * PERIOD, 4 * PERIOD) == pytest.approx(150, abs=0.1)
+    assert measure.efficiency_pct(time, power_in, power_out, 0, 2 * PERIOD) == pytest.approx(0, abs=0.1)
+
+
 def test_efficiency_needs_input_power():
     time = grid()
     with pytest.raises(MeasurementError):
@@ -75,8 +85,18 @@ def test_reverse_charge_picks_worst_in_both_orders():
 
 def test_reverse_charge_without_forward_fails():
     time = grid()
-    with pytest.raises(MeasurementError):
-        measure.reverse_pct(time, -np.ones_like(time), np.zeros_like(time), 0.7, [(0, PERIOD)])
+    with pytest.raises(MeasurementError, match="forward"):
+        measure.reverse_pct(time, -np.ones_like(time), np.full_like(time, 3.7), 0.7, [(0, PERIOD)])
+
+
+def test_reverse_charge_without_gate_on_fails():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    gate = late_gate(time, 6e-9)
+    gate[(time > PERIOD * 1.75) & (time < PERIOD * 2.75)] = 0.0
+    windows = [(PERIOD * 0.75, PERIOD * 1.75), (PERIOD * 1.75, PERIOD * 2.75)]
+    with pytest.raises(MeasurementError, match="never on"):
+        measure.reverse_pct(time, current, gate, 0.7, windows)
 
 
 def test_half_cycles_follow_direction():
@@ -183,4 +203,27 @@ def test_overlap_time():
     gate_p = np.where(time > 46e-9, 0.0, 3.7)
     vbat = np.full_like(time, 3.7)
     assert measure.overlap_time(time, gate_n, gate_p, vbat, 0, 100e-9) == pytest.approx(4e-9, abs=0.05e-9)
-    assert measure.overlap_time(time, gate_n, np.full_like(time, 3.7), vbat, 0, 100e-9) == 0
+    # PMOS on only after the NMOS is off
+    late_p = np.where(time > 60e-9, 0.0, 3.7)
+    assert measure.overlap_time(time, gate_n, late_p, vbat, 0, 100e-9) == 0
+
+
+def test_overlap_counts_from_the_on_level():
+    time = np.linspace(0, 100e-9, 10001)
+    vbat = np.full_like(time, 4.2)
+    # NMOS gate falls linearly from 4.2 V at 40 ns to 0 at 50 ns; PMOS on from 48 ns
+    gate_n = np.clip(4.2 - 0.42e9 * (time - 40e-9), 0, 4.2)
+    gate_p = np.where(time > 48e-9, 0.0, 4.2)
+    # on above 0.5 V, so until 48.81 ns
+    expected = (4.2 - 0.5) / 0.42e9 + 40e-9 - 48e-9
+    assert measure.overlap_time(time, gate_n, gate_p, vbat, 0, 100e-9) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_overlap_needs_both_switches_to_turn_on():
+    time = np.linspace(0, 100e-9, 10001)
+    vbat = np.full_like(time, 3.7)
+    gate_n = np.where(time < 50e-9, 3.7, 0.0)
+    with pytest.raises(MeasurementError, match="PMOS"):
+        measure.overlap_time(time, gate_n, np.full_like(time, 3.7), vbat, 0, 100e-9)
+    with pytest.raises(MeasurementError, match="NMOS"):
+        measure.overlap_time(time, np.zeros_like(time), np.zeros_like(time), vbat, 0, 100e-9)

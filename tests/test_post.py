@@ -55,6 +55,37 @@ def test_receiver_charge_within_tolerance(tmp_path):
     assert figures["charge_ma"] == pytest.approx(48, rel=1e-3)
 
 
+def test_receiver_worst_diode_in_both_orders(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05, lateness=4e-9)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = open(tmp_path / "rx.dat").readline().strip()
+    time = table[:, 0]
+    phase = time % PERIOD
+    late1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 + 8e-9), 3.7, 0.0)
+    late2 = np.where((phase > PERIOD / 2 + 1e-9) | (phase < 8e-9), 3.7, 0.0)
+    worst = 100 * (OMEGA * 8e-9 / 2) ** 2
+    for column, gate in ((5, late1), (6, late2)):
+        changed = table.copy()
+        changed[:, column] = gate
+        np.savetxt(tmp_path / "rx.dat", changed, header=names, comments="")
+        figures = post.receiver(str(tmp_path))
+        assert figures["reverse_pct"] == pytest.approx(worst, rel=0.05)
+
+
+def test_receiver_missed_pulse_leaves_out_reverse_charge(tmp_path, capsys):
+    write_receiver(tmp_path, 0.05, 0.05)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = open(tmp_path / "rx.dat").readline().strip()
+    time = table[:, 0]
+    # gate 1 silent for two late cycles, so one whole measured window has no pulse
+    table[(time > 8 * PERIOD) & (time < 10 * PERIOD), 5] = 0.0
+    np.savetxt(tmp_path / "rx.dat", table, header=names, comments="")
+    figures = post.receiver(str(tmp_path))
+    assert "reverse_pct" not in figures
+    assert figures["pulse_faults"] >= 1
+    assert "never on" in capsys.readouterr().err
+
+
 def test_receiver_garbled_table_fails(tmp_path, capsys):
     (tmp_path / "rx.dat").write_text("time pin\n0 1\n1e-9 oops\n")
     assert post.main(["rx", "--folder", str(tmp_path)]) == 1
@@ -87,11 +118,13 @@ def write_release(folder, trip_from, trip_to, active_from, stop=40 * PERIOD, ove
     icoil = 0.0785 * np.sin(OMEGA * time)
     eoc = np.where((time > trip_from) & (time < trip_to), 4.1, 0.0)
     gate1, gate2 = gate_pulses(time, active_from)
-    gatep1 = np.full_like(time, 4.1)
+    # each PMOS conducts with the NMOS of the other leg
+    gatep1 = np.where(gate2 > 0, 0.0, 4.1)
+    gatep2 = np.where(gate1 > 0, 0.0, 4.1)
     if overlap:
         gatep1[(time % PERIOD > 10e-9) & (time % PERIOD < 12e-9)] = 0.0
     iout = np.where(eoc > 0, 0.0, np.abs(icoil))
-    columns = [time, icoil, iout, eoc, gate1, gate2, gatep1, np.full_like(time, 4.1),
+    columns = [time, icoil, iout, eoc, gate1, gate2, gatep1, gatep2,
                np.full_like(time, 4.1), np.full_like(time, FREQUENCY)]
     names = "time icoil iout eoc gate1 gate2 gatep1 gatep2 vbat freq"
     np.savetxt(folder / "release.dat", np.column_stack(columns), header=names, comments="")
@@ -161,3 +194,78 @@ def test_release_double_pulse_in_last_cycles_is_a_fault(tmp_path):
     figures = post.release(str(tmp_path))
     assert figures["pulse_faults"] == 1
     assert figures["active_us"] == pytest.approx(1e6 * (5 * PERIOD + 1e-9), abs=0.01)
+
+
+def write_transmitter(folder, dead, efficiency=0.9, cycles=12):
+    time = np.linspace(0, cycles * PERIOD, cycles * 4000 + 1)
+    phase = time % PERIOD
+    half = PERIOD / 2
+    # leg 1: NMOS in the first half, PMOS in the second, dead time at each edge
+    gn1 = np.where((phase > dead) & (phase < half), 4.2, 0.0)
+    gp1 = np.where((phase > half + dead) & (phase < PERIOD), 0.0, 4.2)
+    gn2 = np.where(phase > half + dead, 4.2, 0.0)
+    gp2 = np.where((phase > dead) & (phase < half), 0.0, 4.2)
+    ptank = 0.35 + 0.1 * np.sin(2 * OMEGA * time)
+    pbat = np.full_like(time, 0.35 / efficiency)
+    columns = [time, pbat, ptank, gn1, gn2, gp1, gp2, np.full_like(time, 4.2), np.full_like(time, FREQUENCY)]
+    np.savetxt(folder / "tx.dat", np.column_stack(columns),
+               header="time pbat ptank gn1 gn2 gp1 gp2 vbat freq", comments="")
+
+
+def test_transmitter_figures(tmp_path):
+    write_transmitter(tmp_path, 3e-9)
+    figures = post.transmitter(str(tmp_path))
+    assert figures["efficiency_pct"] == pytest.approx(90, abs=0.05)
+    assert figures["output_mw"] == pytest.approx(350, rel=1e-3)
+    assert figures["dead_ns"] == pytest.approx(3, abs=0.02)
+    assert figures["dead_max_ns"] == pytest.approx(3, abs=0.02)
+
+
+def test_transmitter_overlap_is_negative_dead_time(tmp_path):
+    write_transmitter(tmp_path, 3e-9)
+    table = np.loadtxt(tmp_path / "tx.dat", skiprows=1)
+    names = open(tmp_path / "tx.dat").readline().strip()
+    phase = table[:, 0] % PERIOD
+    # the PMOS of leg 1 turns on 2 ns before its NMOS turns off
+    table[:, 5] = np.where((phase > PERIOD / 2 - 2e-9) & (phase < PERIOD), 0.0, 4.2)
+    np.savetxt(tmp_path / "tx.dat", table, header=names, comments="")
+    figures = post.transmitter(str(tmp_path))
+    assert figures["dead_ns"] == pytest.approx(-2, abs=0.02)
+    assert figures["dead_max_ns"] == pytest.approx(3, abs=0.02)
+
+
+def test_transmitter_without_battery_power_fails(tmp_path):
+    write_transmitter(tmp_path, 3e-9, efficiency=-0.9)
+    with pytest.raises(post.MeasurementError, match="battery power"):
+        post.transmitter(str(tmp_path))
+
+
+def write_wake(folder, release, active_from, stop=40 * PERIOD):
+    time = np.linspace(0, stop, int(stop / PERIOD) * 2000 + 1)
+    pd = np.where(time < release, 3.0, 0.0)
+    icoil = 0.0785 * np.sin(OMEGA * time)
+    gate1, gate2 = gate_pulses(time, active_from)
+    gatep1 = np.where(gate2 > 0, 0.0, 3.0)
+    gatep2 = np.where(gate1 > 0, 0.0, 3.0)
+    columns = [time, pd, icoil, np.abs(icoil), gate1, gate2, gatep1, gatep2,
+               np.full_like(time, 3.0), np.full_like(time, FREQUENCY)]
+    np.savetxt(folder / "wake.dat", np.column_stack(columns),
+               header="time pd icoil iout gate1 gate2 gatep1 gatep2 vbat freq", comments="")
+
+
+def test_wake_time_from_pd_release(tmp_path):
+    write_wake(tmp_path, 3 * PERIOD, 10 * PERIOD)
+    figures = post.wake(str(tmp_path))
+    assert figures["wake_us"] == pytest.approx(1e6 * (7 * PERIOD + 1e-9), abs=0.005)
+    assert figures["pulse_faults"] == 0
+    assert figures["overlap_ns"] == 0
+
+
+def test_wake_needs_one_pd_release(tmp_path):
+    write_wake(tmp_path, 3 * PERIOD, 10 * PERIOD)
+    table = np.loadtxt(tmp_path / "wake.dat", skiprows=1)
+    names = open(tmp_path / "wake.dat").readline().strip()
+    table[:, 1] = 0.0
+    np.savetxt(tmp_path / "wake.dat", table, header=names, comments="")
+    with pytest.raises(post.MeasurementError, match="PD"):
+        post.wake(str(tmp_path))
