@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
 BENCHES := tx wake eoc pd bias startup coldstart release adiode driver modes
 
-.PHONY: rx $(BENCHES) crossings layout pex model charge-curve test check
+.PHONY: rx $(BENCHES) crossings records layout pex model charge-curve test check
 
 # BENCHES
 # rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
@@ -38,6 +38,15 @@ crossings:
 	python3 -m belcoil.crossings $(CONFIG) signoff/belcoil.limits.toml build/crossings/crossings.toml
 	@signoff run build/crossings/crossings.toml -j $(JOBS) > build/crossings/run.log 2>&1; \
 	status=$$?; cat build/crossings/run.log; exit $$status
+
+# RECORDED WHOLE-CIRCUIT RUNS
+# A MODE step with the coil driven, and the shorted state under a Belcoil
+# transmitting at 4.2 V, parked and tripped, once, outside CI.
+records:
+	mkdir -p build/records
+	python3 -m belcoil.crossings --records $(CONFIG) signoff/belcoil.limits.toml build/records/records.toml
+	signoff sim build/records/records.toml modestep --corner tt -j 1
+	signoff sim build/records/records.toml parked --corner ss_hot --at parked=0,1 -j 2
 
 # NOT BUILT YET
 layout pex model charge-curve:

@@ -1,4 +1,4 @@
-"""Write the sign-off configuration of the crossing runs from the project's own."""
+"""Write the configurations of the runs outside CI from the project's own."""
 
 import argparse
 import sys
@@ -13,6 +13,12 @@ CORNERS = [
     {"name": "ff_hot_3v0", "process": "ff", "vdd": 3.0, "temp": 85, "res": "low", "cap": "low"},
     {"name": "ff_cold_4v2", "process": "ff", "vdd": 4.2, "temp": -20, "res": "low", "cap": "low"},
     {"name": "ff_hot_high_rc", "process": "ff", "vdd": 4.2, "temp": 85, "res": "high", "cap": "high"},
+]
+
+# Whole-circuit runs recorded outside CI, at the sign-off corners
+RECORDS = [
+    {"name": "modestep", "deck": "benches/modestep.sp", "post": "python3 -m belcoil.post modestep"},
+    {"name": "parked", "deck": "benches/parked.sp", "post": "python3 -m belcoil.post parked"},
 ]
 
 # Row keys that tie a row to the sign-off corners or to a mismatch run
@@ -52,11 +58,7 @@ def crossing_config(project, limits):
     if not rows:
         raise ValueError("no row reads a crossing bench")
 
-    parts = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}"]
-    for section in ("models", "spice"):
-        if section in project:
-            entries = "\n".join(f"{key} = {value(part)}" for key, part in project[section].items())
-            parts.append(f"[{section}]\n{entries}")
+    parts = header(project, limits)
     parts += [table("corner", corner) for corner in CORNERS]
     parts += [table("cell", cell) for cell in project.get("cell", [])]
     parts += [table("bench", bench) for bench in benches]
@@ -64,18 +66,37 @@ def crossing_config(project, limits):
     return "\n\n".join(parts) + "\n"
 
 
+def header(project, limits):
+    parts = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}"]
+    for section in ("models", "spice"):
+        if section in project:
+            entries = "\n".join(f"{key} = {value(part)}" for key, part in project[section].items())
+            parts.append(f"[{section}]\n{entries}")
+    return parts
+
+
+def record_config(project, limits):
+    """The sign-off corners and cells with the recorded benches, and no rows."""
+    parts = header(project, limits)
+    parts += [table("corner", corner) for corner in limits["corner"]]
+    parts += [table("cell", cell) for cell in project.get("cell", [])]
+    parts += [table("bench", bench) for bench in RECORDS]
+    return "\n\n".join(parts) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Configuration of the crossing runs")
+    parser = argparse.ArgumentParser(description="Configuration of the runs outside CI")
     parser.add_argument("project")
     parser.add_argument("limits")
     parser.add_argument("output")
+    parser.add_argument("--records", action="store_true", help="the recorded whole-circuit runs")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.project, "rb") as handle:
             project = tomllib.load(handle)
         with open(arguments.limits, "rb") as handle:
             limits = tomllib.load(handle)
-        text = crossing_config(project, limits)
+        text = record_config(project, limits) if arguments.records else crossing_config(project, limits)
     except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -178,7 +178,38 @@ def coldstart(folder):
     return figures
 
 
-BENCHES = {"rx": receiver, "tx": transmitter, "wake": wake, "release": release,
+def modestep(folder):
+    table = read_table(os.path.join(folder, "modestep.dat"),
+                       ["icoil", "iout", "mode", "gate1", "gate2", "gatep1", "gatep2", "vbat", "freq"])
+    time = table["time"]
+    rises = measure.crossings(time, table["mode"] - table["vbat"] / 2, 0.0, "rise")
+    falls = measure.crossings(time, table["mode"] - table["vbat"] / 2, 0.0, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasurementError(f"MODE rises {len(rises)} and falls {len(falls)} times, not once each")
+    start, stop = float(time[0]), float(time[-1])
+    return {"overlap_ns": leg_overlap(time, table, start, stop),
+            "battery_peak_ma": 1000 * float(np.max(np.abs(table["iout"]))),
+            "discharge_peak_ma": -1000 * min(0.0, float(np.min(table["iout"])))}
+
+
+def parked(folder):
+    table = read_table(os.path.join(folder, "parked.dat"),
+                       ["icoil", "iout", "pcoil", "eoc", "gate1", "gate2", "vbat", "freq"])
+    time = table["time"]
+    start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    level = average(time, table["vbat"], start, stop) / 2
+    for gate in ("gate1", "gate2"):
+        if np.min(table[gate][time >= start]) < level:
+            raise MeasurementError(f"{gate} leaves the shorted state in the measured cycles")
+    # both NMOS carry the whole coil current in the shorted state
+    square = average(time, table["icoil"] ** 2, start, stop)
+    return {"nmos_rms_ma": 1000 * float(np.sqrt(square)),
+            "coil_peak_ma": 1000 * float(np.max(np.abs(table["icoil"][time >= start]))),
+            "dissipation_mw": 1000 * average(time, table["pcoil"], start, stop),
+            "charge_ma": 1000 * average(time, table["iout"], start, stop)}
+
+
+BENCHES = {"rx": receiver, "modestep": modestep, "parked": parked, "tx": transmitter, "wake": wake, "release": release,
            "coldstart": coldstart,
            "pd": lambda folder: idle(folder, "pd"), "bias": lambda folder: idle(folder, "bias")}
 

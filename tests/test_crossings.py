@@ -49,3 +49,11 @@ def test_garbled_configuration_fails(tmp_path, capsys):
     assert crossings.main([str(tmp_path / "project.toml"), str(tmp_path / "limits.toml"),
                            str(tmp_path / "out.toml")]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_record_config_has_sign_off_corners_and_no_rows():
+    limits = dict(LIMITS, corner=[{"name": "tt", "process": "tt", "vdd": 3.7, "temp": 25}])
+    config = tomllib.loads(crossings.record_config(PROJECT, limits))
+    assert [corner["name"] for corner in config["corner"]] == ["tt"]
+    assert {bench["name"] for bench in config["bench"]} == {"modestep", "parked"}
+    assert "spec" not in config

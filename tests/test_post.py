@@ -269,3 +269,72 @@ def test_wake_needs_one_pd_release(tmp_path):
     np.savetxt(tmp_path / "wake.dat", table, header=names, comments="")
     with pytest.raises(post.MeasurementError, match="PD"):
         post.wake(str(tmp_path))
+
+
+def write_parked(folder, peak=0.7, gate_drop=False, cycles=12):
+    time = np.linspace(0, cycles * PERIOD, cycles * 2000 + 1)
+    icoil = peak * np.sin(OMEGA * time)
+    pcoil = 0.2 * icoil ** 2
+    gate = np.full_like(time, 4.2)
+    if gate_drop:
+        gate[(time > 10 * PERIOD) & (time < 10.2 * PERIOD)] = 0.0
+    columns = [time, icoil, np.zeros_like(time), pcoil, np.zeros_like(time), gate, np.full_like(time, 4.2),
+               np.full_like(time, 4.2), np.full_like(time, FREQUENCY)]
+    np.savetxt(folder / "parked.dat", np.column_stack(columns),
+               header="time icoil iout pcoil eoc gate1 gate2 vbat freq", comments="")
+
+
+def test_parked_rms_and_dissipation(tmp_path):
+    write_parked(tmp_path)
+    figures = post.parked(str(tmp_path))
+    assert figures["nmos_rms_ma"] == pytest.approx(700 / math.sqrt(2), rel=1e-3)
+    assert figures["coil_peak_ma"] == pytest.approx(700, rel=1e-3)
+    # 0.2 Ohm at 0.495 A RMS
+    assert figures["dissipation_mw"] == pytest.approx(1000 * 0.2 * 0.7 ** 2 / 2, rel=1e-3)
+
+
+def test_parked_gate_leaving_the_short_fails(tmp_path):
+    write_parked(tmp_path, gate_drop=True)
+    with pytest.raises(post.MeasurementError, match="gate1"):
+        post.parked(str(tmp_path))
+
+
+def write_modestep(folder, steps=1, overlap=False):
+    stop = 30 * PERIOD
+    time = np.linspace(0, stop, 30 * 2000 + 1)
+    mode = np.where((time > 5 * PERIOD) & (time < 20 * PERIOD), 3.7, 0.0)
+    if steps == 0:
+        mode[:] = 0.0
+    icoil = 0.0785 * np.sin(OMEGA * time)
+    iout = np.abs(icoil)
+    iout[(time > 5 * PERIOD) & (time < 5.1 * PERIOD)] = -0.3
+    gate1, gate2 = gate_pulses(time, 0.0)
+    gatep1 = np.where(gate2 > 0, 0.0, 3.7)
+    gatep2 = np.where(gate1 > 0, 0.0, 3.7)
+    if overlap:
+        phase = time % PERIOD
+        gatep2[(phase > PERIOD / 2 + 10e-9) & (phase < PERIOD / 2 + 13e-9)] = 0.0
+    columns = [time, icoil, iout, mode, gate1, gate2, gatep1, gatep2, np.full_like(time, 3.7),
+               np.full_like(time, FREQUENCY)]
+    np.savetxt(folder / "modestep.dat", np.column_stack(columns),
+               header="time icoil iout mode gate1 gate2 gatep1 gatep2 vbat freq", comments="")
+
+
+def test_modestep_figures(tmp_path):
+    write_modestep(tmp_path)
+    figures = post.modestep(str(tmp_path))
+    assert figures["overlap_ns"] == 0
+    assert figures["battery_peak_ma"] == pytest.approx(300, rel=1e-6)
+    assert figures["discharge_peak_ma"] == pytest.approx(300, rel=1e-6)
+
+
+def test_modestep_overlap_is_counted(tmp_path):
+    write_modestep(tmp_path, overlap=True)
+    # 3 ns in each of 30 cycles with gate 2 high and the PMOS of its own leg on
+    assert post.modestep(str(tmp_path))["overlap_ns"] == pytest.approx(90, rel=0.05)
+
+
+def test_modestep_without_a_step_fails(tmp_path):
+    write_modestep(tmp_path, steps=0)
+    with pytest.raises(post.MeasurementError, match="MODE"):
+        post.modestep(str(tmp_path))

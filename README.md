@@ -108,19 +108,28 @@ between active rectification and the minimum on-time alone and lands at 30 mA. T
 
 ## Use
 
-Run the receiver at the typical corner, and the tests:
+Set up a Python environment once, then run the receiver at the typical corner and the tests:
 
+    python3 -m venv build/venv
+    build/venv/bin/python3 -m pip install numpy pytest
+    export PATH="$PWD/build/venv/bin:$PATH"
     make rx CORNER=tt
     make check
 
-`make rx CORNER=ss_hot VBAT=3.0 TEMP=85` runs the receiver at another corner, battery voltage and
-temperature, and `make tx`, `make wake` and `make eoc` do the same for the other benches. The
-receive bench starts the link at its steady state, regulates the primary amplitude on the charge
-current as a transmitter's power control would, freezes it at 1.6 us and measures the next 10
-cycles. `make check` runs the unit tests of the measurement package and then `signoff run` on
-every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
-command that CI calls. `make layout`, `make pex`, `make model` and `make charge-curve` stop with a
-message until those parts are built.
+`make rx` runs one receive point, 50 mA into the corner's battery, prints its figures and says how
+long it took (about 5 minutes on one core). `make rx CORNER=ss_hot VBAT=3.0 TEMP=85 ICHARGE=0.005`
+runs another point, and `make tx`, `make wake`, `make eoc` and the other bench targets do the same
+for their benches. The receive bench starts the link at its steady state with the rectifier
+conducting, regulates the primary amplitude on the charge current as a transmitter's power control
+would, freezes it at 1.6 us and measures the next 10 cycles. `make check` runs the unit tests of
+the measurement package and then `signoff run` on every configuration in `signoff/`, with as many
+jobs as the machine has cores; it is the test command that CI calls.
+
+Two targets run outside CI and are recorded in `doc/crossings.rst`: `make crossings` runs each
+block's shortest bench at crossings of process, temperature, supply and passives that the sign-off
+corners leave out, and `make records` runs a MODE step of the whole circuit with the coil driven
+and the shorted state under a Belcoil transmitting at 4.2 V. `make layout`, `make pex`, `make model`
+and `make charge-curve` stop with a message until those parts are built.
 
 ## Required tools
 
@@ -129,7 +138,8 @@ message until those parts are built.
   `signoff/belcoil.limits.toml` and holds each figure to its row. Its last line is the verdict, and
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
   pending list.
-- Python 3 with NumPy, and pytest for the unit tests (`.ci/run` installs both).
+- Python 3.11 or later with NumPy, and pytest for the unit tests. `.ci/run` installs both into a
+  venv under `build/`, because Debian's own Python refuses pip installs.
 
 ## Documents
 
