@@ -1,14 +1,14 @@
 * Belcoil parked or tripped under a Belcoil transmitting at 4.2 V
 .include $ROOT/cells/belcoil.spice
 
-* parked = 1 holds PD high; parked = 0 trips the end-of-charge comparator
-* with VREF at 1.00 V (trip at 3.5 V) in receive
+* parked = 1 holds PD high at the corner's battery; parked = 0 leaves the
+* macro in receive with a full battery at 4.25 V, above the 4.20 V trip
 .param parked=1
 .param fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3 rsource=1.7
 .param period={1/fdrive}
 
 * BATTERY
-VBATTERY battery 0 {vdd}
+VBATTERY battery 0 {vdd*parked + 4.25*(1-parked)}
 RBATTERY battery vbat 50m
 CDECOUPLE vbat 0 1u
 VOUT vbat_pin vbat 0
@@ -19,7 +19,7 @@ RPD pd_src pd 1k
 VLOW low 0 0
 RMODE low mode 1k
 RCLK low clk 1k
-VREFERENCE reference 0 {1.30 - 0.30*(1-parked)}
+VREFERENCE reference 0 1.20
 RREF reference vref 1k
 CREF vref 0 10p
 
