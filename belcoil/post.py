@@ -26,6 +26,9 @@ SETTLED_AFTER = 1e-6
 # VBAT slope at the active start is taken over the 1 us before it
 SLOPE_SPAN = 1e-6
 
+# Least EOC level taken as a trip in the cold start
+EOC_HIGH = 1.0
+
 
 def receiver(folder):
     table = read_table(os.path.join(folder, "rx.dat"),
@@ -158,7 +161,15 @@ def coldstart(folder):
     windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
     level = table["vbat"] / 2
     vbat = table["vbat"]
-    figures = {"peak_v": float(np.max(vbat))}
+
+    # The peak counts only for a run that ends on the trip. A run stopped early, or one whose
+    # trip never came, prints no peak, so its row fails. EOC must also pass 1 V, so that
+    # noise near 0 V at the start is no trip.
+    figures = {}
+    if len(measure.crossings(time, table["eoc"] - np.maximum(level, EOC_HIGH), 0.0, "rise")):
+        figures["peak_v"] = float(np.max(vbat))
+    else:
+        print("note: EOC never rose, so no peak is printed", file=sys.stderr)
 
     # A run that never turns active prints no active figures, so its row fails.
     try:

@@ -20,6 +20,10 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
+* VREF has been present for longer than the validity filter's delay, so the filter
+* starts charged and the run sees the VREF trip, not the coarse one.
+.ic v(xdut.xeoc.filt)={vdd}
+
 * UNDRIVEN COIL
 RCOIL ac1 c1 0.35
 LCOIL c1 c2 560n

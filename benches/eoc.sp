@@ -1,9 +1,11 @@
-end-of-charge trip, battery ramp through the rising and falling trips
+end-of-charge trip, both references, the hand-over between them and the battery ramps through each trip
 
 * BATTERY
-* starts below the falling trip at every corner, then crosses each trip at 0.2 mV/us
-.param vstart = {min(vdd, 3.9)}
-VBATT SUPPLY 0 PWL(0 {vstart} 30u {vstart} 50u 4.10 1050u 4.30 1070u 4.40 1090u 4.40 1110u 4.15 2110u 3.95)
+* 3.40 V with VREF open, a ramp through the coarse trip to 4.20 V, then 4.10 V while VREF
+* comes up. From 4.10 V the rising and falling trips are crossed at 0.2 mV/us, then 4.10 V
+* again for the VREF dip.
+VBATT SUPPLY 0 PWL(0 3.40 100u 3.40 500u 4.20 520u 4.20 540u 4.10 950u 4.10 1950u 4.30
++ 1970u 4.40 1990u 4.40 2010u 4.15 3010u 3.95 3030u 4.10 3200u 4.10)
 RBATT SUPPLY VBAT 50m
 CBATT VBAT 0 1u
 
@@ -17,12 +19,19 @@ XL1 IBC1 IBC1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 XL2 IBC2 IBC2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 
 * HOST REFERENCE
-VHOST HOST 0 1.20
-RHOST HOST VREF 1k
+* The host output is stuck at 2.0 V and is then left open at 5 us. It is connected again
+* at 555 us as it ramps from 0 V to 1.20 V in 300 us, and dips to 0 V for 1 us at 3060 us.
+VHOST HOST 0 PWL(0 2.0 5u 2.0 5.01u 0 560u 0 860u 1.20 3060u 1.20 3060.01u 0 3061u 0
++ 3061.01u 1.20)
+VLINK LINK 0 PWL(0 1 5u 1 5.01u 0 555u 0 555.01u 1)
+SHOST HOST VREF LINK 0 HOSTSWITCH
+.model HOSTSWITCH sw vt=0.5 vh=0.1 ron=1k roff=1t
 CHOST VREF 0 10p
 
 * COMPARATOR
-XEOC VBAT VREF BIASOK IBE EOC 0 eoc_comparator
+* own supply through an ammeter
+VOWN VBAT EOCSUP 0
+XEOC EOCSUP VREF BIASOK IBE EOC 0 eoc_comparator
 * mode_control input
 CLOAD EOC 0 20f
 
@@ -30,20 +39,48 @@ CLOAD EOC 0 20f
 
 .control
 set num_threads=1
-save v(VBAT) v(EOC)
-tran 1u 2110u 0 1u
+save v(VBAT) v(EOC) v(VREF) i(VOWN)
+tran 1u 3200u 0 1u
+
+* Every figure starts at a failing value, and a failed measure keeps it.
+let early = 5
+let coarse = 0
 let trip = 0
 let fall = 0
-let early = 1
-meas tran early max v(EOC) from=0 to=50u
-meas tran trip find v(VBAT) when v(EOC)=2.1 rise=1 from=50u to=1090u
-meas tran fall find v(VBAT) when v(EOC)=2.0 fall=1 from=1090u to=2110u
-* a trip before the slow ramp voids both figures
+let handover = 5
+let dip = 5
+let idd = 1000
+
+* VREF open at 3.40 V: the coarse reference, not a false trip
+meas tran early max v(EOC) from=0 to=100u
+meas tran coarse find v(VBAT) when v(EOC)=2.1 rise=1 from=100u to=520u
+
+* VREF valid again at 4.10 V: the coarse trip is cleared with its hysteresis
+meas tran handover max v(EOC) from=930u to=950u
+
+* VREF trips
+meas tran trip find v(VBAT) when v(EOC)=2.1 rise=1 from=950u to=1990u
+meas tran fall find v(VBAT) when v(EOC)=2.0 fall=1 from=1990u to=3010u
+
+* VREF dip at 4.10 V: the trip is released once VREF is valid again
+meas tran dip max v(EOC) from=3150u to=3200u
+
+* whole cell with its divider, at 4.10 V with VREF valid
+meas tran idd avg i(VOWN) from=3150u to=3200u
+let idd = 1e6 * idd
+
+* a trip before the coarse ramp voids every trip figure
 if early gt 1
+  let coarse = 0
   let trip = 0
   let fall = 0
 end
+echo "coarse_v = $&coarse"
 echo "trip_v = $&trip"
 echo "fall_v = $&fall"
+echo "handover_eoc_v = $&handover"
+echo "dip_eoc_v = $&dip"
+echo "idd_ua = $&idd"
+rusage time
 .endc
 .end

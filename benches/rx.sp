@@ -21,6 +21,10 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
+* VREF has been present for longer than the validity filter's delay, so the filter
+* starts charged and the run sees the VREF trip, not the coarse one.
+.ic v(xdut.xeoc.filt)={vdd}
+
 * AMPLITUDE LOOP
 * The bench regulates the primary amplitude on the charge current, as a
 * transmitter's power control would, and freezes it before the measured

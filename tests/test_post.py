@@ -125,18 +125,40 @@ def test_release_never_active_fails(tmp_path):
         post.release(str(tmp_path))
 
 
-def test_coldstart_active_voltage(tmp_path):
+def write_coldstart(folder, trip_at=None):
     time = np.linspace(0, 40 * PERIOD, 80001)
     vbat = 0.17e6 * time
+    if trip_at is not None:
+        vbat = np.where(time < trip_at, vbat, 0.17e6 * trip_at)
     icoil = 0.0785 * np.sin(OMEGA * time)
     gate1, gate2 = gate_pulses(time, 20 * PERIOD)
-    columns = [time, icoil, gate1, gate2, vbat, np.zeros_like(time), np.full_like(time, FREQUENCY)]
-    np.savetxt(tmp_path / "coldstart.dat", np.column_stack(columns),
+    eoc = np.zeros_like(time) if trip_at is None else np.where(time > trip_at, 3.0, 0.0)
+    columns = [time, icoil, gate1, gate2, vbat, eoc, np.full_like(time, FREQUENCY)]
+    np.savetxt(folder / "coldstart.dat", np.column_stack(columns),
                header="time icoil gate1 gate2 vbat eoc freq", comments="")
+
+
+def test_coldstart_active_voltage(tmp_path):
+    write_coldstart(tmp_path, 35 * PERIOD)
     figures = post.coldstart(str(tmp_path))
     assert figures["active_v"] == pytest.approx(0.17e6 * (20 * PERIOD + 1e-9), rel=1e-3)
     assert figures["slope_v_per_us"] == pytest.approx(0.17, rel=1e-3)
-    assert figures["peak_v"] == pytest.approx(0.17e6 * 40 * PERIOD, rel=1e-3)
+    assert figures["peak_v"] == pytest.approx(0.17e6 * 35 * PERIOD, rel=1e-3)
+
+
+def test_coldstart_without_trip_prints_no_peak(tmp_path):
+    write_coldstart(tmp_path)
+    figures = post.coldstart(str(tmp_path))
+    assert "peak_v" not in figures
+    assert figures["active_v"] == pytest.approx(0.17e6 * (20 * PERIOD + 1e-9), rel=1e-3)
+
+
+def test_coldstart_eoc_near_zero_is_no_trip(tmp_path):
+    write_coldstart(tmp_path)
+    table = np.loadtxt(tmp_path / "coldstart.dat", skiprows=1)
+    table[:10, 5] = table[:10, 4]
+    np.savetxt(tmp_path / "coldstart.dat", table, header="time icoil gate1 gate2 vbat eoc freq", comments="")
+    assert "peak_v" not in post.coldstart(str(tmp_path))
 
 
 def test_coldstart_never_active_prints_no_active_figure(tmp_path):
@@ -147,7 +169,7 @@ def test_coldstart_never_active_prints_no_active_figure(tmp_path):
                header="time icoil gate1 gate2 vbat eoc freq", comments="")
     figures = post.coldstart(str(tmp_path))
     assert "active_v" not in figures
-    assert figures["peak_v"] == pytest.approx(2.5)
+    assert "peak_v" not in figures
 
 
 def test_release_double_pulse_in_last_cycles_is_a_fault(tmp_path):
