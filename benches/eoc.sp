@@ -1,10 +1,11 @@
 end-of-charge trip, both references, the hand-over between them and the battery ramps through each trip
 
 * BATTERY
-* 3.40 V with VREF open, a ramp through the coarse trip to 4.20 V, then 4.10 V while VREF
-* comes up. From 4.10 V the rising and falling trips are crossed at 0.2 mV/us, then 4.10 V
-* again for the VREF dip.
-VBATT SUPPLY 0 PWL(0 3.40 100u 3.40 500u 4.20 520u 4.20 540u 4.10 950u 4.10 1950u 4.30
+* The corner's voltage, at most 3.40 V, with VREF open, a ramp through the coarse trip to
+* 4.20 V, then 4.10 V while VREF comes up. From 4.10 V the rising and falling trips are
+* crossed at 0.2 mV/us, then 4.10 V again for the VREF dip.
+.param vstart = {min(vdd, 3.4)}
+VBATT SUPPLY 0 PWL(0 {vstart} 100u {vstart} 500u 4.20 520u 4.20 540u 4.10 950u 4.10 1950u 4.30
 + 1970u 4.40 1990u 4.40 2010u 4.15 3010u 3.95 3030u 4.10 3200u 4.10)
 RBATT SUPPLY VBAT 50m
 CBATT VBAT 0 1u
@@ -51,7 +52,7 @@ let handover = 5
 let dip = 5
 let idd = 1000
 
-* VREF open at 3.40 V: the coarse reference, not a false trip
+* VREF open below the coarse trip: the coarse reference, not a false trip
 meas tran early max v(EOC) from=0 to=100u
 meas tran coarse find v(VBAT) when v(EOC)=2.1 rise=1 from=100u to=520u
 

@@ -23,9 +23,12 @@ First review
      - Cold start with the host unpowered: VREF at 0 V disabled the trip, and the output ran
        towards 13 V.
      - critical
-     - The trip is enabled by BIASOK, so a missing VREF trips at once and stops charging.
-     - Row ``coldstart_no_reference`` (coldstart bench with VREF at 0 V, highest output at most
-       4.3 V, ff_hot). The eoc bench with VREF applied late is not covered yet.
+     - The trip is enabled by BIASOK. While VREF is missing it acts on the coarse reference
+       (about 3.8 V), so a flat battery charges past the host's start-up and stops there.
+     - Row ``coldstart_no_reference`` (coldstart bench with VREF at 0 V, run to 1 us after the
+       trip, highest output at most 4.3 V, ff_hot; no peak is printed unless EOC rose). The eoc
+       bench applies VREF late, ramps it slowly and dips it (``reference_handover``,
+       ``reference_dip``).
    * - DR2
      - Both one-shots set when the forced state releases, each waiting for the other gate, so
        both NMOS stay off.
@@ -117,10 +120,10 @@ Second review
        VREF at 0 V, and the coil is shorted below the 3.0 V at which the host could start. The
        battery never recharges.
      - high
-     - Holds for the plan. The fix needs a reference that is powered from VBAT and valid before
-       BIASOK, so the trip no longer depends on the host. Not built yet.
-     - The coldstart run with VREF at 0 V shows the short (``coldstart_no_reference``). A
-       coldstart that derives VREF from the battery and charges past 3.0 V is not built yet.
+     - Fixed. While VREF is missing the trip uses a VBE plus PTAT reference on the vertical
+       PNP inside eoc_comparator, at about 3.8 V.
+     - Rows ``coarse_trip`` (every corner), ``coarse_trip_mismatch`` (30 samples, tt) and
+       ``coldstart_no_reference``.
    * - R2
      - Transmitting with no receiver present, the bare tank draws amperes through the bridge.
      - high
@@ -160,9 +163,11 @@ Review of the first cut
      - The cold start with VREF at 0 V stops at 3.3 V, so its peak cannot exceed the 4.3 V row,
        and an open VREF floats.
      - critical
-     - Holds. The run now stops 1 us after the trip instead of running to the end of the
-       transient; VREF has no pull-down yet and the open-VREF case is not run.
-     - ``coldstart_no_reference`` (ff_hot). Listed under ``vbat_reference``.
+     - Fixed. With VREF at 0 V the run has no 3.3 V stop and ends 1 us after the coarse trip,
+       and it prints no peak unless EOC rose. VREF has a pull-down of about 0.3 uA.
+     - ``coldstart_no_reference`` (ff_hot). The eoc bench leaves VREF open at 2.0 V and
+       measures the coarse trip (``coarse_trip``). One coldstart run with VREF open is recorded
+       in ``doc/failures.rst``.
    * - C2
      - One drive correction lands 46.4 to 47.1 mA at 50 mA and far off at 5 mA.
      - high
@@ -207,11 +212,22 @@ Review of the first cut
        tx 2.2 us, wake 4 us, release 6 us, cold start on 100 nF, and every ``save`` follows the
        last ``reset``.
      - ``doc/bench_times.rst``.
-   * - A1 to A5
-     - The coarse trip, the reference hand-over, the transmit limit's threshold and FORCE gating
-       on one leg's PMOS.
+   * - A1
+     - A coarse trip on a MOS threshold moves 8% from 25 to -20 C.
+     - high
+     - Fixed. The coarse reference is VBE plus a PTAT term from eight vertical PNP against one,
+       about 1.22 V, compared with 9/28 of VBAT.
+     - Rows ``coarse_trip`` and ``coarse_trip_mismatch``.
+   * - A2
+     - VREF rising through 0.8 V at 4.10 V sets a 2.8 V trip, and the hysteresis holds it.
+     - high
+     - Fixed. VREF is valid only after staying above about 1.1 V for about 40 us, and every
+       change of validity holds EOC low and the hysteresis off for about 1.5 us while the
+       comparator settles on the new reference.
+     - Rows ``reference_handover`` and ``reference_dip``.
+   * - A3 to A5
+     - The transmit limit's threshold and FORCE gating on one leg's PMOS.
      - high to medium
      - Parts of the plan not built yet.
-     - Listed under ``vbat_reference``, ``eoc_late_reference``, ``transmit_current_limit`` and
-       ``force_gated_by_pmos``.
+     - Listed under ``transmit_current_limit`` and ``force_gated_by_pmos``.
 

@@ -175,3 +175,35 @@ benches use gear integration.
 
 **End-of-charge comparator lag.** A large second-stage device delayed the output by about 3 us,
 0.6 mV of trip at the bench's ramp. A 2/2 device cut it to 0.2 mV.
+
+Coarse reference and VREF validity
+----------------------------------
+
+**Coarse reference mismatch.** The first core used single w=8 l=20 PMOS mirror devices and one
+160 um2 NMOS a side, and BG had a sigma of 12.9 mV over 30 samples at tt (the reference alone),
+120 mV at the trip at 3 sigma. Wider PMOS did not help, because at a fixed current the mirror's
+current mismatch falls with L and not with W. Series pairs of PMOS and two 400 um2 NMOS a side
+brought it to 5.3 mV.
+
+**Unit resistor named twice.** The core's first unit resistor took the name of the divider's
+first unit, and ngspice stopped with "device already exists". The core's resistors are now
+``XRP`` and ``XRTA`` to ``XRTJ``.
+
+**Validity edge stepped over.** A 4 us maximum step ran the eoc bench at half the CPU, but at
+ff_hot sample 7 the simulator took the VALID edge, the reset and the comparator's flip in one
+0.55 us step and left the trip latched at 4.10 V (``handover_eoc_v`` 4.1 V, eoc). The same sample
+with a 0.1 us step releases within 0.2 us of the reset. The bench keeps its 1 us maximum step.
+
+**Blanking lost on a cold ramp.** DLY was precharged only through its 1.9 MOhm resistor, which
+lags a battery rising at 0.5 V/us by more than a volt. VALIDD then read low when BIASOK rose, and
+EOC pulsed at 2.6 V (coldstart, ff_hot, VREF at 0 V). A PMOS now ties DLY to VBAT while the cell
+is disabled.
+
+**Coarse reference too slow at enable.** With 400 um2 NMOS and a start-up device that pulled PG
+to ground, BG overshot to 2.3 to 3.2 V and took 8 us after BIASOK to come within 10 mV of its
+final value. In the cold start the coarse trip came at 4.32 V and the output peaked at 4.47 V
+against the 4.3 V row (coldstart, ff_hot, VREF at 0 V, 500 s of CPU). The start-up device is now
+a weak long one, the NMOS are 50 um2 and the PMOS w=2 l=10. On a 0.5 V/us ramp of the cell with
+its bias reference alone, the coarse trip now comes at 3.93 V (ff, 85 C), 4.05 V (tt) and
+4.16 V (ss, -20 C), against about 3.82 V in a slow ramp. BG sigma rose to 14 mV (134 mV at the
+trip at 3 sigma).
