@@ -207,3 +207,17 @@ a weak long one, the NMOS are 50 um2 and the PMOS w=2 l=10. On a 0.5 V/us ramp o
 its bias reference alone, the coarse trip now comes at 3.93 V (ff, 85 C), 4.05 V (tt) and
 4.16 V (ss, -20 C), against about 3.82 V in a slow ramp. BG sigma rose to 14 mV (134 mV at the
 trip at 3 sigma).
+
+**Receive at ff_hot and 4.2 V off its charge current.** With the coarse reference in the cell and
+the validity filter started charged, the receive run at ff_hot, 4.2 V and 50 mA lands at 45.6 mA
+and fails the bench's 5% check, where the first cut landed at 50.2 mA. EOC stays at 0.3 uV in
+that run, so the trip is not the cause. The same corner at 3.7 V lands at 30.4 mA, as it did
+before (the alternation above). The start state changes the transient's initial operating
+point, which may move the receiver's alternation, but this has not been separated yet. It is
+still open and listed.
+
+**Sign-off CPU.** With a 1 us maximum step the eoc bench takes 15.5 CPU-minutes over its 124
+runs (at most 10.3 s a run), against 4.2 before, because the cell has about three times the
+devices and the run is 3.2 ms long. The cold start with VREF at 0 V at ff_hot now runs to 5.95 us
+and takes 390 s. The whole sign-off run is estimated at about 152 CPU-minutes, under the 200
+allowed and just over the 150 aimed at.
