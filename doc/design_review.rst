@@ -166,8 +166,8 @@ Review of the first cut
      - Fixed. With VREF at 0 V the run has no 3.3 V stop and ends 1 us after the coarse trip,
        and it prints no peak unless EOC rose. VREF has a pull-down of about 0.3 uA.
      - ``coldstart_no_reference`` (ff_hot). The eoc bench leaves VREF open at 2.0 V and
-       measures the coarse trip (``coarse_trip``). One coldstart run with VREF open is recorded
-       in ``doc/failures.rst``.
+       measures the coarse trip (``coarse_trip``). A coldstart run with VREF left open at 2.0 V
+       (ff_hot, outside CI) trips on the coarse reference and peaks at 3.95 V.
    * - C2
      - One drive correction lands 46.4 to 47.1 mA at 50 mA and far off at 5 mA.
      - high
