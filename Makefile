@@ -11,14 +11,39 @@ JOBS ?= $(shell nproc)
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
 BENCHES := rx tx wake eoc pd bias startup coldstart release adiode driver modes
 
-.PHONY: $(BENCHES) layout pex model charge-curve test check
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: $(BENCHES) layout pex picture model charge-curve test check
 
 # BENCHES
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 $(AT)
 
+# LAYOUT
+layout: build/layout/active_diode.gds
+
+# Magic keeps going after a script error, so the GDS is removed first and
+# its absence is the failure.
+build/layout/active_diode.gds: layout/active_diode.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/active_diode.tcl < /dev/null > magic.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "make layout: no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+# capacitance only, with the parallel fingers of each transistor merged
+pex: build/pex/active_diode.spice
+
+build/pex/active_diode.spice: build/layout/active_diode.gds cells/active_diode.spice cells/adiode_comparator.spice cells/gate_driver.spice cells/power_bridge.spice
+	signoff extract signoff/active_diode.toml active_diode
+	python3 -m belcoil.merge build/extracted/active_diode.spice $@
+
+# doc/active_diode_layout.png, drawn by KLayout from the built GDS
+picture: build/layout/active_diode.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/active_diode_layout.png
+
 # NOT BUILT YET
-layout pex model charge-curve:
+model charge-curve:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
@@ -29,7 +54,7 @@ test:
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test pex
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status

@@ -9,9 +9,8 @@ XCMP AC GN GNX EN FORCE IB OUT VBAT GND adiode_comparator
 XDRV OUT PH SEL FORCE GN VBAT GND lowside_driver
 XSW AC GN GND power_nmos
 
-* ESTIMATED WIRE LOAD
-* Kelvin sense from the switch drain and the gate sense from the other leg
-CWAC AC GND 20f
-CWGX GNX GND 50f
-CWIB IB GND 50f
+* The layout carries the Kelvin sense to the switch drain and every wire
+* inside the cell, so no wire load is estimated here. The gate sense from
+* the other leg (GNX) runs outside the cell, and its load is in
+* cells/belcoil.spice; the bias line's is in bias_reference.
 .ends active_diode

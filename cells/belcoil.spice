@@ -30,4 +30,7 @@ CWF FORCE GND 0.1p
 CWH HOLD GND 0.1p
 CWE ENC GND 0.1p
 CWT TX GND 0.1p
+* gate sense from each leg across to the other active diode
+CWGX1 GN2 GND 50f
+CWGX2 GN1 GND 50f
 .ends belcoil

@@ -20,9 +20,6 @@ CWG2 GP2 0 0.4p
 .subckt power_nmos AC GN GND
 * 4.9 mm: Rn 0.59 Ohm at VGS 3.0 V, ss_hot (0.7 Ohm budget)
 XMN AC GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4900 l=0.5 nf=490 ad=1421 as=1421 pd=284 ps=284
-
-* ESTIMATED WIRE LOAD
-* drain strap 0.4 pF, gate bus 0.3 pF
-CW AC GND 0.4p
-CWG GN GND 0.3p
+* The drain straps and gate bus are drawn in layout/active_diode.tcl, so the
+* extracted netlist carries their capacitance and none is estimated here.
 .ends power_nmos
