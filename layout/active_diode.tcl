@@ -705,6 +705,7 @@ set trunk_end $x
 # tracks by left edge, so that nets which do not overlap share a track
 set trunk_low [dict create]
 set trunk_high [dict create]
+set stripe_track [dict create]
 set channel 0
 foreach columns $channel_columns y0 $channel_y0 {
     set spans [dict create]
@@ -748,11 +749,15 @@ foreach columns $channel_columns y0 $channel_y0 {
             via2 $cx $ty
         } else {
             rect m4 [expr {$cx - $track_width / 2.0}] $cy [expr {$cx + $track_width / 2.0}] [expr {$ty + 0.3}]
-            via3 $cx $ty
+            dict set stripe_track $net $ty
         }
     }
     incr channel
 }
+
+# Kelvin sense and ground taps on the switch's stripes
+via3 $ac_x [dict get $stripe_track AC]
+via3 $gnd_x [dict get $stripe_track GND]
 
 # CAPACITOR
 # The capacitor sits above the last channel. Its bottom plate reaches the
