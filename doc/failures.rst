@@ -175,3 +175,23 @@ benches use gear integration.
 
 **End-of-charge comparator lag.** A large second-stage device delayed the output by about 3 us,
 0.6 mV of trip at the bench's ramp. A 2/2 device cut it to 0.2 mV.
+
+Layout
+------
+
+**Generator cells swapped.** The kit's toolkit names each generated cell by a short hash of its
+parameters, and two different transistors got the same name, so a 16 um two-finger PMOS was drawn
+as a 4 um one. LVS would have failed on the sizes. The layout script now names each device cell by
+its model, finger width, length and finger count.
+
+**Total width given as finger width.** The kit's MOS generator takes the width of one finger, while
+the netlist gives the total. The first power switch came out at ten times its width. The script now
+divides the netlist width by the finger count before it calls the generator.
+
+**Met5 spacing at the power buses.** Each stripe's via4 array ran the whole height of the switch,
+and the via brings met5 with it, so a ground stripe's via reached within 0.65 um of the AC bus
+(met5.2, 1.6 um, KLayout and Magic). The via4 array now stops where the stripe's own met5 ends.
+
+**A script variable overwritten.** A loop over placement units at the top level reused the name of
+the grid unit, and every later coordinate failed to convert. Loops at the top level now use names
+of their own.

@@ -175,10 +175,10 @@ set bus_height 10.0        ;# met5 buses of AC and GND
 # UNITS
 units internal
 snap internal
-set unit [cif scale out]
+set grid_unit [cif scale out]
 proc i {um} {
-    global unit
-    return [expr {int(round($um / $unit))}]
+    global grid_unit
+    return [expr {int(round($um / $grid_unit))}]
 }
 proc rect {layer x0 y0 x1 y1} {
     box values [i $x0] [i $y0] [i $x1] [i $y1]
@@ -235,7 +235,7 @@ proc device_cell {type name params} {
 }
 
 proc read_shapes {name} {
-    global unit
+    global grid_unit
     set shapes [dict create]
     set file [open $name.mag]
     set layer ""
@@ -244,8 +244,8 @@ proc read_shapes {name} {
             continue
         }
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
-            dict lappend shapes $layer [list [expr {$x0 * $unit}] \
-                [expr {$y0 * $unit}] [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+            dict lappend shapes $layer [list [expr {$x0 * $grid_unit}] \
+                [expr {$y0 * $grid_unit}] [expr {$x1 * $grid_unit}] [expr {$y1 * $grid_unit}]]
         }
     }
     close $file
@@ -366,7 +366,7 @@ proc find_device {name} {
 }
 
 # PLACEMENT UNITS
-# A unit is one generator cell with its terminal nets: {cell strip_nets gate_net kind}
+# A unit is one generator cell with its terminal nets: {cell strip_nets gate_net}
 set pair_of [dict create]
 foreach {instance a b} $matched {
     dict set pair_of $instance.$a $instance.$b
@@ -657,30 +657,17 @@ set gnd_x [expr {$stripe_x0 + $stripe_width / 2.0}]
 lappend channel_columns [list [list GN $rail_x [expr {[lindex $gate_ys 0] - 0.16}] m2] [list AC $ac_x $array_top m4] [list GND $gnd_x $array_top m4]]
 lappend channel_y0 [expr {$array_top + 1.0}]
 
-# rows need the height of channel 0, which has three tracks
-set y [expr {[lindex $channel_y0 0] + 3 * $track_pitch + 1.0}]
-set x_end $rail_x
+# nets that appear in more than one channel get a met4 trunk
+set seen [dict create GN 0 AC 0 GND 0]
+set channel 1
 foreach row $rows {
     lassign $row kind units
-    set y_tap [expr {$y + 0.6}]
-    lassign [draw_row $kind $units 0.0 $y_tap] columns top x_row
-    set x_end [expr {max($x_end, $x_row)}]
-    set tagged {}
-    foreach column $columns {lappend tagged [concat $column m2]}
-    lappend channel_columns $tagged
-    lappend channel_y0 [expr {$top + 0.8}]
-    # the next row starts once this channel's tracks are known
-    set nets {}
-    foreach column $columns {lappend nets [lindex $column 0]}
-    set y [expr {$top + 0.8 + [llength [lsort -unique $nets]] * $track_pitch + 1.0}]
-}
-
-# nets that appear in more than one channel get a met4 trunk
-set seen [dict create]
-set channel 0
-foreach columns $channel_columns {
-    foreach column $columns {
-        dict lappend seen [lindex $column 0] $channel
+    dict lappend seen [expr {$kind eq "n" ? "GND" : "VBAT"}] $channel
+    foreach placed $units {
+        lassign $placed cell strip_nets gate_net
+        foreach net [concat $strip_nets [list $gate_net]] {
+            dict lappend seen $net $channel
+        }
     }
     incr channel
 }
@@ -689,25 +676,10 @@ dict for {net list} $seen {
 }
 set trunk_nets [lsort -unique $trunk_nets]
 
-# the capacitor's bottom plate trunk lies left of its top plate trunk
-set ordered [list $cap_bottom $cap_top]
-foreach net $trunk_nets {
-    if {$net ni $ordered} {lappend ordered $net}
-}
-set trunk_x [dict create]
-set x [expr {$x_end + 2.0}]
-foreach net $ordered {
-    dict set trunk_x $net $x
-    set x [expr {$x + $track_pitch}]
-}
-set trunk_end $x
-
-# tracks by left edge, so that nets which do not overlap share a track
-set trunk_low [dict create]
-set trunk_high [dict create]
-set stripe_track [dict create]
-set channel 0
-foreach columns $channel_columns y0 $channel_y0 {
+# Tracks are given by left edge, so that nets which do not overlap share a
+# track. A trunked net runs on to the trunks at the right.
+proc assign_tracks {columns y0} {
+    global trunk_nets track_pitch track_width
     set spans [dict create]
     foreach column $columns {
         lassign $column net cx
@@ -721,29 +693,72 @@ foreach columns $channel_columns y0 $channel_y0 {
     set order {}
     dict for {net span} $spans {
         lassign $span a b
-        if {[dict exists $trunk_x $net]} {set b [dict get $trunk_x $net]}
+        if {$net in $trunk_nets} {set b 1e6}
         lappend order [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]
     }
     set ends {}
-    set track_of [dict create]
+    set tracks [dict create]
     foreach item [lsort -real -index 1 $order] {
         lassign $item net a b
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + $track_width + 0.5 > $a} {incr t}
         if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
-        set ty [expr {$y0 + 0.5 + $t * $track_pitch}]
-        dict set track_of $net $ty
-        rect m3 $a [expr {$ty - $track_width / 2.0}] $b [expr {$ty + $track_width / 2.0}]
+        dict set tracks $net [list [expr {$y0 + 0.5 + $t * $track_pitch}] {*}[dict get $spans $net]]
+    }
+    return [list $tracks [llength $ends]]
+}
+
+# Each row is drawn once the channel below it has its tracks.
+set channel_tracks {}
+lassign [assign_tracks [lindex $channel_columns 0] [lindex $channel_y0 0]] tracks count
+lappend channel_tracks $tracks
+set y [expr {[lindex $channel_y0 0] + $count * $track_pitch + 1.0}]
+set x_end $rail_x
+foreach row $rows {
+    lassign $row kind units
+    set y_tap [expr {$y + 0.6}]
+    lassign [draw_row $kind $units 0.0 $y_tap] columns top x_row
+    set x_end [expr {max($x_end, $x_row)}]
+    set tagged {}
+    foreach column $columns {lappend tagged [concat $column m2]}
+    lappend channel_columns $tagged
+    set y0 [expr {$top + 0.8}]
+    lappend channel_y0 $y0
+    lassign [assign_tracks $tagged $y0] tracks count
+    lappend channel_tracks $tracks
+    set y [expr {$y0 + $count * $track_pitch + 1.0}]
+}
+
+# the capacitor's bottom plate trunk lies left of its top plate trunk
+set ordered [list $cap_bottom $cap_top]
+foreach net $trunk_nets {
+    if {$net ni $ordered} {lappend ordered $net}
+}
+set trunk_x [dict create]
+set x [expr {$x_end + 2.0}]
+foreach net $ordered {
+    dict set trunk_x $net $x
+    set x [expr {$x + $track_pitch}]
+}
+
+# TRACKS
+set trunk_low [dict create]
+set trunk_high [dict create]
+set stripe_track [dict create]
+foreach columns $channel_columns tracks $channel_tracks {
+    dict for {net track} $tracks {
+        lassign $track ty a b
         if {[dict exists $trunk_x $net]} {
-            set tx [dict get $trunk_x $net]
-            via3 $tx $ty
+            set b [dict get $trunk_x $net]
+            via3 $b $ty
             if {![dict exists $trunk_low $net]} {dict set trunk_low $net $ty}
             dict set trunk_high $net $ty
         }
+        rect m3 [expr {$a - 0.3}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.3}] [expr {$ty + $track_width / 2.0}]
     }
     foreach column $columns {
         lassign $column net cx cy layer
-        set ty [dict get $track_of $net]
+        set ty [lindex [dict get $tracks $net] 0]
         if {$layer eq "m2"} {
             rect m2 [expr {$cx - $column_width / 2.0}] $cy [expr {$cx + $column_width / 2.0}] [expr {$ty + 0.25}]
             via2 $cx $ty
@@ -752,7 +767,6 @@ foreach columns $channel_columns y0 $channel_y0 {
             dict set stripe_track $net $ty
         }
     }
-    incr channel
 }
 
 # Kelvin sense and ground taps on the switch's stripes
