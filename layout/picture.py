@@ -21,7 +21,7 @@ LAYERS = [
 ]
 
 
-def main(source, target, width=1400):
+def main(source, target, width=900):
     view = lay.LayoutView()
     view.load_layout(source, True)
     view.set_config("background-color", "#ffffff")

@@ -119,12 +119,39 @@ receive bench starts the link at its steady state, regulates the primary amplitu
 current as a transmitter's power control would, freezes it at 1.6 us and measures the next 10
 cycles. `make check` runs the unit tests of the measurement package and then `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
-command that CI calls. `make layout`, `make pex`, `make model` and `make charge-curve` stop with a
-message until those parts are built.
+command that CI calls, and it builds the layout and its extraction first. `make model` and
+`make charge-curve` stop with a message until those parts are built.
+
+## Layout
+
+The active diode is the drawn core. `layout/active_diode.tcl` draws it in Magic from the kit's
+device generators, with every device size in one table that follows `cells/active_diode.spice`, so
+a change of size is redrawn by editing the table and running `make layout`. The power NMOS is five
+subarrays of 98 fingers, each in its own guard ring, with source and drain straps on met1 to met5
+that carry the 0.7 A peak of a parked receiver under a strong field. The comparator's matched
+pairs (input devices, cascodes, loads, limiters and second stage) are drawn one finger a device,
+interleaved between dummy fingers. Every terminal rises on met2 into a met3 channel above its row,
+and nets that leave their row run on met4 trunks at the right. AC and GND are labelled on the met5
+buses of the switch, the other ports on their trunks.
+
+| Target | Result |
+|---|---|
+| `make layout` | `build/layout/active_diode.gds` |
+| `make pex` | `build/pex/active_diode.spice`: Magic's capacitance-only extraction from `signoff extract`, with parallel fingers merged into one device each |
+| `make picture` | `doc/active_diode_layout.png`, drawn by KLayout |
+
+`signoff/active_diode.toml` holds the cell's DRC (the kit's KLayout deck and Magic's full rules),
+LVS, extraction and its own row, the switch resistance at 78.5 mA with FORCE high. In
+`signoff/belcoil.toml` the active diode takes the merged extraction, so every whole-circuit bench
+simulates the drawn cell. The merge keeps the whole receiver at the speed of the schematic, since
+Magic writes each of the switch's 490 fingers as a device of its own. The extraction holds no wire
+resistance, so the switch resistance row does not count the straps.
 
 ## Required tools
 
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- Magic 8.3 and netgen for the layout and its LVS, and KLayout with its Python module for the
+  DRC deck and the layout picture.
 - `signoff`, the project's sign-off command. It runs the benches at every corner of
   `signoff/belcoil.limits.toml` and holds each figure to its row. Its last line is the verdict, and
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -136,3 +163,4 @@ message until those parts are built.
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `doc/bench_times.rst`: the CPU time of each bench.
+- `doc/active_diode_layout.png`: the drawn active diode.
