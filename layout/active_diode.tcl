@@ -139,11 +139,12 @@ set capacitors {
     XCVG adiode_comparator VG GND 20 20
 }
 
-# instances of the top cell, as in the netlist
+# instances of the top cell as in the netlist, in placement order from the
+# switch upwards
 set instances {
-    XCMP adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND}
-    XDRV lowside_driver    {OUT PH SEL FORCE GN VBAT GND}
     XSW  power_nmos        {AC GN GND}
+    XDRV lowside_driver    {OUT PH SEL FORCE GN VBAT GND}
+    XCMP adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND}
 }
 set ports {AC GN GNX PH SEL FORCE EN IB VBAT GND}
 
@@ -180,7 +181,10 @@ proc i {um} {
     global grid_unit
     return [expr {int(round($um / $grid_unit))}]
 }
+# Rows are laid out once without drawing, to find their columns.
+set drawing 1
 proc rect {layer x0 y0 x1 y1} {
+    if {!$::drawing} {return}
     box values [i $x0] [i $y0] [i $x1] [i $y1]
     paint $layer
 }
@@ -366,13 +370,14 @@ proc find_device {name} {
 }
 
 # PLACEMENT UNITS
-# A unit is one generator cell with its terminal nets: {cell strip_nets gate_net}
+# A unit is one generator cell with its terminal nets: {cell strip_nets
+# gate_net kind}. A block is a list of units kept together in one row: one
+# device, or a matched pair with its dummies.
 set pair_of [dict create]
 foreach {instance a b} $matched {
     dict set pair_of $instance.$a $instance.$b
 }
-set units_n {}
-set units_p {}
+set blocks {}
 set skip {}
 foreach device $flat {
     lassign $device name kind w l nf drain gate source body
@@ -396,10 +401,12 @@ foreach device $flat {
             }
         }
         lappend sequence [list $body $body $body]
+        set block {}
         foreach terminals $sequence {
             lassign $terminals s g d
-            lappend units_$kind [list $cell [list $s $d] $g]
+            lappend block [list $cell [list $s $d] $g $kind]
         }
+        lappend blocks $block
         continue
     }
     set cell [mos_cell $kind $w $l $nf]
@@ -407,7 +414,7 @@ foreach device $flat {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strip_nets [expr {$k % 2 == 0 ? $source : $drain}]
     }
-    lappend units_$kind [list $cell $strip_nets $gate]
+    lappend blocks [list [list $cell $strip_nets $gate $kind]]
 }
 
 # TOP CELL
@@ -422,15 +429,13 @@ proc geometry_of {cell} {
     return [dict get $geometry $cell]
 }
 
-# Every terminal becomes a met2 column rising into the channel above its
-# row: {net x y_bottom}
-set channels {}
-
 proc place {cell x y} {
+    if {!$::drawing} {return}
     getcell $cell child 0 0 parent [i $x] [i $y]
 }
 
 proc tap_strip {kind x0 x1 y} {
+    if {!$::drawing} {return}
     box values [i $x0] [i [expr {$y - 0.085}]] [i $x1] [i [expr {$y + 0.085}]]
     if {$kind eq "n"} {
         paint mvpsc
@@ -517,28 +522,39 @@ proc draw_row {kind row x0 y_tap} {
 }
 
 # ROWS
-proc pack {units width} {
-    set rows {}
-    set row {}
-    set used 0.0
-    foreach unit $units {
+# Blocks go into bands in table order, each band an NMOS row with the PMOS
+# row above it, so that the devices of one function sit close together.
+proc block_width {block} {
+    set width 0.0
+    foreach unit $block {
         set extent [dict get [geometry_of [lindex $unit 0]] extent]
-        set size [expr {[lindex $extent 2] - [lindex $extent 0] + 2.0}]
-        if {$used + $size > $width && [llength $row] > 0} {
-            lappend rows $row
-            set row {}
-            set used 0.0
-        }
-        lappend row $unit
-        set used [expr {$used + $size}]
+        set width [expr {$width + [lindex $extent 2] - [lindex $extent 0] + 2.0}]
     }
-    if {[llength $row] > 0} {lappend rows $row}
+    return $width
+}
+proc band_rows {blocks width} {
+    set rows {}
+    set band [dict create n {} p {}]
+    set used [dict create n 0.0 p 0.0]
+    foreach block $blocks {
+        set kind [lindex $block 0 3]
+        set size [block_width $block]
+        if {[dict get $used $kind] + $size > $width && [llength [dict get $band $kind]] > 0} {
+            foreach k {n p} {
+                if {[llength [dict get $band $k]] > 0} {lappend rows [list $k [dict get $band $k]]}
+            }
+            set band [dict create n {} p {}]
+            set used [dict create n 0.0 p 0.0]
+        }
+        dict set band $kind [concat [dict get $band $kind] $block]
+        dict set used $kind [expr {[dict get $used $kind] + $size}]
+    }
+    foreach k {n p} {
+        if {[llength [dict get $band $k]] > 0} {lappend rows [list $k [dict get $band $k]]}
+    }
     return $rows
 }
-
-set rows {}
-foreach row [pack $units_n $row_width] {lappend rows [list n $row]}
-foreach row [pack $units_p $row_width] {lappend rows [list p $row]}
+set rows [band_rows $blocks $row_width]
 
 # POWER SWITCH
 # Each subarray has alternating GND and AC strips. Every strip carries
@@ -648,135 +664,43 @@ for {set s 0} {$s < $stripe_count} {incr s} {
 
 # CHANNELS
 # Channel 0 lies over the switch and takes GN from the gate rail and AC and
-# GND from one stripe each. Each further channel lies over its row.
-set trunk_nets [lsort -unique [concat $ports [list $cap_top $cap_bottom]]]
-set channel_columns {}
-set channel_y0 {}
+# GND from one stripe each. Each further channel lies over its row. Rows are
+# first laid out without drawing: their columns fix the trunks and tracks,
+# and the tracks fix the height of each channel.
 set ac_x [expr {$stripe_x0 + $stripe_pitch + $stripe_width / 2.0}]
 set gnd_x [expr {$stripe_x0 + $stripe_width / 2.0}]
-lappend channel_columns [list [list GN $rail_x [expr {[lindex $gate_ys 0] - 0.16}] m2] [list AC $ac_x $array_top m4] [list GND $gnd_x $array_top m4]]
-lappend channel_y0 [expr {$array_top + 1.0}]
-
-# nets that appear in more than one channel get a met4 trunk
-set seen [dict create GN 0 AC 0 GND 0]
-set channel 1
-foreach row $rows {
-    lassign $row kind units
-    dict lappend seen [expr {$kind eq "n" ? "GND" : "VBAT"}] $channel
-    foreach placed $units {
-        lassign $placed cell strip_nets gate_net
-        foreach net [concat $strip_nets [list $gate_net]] {
-            dict lappend seen $net $channel
-        }
-    }
-    incr channel
-}
-dict for {net list} $seen {
-    if {[llength [lsort -unique $list]] > 1} {lappend trunk_nets $net}
-}
-set trunk_nets [lsort -unique $trunk_nets]
-
-# Tracks are given by left edge, so that nets which do not overlap share a
-# track. A trunked net runs on to the trunks at the right.
-proc assign_tracks {columns y0} {
-    global trunk_nets track_pitch track_width
-    set spans [dict create]
-    foreach column $columns {
-        lassign $column net cx
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $cx)}] [expr {max($b, $cx)}]]
-        } else {
-            dict set spans $net [list $cx $cx]
-        }
-    }
-    set order {}
-    dict for {net span} $spans {
-        lassign $span a b
-        if {$net in $trunk_nets} {set b 1e6}
-        lappend order [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]
-    }
-    set ends {}
-    set tracks [dict create]
-    foreach item [lsort -real -index 1 $order] {
-        lassign $item net a b
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $track_width + 0.5 > $a} {incr t}
-        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
-        dict set tracks $net [list [expr {$y0 + 0.5 + $t * $track_pitch}] {*}[dict get $spans $net]]
-    }
-    return [list $tracks [llength $ends]]
-}
-
-# Each row is drawn once the channel below it has its tracks.
-set channel_tracks {}
-lassign [assign_tracks [lindex $channel_columns 0] [lindex $channel_y0 0]] tracks count
-lappend channel_tracks $tracks
-set y [expr {[lindex $channel_y0 0] + $count * $track_pitch + 1.0}]
+set channel_columns [list [list [list GN $rail_x [expr {[lindex $gate_ys 0] - 0.16}] m2] \
+    [list AC $ac_x $array_top m4] [list GND $gnd_x $array_top m4]]]
+set drawing 0
+set row_tops {}
 set x_end $rail_x
 foreach row $rows {
     lassign $row kind units
-    set y_tap [expr {$y + 0.6}]
-    lassign [draw_row $kind $units 0.0 $y_tap] columns top x_row
+    lassign [draw_row $kind $units 0.0 0.0] columns top x_row
+    lappend channel_columns $columns
+    lappend row_tops $top
     set x_end [expr {max($x_end, $x_row)}]
-    set tagged {}
-    foreach column $columns {lappend tagged [concat $column m2]}
-    lappend channel_columns $tagged
-    set y0 [expr {$top + 0.8}]
-    lappend channel_y0 $y0
-    lassign [assign_tracks $tagged $y0] tracks count
-    lappend channel_tracks $tracks
-    set y [expr {$y0 + $count * $track_pitch + 1.0}]
 }
+set drawing 1
 
-# the capacitor's bottom plate trunk lies left of its top plate trunk
-set ordered [list $cap_bottom $cap_top]
-foreach net $trunk_nets {
-    if {$net ni $ordered} {lappend ordered $net}
-}
-set trunk_x [dict create]
-set x [expr {$x_end + 2.0}]
-foreach net $ordered {
-    dict set trunk_x $net $x
-    set x [expr {$x + $track_pitch}]
-}
-
-# TRACKS
-set trunk_low [dict create]
-set trunk_high [dict create]
-set stripe_track [dict create]
-foreach columns $channel_columns tracks $channel_tracks {
-    dict for {net track} $tracks {
-        lassign $track ty a b
-        if {[dict exists $trunk_x $net]} {
-            set b [dict get $trunk_x $net]
-            via3 $b $ty
-            if {![dict exists $trunk_low $net]} {dict set trunk_low $net $ty}
-            dict set trunk_high $net $ty
-        }
-        rect m3 [expr {$a - 0.3}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.3}] [expr {$ty + $track_width / 2.0}]
-    }
+# nets that appear in more than one channel get a met4 trunk
+set trunk_nets [lsort -unique [concat $ports [list $cap_top $cap_bottom]]]
+set reach [dict create]
+set channel 0
+foreach columns $channel_columns {
     foreach column $columns {
-        lassign $column net cx cy layer
-        set ty [lindex [dict get $tracks $net] 0]
-        if {$layer eq "m2"} {
-            rect m2 [expr {$cx - $column_width / 2.0}] $cy [expr {$cx + $column_width / 2.0}] [expr {$ty + 0.25}]
-            via2 $cx $ty
-        } else {
-            rect m4 [expr {$cx - $track_width / 2.0}] $cy [expr {$cx + $track_width / 2.0}] [expr {$ty + 0.3}]
-            dict set stripe_track $net $ty
-        }
+        lassign $column net cx
+        dict lappend reach $net [list $channel $cx]
     }
+    incr channel
 }
+dict for {net list} $reach {
+    if {[llength [lsort -unique [lmap item $list {lindex $item 0}]]] > 1} {lappend trunk_nets $net}
+}
+set trunk_nets [lsort -unique $trunk_nets]
 
-# Kelvin sense and ground taps on the switch's stripes
-via3 $ac_x [dict get $stripe_track AC]
-via3 $gnd_x [dict get $stripe_track GND]
-
-# CAPACITOR
-# The capacitor sits above the last channel. Its bottom plate reaches the
-# GND trunk on met3 and its top plate reaches the VG trunk on met4 above
-# the plate's own met4 contact strip.
+# The capacitor sits above the last channel at the left, and its two nets
+# reach it on trunks to its right.
 set cap_cell [device_cell sky130_fd_pr__cap_mim_m3_1 mim_[join $cap_size x] [dict create w [lindex $cap_size 0] l [lindex $cap_size 1]]]
 set cap_shapes [read_shapes $cap_cell]
 set cx0 1e9; set cy0 1e9; set cx1 -1e9; set cy1 -1e9
@@ -786,6 +710,126 @@ foreach shape [dict get $cap_shapes metal3] {
     set cx1 [expr {max($cx1, $c)}]; set cy1 [expr {max($cy1, $d)}]
 }
 set cap_x [expr {1.0 - $cx0}]
+set cap_channel [llength $channel_columns]
+
+# TRUNKS
+# Each trunk lies near the middle of its net's columns, at the nearest free
+# place: trunks closer than the pitch must not share a channel.
+set taken [list [list $ac_x 0 0] [list $gnd_x 0 0]]
+set trunk_x [dict create]
+set wanted {}
+foreach net $trunk_nets {
+    set places [lsort -real [lmap item [dict get $reach $net] {lindex $item 1}]]
+    set channels [lmap item [dict get $reach $net] {lindex $item 0}]
+    set low [tcl::mathfunc::min {*}$channels]
+    set high [tcl::mathfunc::max {*}$channels]
+    set left -1e9
+    if {$net eq $cap_top || $net eq $cap_bottom} {
+        set high $cap_channel
+        set left [expr {$cap_x + $cx1 + 1.5}]
+    }
+    lappend wanted [list $net [lindex $places [expr {[llength $places] / 2}]] $low $high $left]
+}
+foreach item [lsort -decreasing -command {apply {{a b} {
+        expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}}}} $wanted] {
+    lassign $item net x low high left
+    set x [expr {max($x, $left)}]
+    for {set k 0} {1} {incr k} {
+        set candidate [expr {$x + ($k % 2 == 0 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        if {$candidate < $left} {continue}
+        set free 1
+        foreach other $taken {
+            lassign $other ox olow ohigh
+            if {abs($ox - $candidate) < $track_pitch && !($ohigh < $low || $high < $olow)} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {break}
+    }
+    dict set trunk_x $net $candidate
+    lappend taken [list $candidate $low $high]
+}
+
+# Tracks are given by left edge, so that nets which do not overlap share a
+# track.
+proc assign_tracks {columns} {
+    global trunk_x track_pitch track_width
+    set spans [dict create]
+    foreach column $columns {
+        lassign $column net cx
+        if {![dict exists $spans $net]} {
+            set start $cx
+            if {[dict exists $trunk_x $net]} {set start [dict get $trunk_x $net]}
+            dict set spans $net [list $start $start]
+        }
+        lassign [dict get $spans $net] a b
+        dict set spans $net [list [expr {min($a, $cx)}] [expr {max($b, $cx)}]]
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span a b
+        lappend order [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net a b
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $track_width + 0.5 > $a} {incr t}
+        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
+        dict set tracks $net [list $t $a $b]
+    }
+    return [list $tracks [llength $ends]]
+}
+
+# DRAWN ROWS AND TRACKS
+set trunk_low [dict create]
+set trunk_high [dict create]
+set stripe_track [dict create]
+set y0 [expr {$array_top + 1.0}]
+set channel 0
+foreach columns $channel_columns {
+    if {$channel > 0} {
+        set y_tap [expr {$y0 + 0.6}]
+        lassign [lindex $rows [expr {$channel - 1}]] kind units
+        lassign [draw_row $kind $units 0.0 $y_tap] columns top
+        set y0 [expr {$top + 0.8}]
+    }
+    lassign [assign_tracks $columns] tracks count
+    dict for {net track} $tracks {
+        lassign $track t a b
+        set ty [expr {$y0 + 0.5 + $t * $track_pitch}]
+        rect m3 $a [expr {$ty - $track_width / 2.0}] $b [expr {$ty + $track_width / 2.0}]
+        if {[dict exists $trunk_x $net]} {
+            via3 [dict get $trunk_x $net] $ty
+            if {![dict exists $trunk_low $net]} {dict set trunk_low $net $ty}
+            dict set trunk_high $net $ty
+        }
+    }
+    foreach column $columns {
+        lassign $column net cx cy
+        set ty [expr {$y0 + 0.5 + [lindex [dict get $tracks $net] 0] * $track_pitch}]
+        if {$channel > 0 || $net eq "GN"} {
+            rect m2 [expr {$cx - $column_width / 2.0}] $cy [expr {$cx + $column_width / 2.0}] [expr {$ty + 0.25}]
+            via2 $cx $ty
+        } else {
+            rect m4 [expr {$cx - $track_width / 2.0}] $cy [expr {$cx + $track_width / 2.0}] [expr {$ty + 0.3}]
+            dict set stripe_track $net $ty
+        }
+    }
+    set y0 [expr {$y0 + $count * $track_pitch + 1.0}]
+    incr channel
+}
+set y $y0
+
+# Kelvin sense and ground taps on the switch's stripes
+via3 $ac_x [dict get $stripe_track AC]
+via3 $gnd_x [dict get $stripe_track GND]
+
+# CAPACITOR
+# The bottom plate reaches its trunk on met3, and the top plate reaches its
+# trunk on met4 above the plate's own met4 contact strip.
 set cap_y [expr {$y + 1.0 - $cy0}]
 place $cap_cell $cap_x $cap_y
 set bottom_y [expr {$cap_y + ($cy0 + $cy1) / 2.0}]
