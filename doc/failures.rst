@@ -195,3 +195,16 @@ and the via brings met5 with it, so a ground stripe's via reached within 0.65 um
 **A script variable overwritten.** A loop over placement units at the top level reused the name of
 the grid unit, and every later coordinate failed to convert. Loops at the top level now use names
 of their own.
+
+**Comparator slowed by its own wiring.** The first layout placed every NMOS in rows below every
+PMOS and ran each shared net to a column of trunks at the right edge, so each comparator net
+carried 60 to 170 fF of wiring. The minimum on-time node alone had 65 fF against its 8 um2 delay
+capacitor, the gate stayed on for most of each half cycle, and the whole receiver reached only
+4.6 mA with 51% reverse charge (rx, tt, extracted). The rows now follow the table in bands of one
+NMOS and one PMOS row, and each trunk sits near the middle of its net's columns, which brought the
+comparator's nets to 3 to 120 fF (41 fF on each first-stage output, 16 fF on the delay node) and
+halved the cell's area. The turn-off delay is still 17.6 ns and the reverse charge 5.0% (adiode, tt,
+50 mA, extracted). With the wiring capacitance scaled by 0.51 the delay was 14.3 ns, so the wiring
+costs about 6.5 ns and the junction areas, which the schematic leaves out, most of the rest. The
+whole receiver gives 45.9 mA, 87.9% and 13.0% reverse charge (rx, tt, extracted). This is still
+open and listed: the comparator must be sized for these loads.
