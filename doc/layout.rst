@@ -56,3 +56,22 @@ The extraction adds about 3.9 pF of wiring, of which 1.4 pF lies between AC and 
 switch's stripes and bands. The comparator's own nets carry 3 to 120 fF each, for example 41 fF
 on each first-stage output (RA and RB), 28 fF on Z and 16 fF on the minimum on-time node (DLY).
 These loads slow the comparator (see ``doc/failures.rst``).
+
+The receive bench at tt (3.7 V, 50 mA) gives these figures with the schematic and with the merged
+extraction. Each run is one ngspice process on one thread, and its CPU time was read from the
+process while it ran.
+
+========================  =========  =========
+Figure                    Schematic  Extracted
+========================  =========  =========
+charge_ma                 49.91      45.92
+efficiency_pct            94.43      87.93
+reverse_pct               3.06       12.98
+battery_reverse_pct       3.35       15.67
+pulse_faults              0          0
+CPU time of one run (s)   241, 247   246
+========================  =========  =========
+
+The extracted run fails the bench's 5% check on the charge current, so its rows read as not
+measured. The merge keeps the run at the schematic's speed; without it Magic's netlist adds 490
+fingers to the receiver's 600 or so transistors.

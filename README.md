@@ -54,6 +54,11 @@ extracted yet and the model is not built. The table is the `spec/table.md` that
 0afe554, copied unchanged. A row reads "not measured" where a run it needs failed, mostly because
 the receive bench rejects a run whose charge current lands more than 5% from its target.
 
+The active diode has since been drawn, and every whole-circuit bench now simulates its extraction.
+At tt the receiver then lands at 45.9 mA with 13.0% reverse charge and fails the bench's charge
+check, because the layout's loads slow the comparator (`doc/layout.rst`); the table is not yet
+renewed.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 |  | % |  |  |  | not measured |
@@ -163,4 +168,5 @@ resistance, so the switch resistance row does not count the straps.
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `doc/bench_times.rst`: the CPU time of each bench.
+- `doc/layout.rst`: the active diode's layout, its straps and its wiring loads.
 - `doc/active_diode_layout.png`: the drawn active diode.
