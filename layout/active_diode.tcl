@@ -1,6 +1,3 @@
-# Run from the build folder:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc active_diode.tcl
-
 # DEVICE TABLE
 # One block per subcircuit of cells/active_diode.spice, with its devices as
 # in the netlist: name, model (n or p), w, l, nf, drain, gate, source. Bodies
@@ -181,6 +178,7 @@ proc i {um} {
     global grid_unit
     return [expr {int(round($um / $grid_unit))}]
 }
+
 # Rows are laid out once without drawing, to find their columns.
 set drawing 1
 proc rect {layer x0 y0 x1 y1} {
