@@ -571,6 +571,13 @@ lassign [dict get $sub extent] px0 py0 px1 py1
 set sub_height [expr {$py1 - $py0 + 0.5}]
 set strips [dict get $sub strips]
 set band_gap 0.3
+
+# left side of the guard ring, tied to the ground band by metal
+set ring {1e9 0 0 0}
+foreach shape [dict get [read_shapes $sub_cell] mvpsubdiffcont] {
+    lassign $shape x0 y0 x1 y1
+    if {$y1 - $y0 > $x1 - $x0 && $x0 < [lindex $ring 0]} {set ring $shape}
+}
 set array_x0 [expr {-$px0}]
 set array_top 0.0
 set stripe_pitch [expr {$stripe_width + $stripe_space}]
@@ -607,7 +614,14 @@ for {set r 0} {$r < $power_rows} {incr r} {
     set middle [expr {($y0 + $y1) / 2.0}]
     set bx0 [expr {$first_strip - 0.5}]
     set bx1 [expr {$last_strip + 0.5}]
-    rect m3 $bx0 $y0 $bx1 [expr {$middle - $band_gap}]
+    lassign $ring rx0 ry0 rx1 ry1
+    set rx [expr {$array_x0 + ($rx0 + $rx1) / 2.0}]
+    rect mcon [expr {$array_x0 + $rx0}] [expr {$oy + $ry0}] [expr {$array_x0 + $rx1}] [expr {$oy + $ry1}]
+    rect m1 [expr {$rx - 0.18}] [expr {$oy + $ry0 - 0.06}] [expr {$rx + 0.18}] [expr {$oy + $ry1 + 0.06}]
+    rect via1 [expr {$rx - 0.13}] $y0 [expr {$rx + 0.13}] [expr {$middle - $band_gap}]
+    rect m2 [expr {$rx - 0.16}] [expr {$y0 - 0.03}] [expr {$rx + 0.16}] [expr {$middle - $band_gap + 0.03}]
+    rect via2 [expr {$rx - 0.14}] [expr {$y0 + 0.1}] [expr {$rx + 0.14}] [expr {$middle - $band_gap - 0.1}]
+    rect m3 [expr {$rx - 0.5}] $y0 $bx1 [expr {$middle - $band_gap}]
     rect m3 $bx0 [expr {$middle + $band_gap}] $bx1 $y1
     for {set s 0} {$s < $stripe_count} {incr s} {
         set sx0 [expr {$stripe_x0 + $s * $stripe_pitch}]
