@@ -22,8 +22,9 @@ every terminal on their body net and are dropped by LVS.
 Power NMOS
 ----------
 
-The 4.9 mm switch is five subarrays of 98 fingers of 10 um, each in its own guard ring. Source and
-drain strips alternate, with sources at the ends. Each strip carries met1 and met2 with via1 along
+The 4.9 mm switch is five subarrays of 98 fingers of 10 um, each in its own guard ring, whose
+left side is tied by metal to the subarray's ground band. Source and drain strips alternate, with
+sources at the ends. Each strip carries met1 and met2 with via1 along
 its whole length. Drain strips drop through via2 into a met3 band over the upper half of the
 subarray, and source strips into a band over the lower half. Fourteen stripes of met4 and met5,
 4 um wide and alternately AC and GND, cross all five subarrays, with via3 onto their own bands and
