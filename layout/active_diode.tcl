@@ -255,7 +255,7 @@ proc read_shapes {name} {
 }
 
 # strips: {x y0 y1} of each source or drain contact, left to right
-# gates: {x0 x1 y0 y1} of the gate contacts' met1
+# gates: {x0 y0 x1 y1} of the gate contacts' met1
 # extent: {x0 y0 x1 y1} of the drawn layers
 proc device_geometry {name} {
     set shapes [read_shapes $name]
@@ -264,14 +264,14 @@ proc device_geometry {name} {
         if {[dict exists $shapes $layer]} {
             foreach shape [dict get $shapes $layer] {
                 lassign $shape x0 y0 x1 y1
-                lappend strips [list [expr {($x0 + $x1) / 2.0}] $y0 $x1 $y1]
+                lappend strips [list [expr {($x0 + $x1) / 2.0}] $y0 $y1]
             }
         }
     }
     # met1 over each strip sets its height
     set merged {}
     foreach strip [lsort -real -index 0 $strips] {
-        lassign $strip x y0 - y1
+        lassign $strip x y0 y1
         foreach shape [dict get $shapes metal1] {
             lassign $shape mx0 my0 mx1 my1
             if {$mx0 <= $x && $mx1 >= $x && $my0 <= $y1 && $my1 >= $y0} {
