@@ -59,7 +59,7 @@ on each first-stage output (RA and RB), 28 fF on Z and 16 fF on the minimum on-t
 These loads slow the comparator (see ``doc/failures.rst``).
 
 The receive bench at tt (3.7 V, 50 mA) gives these figures with the schematic and with the merged
-extraction. Each run is one ngspice process on one thread, and its CPU time was read from the
+extraction (`signoff sim` on commit 803d375; the guard ring ties drawn since join only ground). Each run is one ngspice process on one thread, and its CPU time was read from the
 process while it ran.
 
 ========================  =========  =========
