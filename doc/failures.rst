@@ -221,3 +221,36 @@ runs (at most 10.3 s a run), against 4.2 before, because the cell has about thre
 devices and the run is 3.2 ms long. The cold start with VREF at 0 V at ff_hot now runs to 5.95 us
 and takes 390 s. The whole sign-off run is estimated at about 152 CPU-minutes, under the 200
 allowed and just over the 150 aimed at.
+
+Layout
+------
+
+**Generator cells swapped.** The kit's toolkit names each generated cell by a short hash of its
+parameters, and two different transistors got the same name, so a 16 um two-finger PMOS was drawn
+as a 4 um one. LVS would have failed on the sizes. The layout script now names each device cell by
+its model, finger width, length and finger count.
+
+**Total width given as finger width.** The kit's MOS generator takes the width of one finger, while
+the netlist gives the total. The first power switch came out at ten times its width. The script now
+divides the netlist width by the finger count before it calls the generator.
+
+**Met5 spacing at the power buses.** Each stripe's via4 array ran the whole height of the switch,
+and the via brings met5 with it, so a ground stripe's via reached within 0.65 um of the AC bus
+(met5.2, 1.6 um, KLayout and Magic). The via4 array now stops where the stripe's own met5 ends.
+
+**A script variable overwritten.** A loop over placement units at the top level reused the name of
+the grid unit, and every later coordinate failed to convert. Loops at the top level now use names
+of their own.
+
+**Comparator slowed by its own wiring.** The first layout placed every NMOS in rows below every
+PMOS and ran each shared net to a column of trunks at the right edge, so each comparator net
+carried 60 to 170 fF of wiring. The minimum on-time node alone had 65 fF against its 8 um2 delay
+capacitor, the gate stayed on for most of each half cycle, and the whole receiver reached only
+4.6 mA with 51% reverse charge (rx, tt, extracted). The rows now follow the table in bands of one
+NMOS and one PMOS row, and each trunk sits near the middle of its net's columns, which brought the
+comparator's nets to 3 to 120 fF (41 fF on each first-stage output, 16 fF on the delay node) and
+halved the cell's area. The turn-off delay is still 17.6 ns and the reverse charge 5.0% (adiode, tt,
+50 mA, extracted). With the wiring capacitance scaled by 0.51 the delay was 14.3 ns, so the wiring
+costs about 6.5 ns and the junction areas, which the schematic leaves out, most of the rest. The
+whole receiver gives 45.9 mA, 87.9% and 13.0% reverse charge (rx, tt, extracted). This is still
+open and listed: the comparator must be sized for these loads.
