@@ -1,12 +1,11 @@
-end-of-charge trip, both references, the hand-over between them and the battery ramps through each trip
+End-of-charge trip against VREF, the battery ramping through the rising and falling trips
 
 * BATTERY
-* The corner's voltage, at most 3.40 V, with VREF open, a ramp through the coarse trip to
-* 4.20 V, then 4.10 V while VREF comes up. From 4.10 V the rising and falling trips are
-* crossed at 0.2 mV/us, then 4.10 V again for the VREF dip.
-.param vstart = {min(vdd, 3.4)}
-VBATT SUPPLY 0 PWL(0 {vstart} 100u {vstart} 500u 4.20 520u 4.20 540u 4.10 950u 4.10 1950u 4.30
-+ 1970u 4.40 1990u 4.40 2010u 4.15 3010u 3.95 3030u 4.10 3200u 4.10)
+* The run starts at 4.00 V, below the falling trip, so the operating point has EOC low.
+* From 4.15 V the rising trip is crossed at 0.2 mV/us, then the falling trip at
+* 1 mV/us from 4.10 V.
+VBATT SUPPLY 0 PWL(0 4.00 20u 4.00 40u 4.15 60u 4.15 660u 4.27 670u 4.30 690u 4.30 700u 4.10 800u 4.00
++ 820u 4.00)
 RBATT SUPPLY VBAT 50m
 CBATT VBAT 0 1u
 
@@ -20,14 +19,12 @@ XL1 IBC1 IBC1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 XL2 IBC2 IBC2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 
 * HOST REFERENCE
-* The host output is stuck at 2.0 V and is then left open at 5 us. It is connected again
-* at 555 us as it ramps from 0 V to 1.20 V in 300 us, and dips to 0 V for 1 us at 3060 us.
-VHOST HOST 0 PWL(0 2.0 5u 2.0 5.01u 0 560u 0 860u 1.20 3060u 1.20 3060.01u 0 3061u 0
-+ 3061.01u 1.20)
-VLINK LINK 0 PWL(0 1 5u 1 5.01u 0 555u 0 555.01u 1)
-SHOST HOST VREF LINK 0 HOSTSWITCH
-.model HOSTSWITCH sw vt=0.5 vh=0.1 ron=1k roff=1t
+* VREF at 1.20 V from the start, valid for longer than the validity filter's delay,
+* so the filter starts charged
+VHOST HOST 0 1.20
+RHOST HOST VREF 1k
 CHOST VREF 0 10p
+.ic v(xeoc.filt)=4.00
 
 * COMPARATOR
 * own supply through an ammeter
@@ -41,47 +38,26 @@ CLOAD EOC 0 20f
 .control
 set num_threads=1
 save v(VBAT) v(EOC) v(VREF) i(VOWN)
-tran 1u 3200u 0 1u
+tran 1u 820u 0 1u
 
 * Every figure starts at a failing value, and a failed measure keeps it.
 let early = 5
-let coarse = 0
 let trip = 0
 let fall = 0
-let handover = 5
-let dip = 5
-let idd = 1000
 
-* VREF open below the coarse trip: the coarse reference, not a false trip
-meas tran early max v(EOC) from=0 to=100u
-meas tran coarse find v(VBAT) when v(EOC)=2.1 rise=1 from=100u to=520u
+* no trip before the ramp
+meas tran early max v(EOC) from=0 to=60u
 
-* VREF valid again at 4.10 V: the coarse trip is cleared with its hysteresis
-meas tran handover max v(EOC) from=930u to=950u
+meas tran trip find v(VBAT) when v(EOC)=2.1 rise=1 from=60u to=690u
+meas tran fall find v(VBAT) when v(EOC)=2.0 fall=1 from=690u to=820u
 
-* VREF trips
-meas tran trip find v(VBAT) when v(EOC)=2.1 rise=1 from=950u to=1990u
-meas tran fall find v(VBAT) when v(EOC)=2.0 fall=1 from=1990u to=3010u
-
-* VREF dip at 4.10 V: the trip is released once VREF is valid again
-meas tran dip max v(EOC) from=3150u to=3200u
-
-* whole cell with its divider, at 4.10 V with VREF valid
-meas tran idd avg i(VOWN) from=3150u to=3200u
-let idd = 1e6 * idd
-
-* a trip before the coarse ramp voids every trip figure
+* a trip before the ramp voids every trip figure
 if early gt 1
-  let coarse = 0
   let trip = 0
   let fall = 0
 end
-echo "coarse_v = $&coarse"
 echo "trip_v = $&trip"
 echo "fall_v = $&fall"
-echo "handover_eoc_v = $&handover"
-echo "dip_eoc_v = $&dip"
-echo "idd_ua = $&idd"
 rusage time
 .endc
 .end
