@@ -37,6 +37,37 @@ def half_cycles(time, current, start, stop, direction):
     return list(zip(edges[:-1], edges[1:]))
 
 
+def fundamental_half_cycles(time, current, frequency, start, stop, direction):
+    """Windows between successive zero crossings, in one direction, of the current's fundamental.
+
+    At light load the coil current rings between its pulses and crosses zero
+    many times a half cycle, so the windows follow the fundamental instead.
+    """
+    grid, samples = uniform(time, current, start, stop, STEP)
+    omega = 2 * np.pi * frequency
+    cosine = float(np.trapezoid(samples * np.cos(omega * grid), grid))
+    sine = float(np.trapezoid(samples * np.sin(omega * grid), grid))
+    if np.hypot(cosine, sine) <= 0:
+        raise MeasurementError("the current has no fundamental")
+    # fundamental is A sin(omega t + phase)
+    phase = np.arctan2(cosine, sine)
+    offset = {"rise": 0.0, "fall": np.pi}.get(direction)
+    if offset is None:
+        raise MeasurementError(f"direction must be rise or fall, not {direction}")
+    first = np.ceil((omega * start + phase - offset) / (2 * np.pi))
+    edges = []
+    k = first
+    while True:
+        edge = (2 * np.pi * k + offset - phase) / omega
+        if edge > stop:
+            break
+        edges.append(edge)
+        k += 1
+    if len(edges) < 2:
+        raise MeasurementError(f"fewer than two {direction} crossings of the fundamental")
+    return list(zip(edges[:-1], edges[1:]))
+
+
 def diode_charge(time, forward_current, gate, threshold, window):
     """Forward charge and reverse charge with the gate above threshold, in one window.
 

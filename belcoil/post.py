@@ -43,8 +43,9 @@ def receiver(folder):
 
     # MN1 conducts while the coil current leaves AC1, MN2 while it leaves AC2
     icoil = table["icoil"]
-    windows1 = measure.half_cycles(time, icoil, start, stop, "fall")
-    windows2 = measure.half_cycles(time, icoil, start, stop, "rise")
+    frequency = table["freq"][0]
+    windows1 = measure.fundamental_half_cycles(time, icoil, frequency, start, stop, "fall")
+    windows2 = measure.fundamental_half_cycles(time, icoil, frequency, start, stop, "rise")
     # A half cycle with no gate pulse leaves the reverse charge undefined, so
     # the figure is left out and its row fails.
     try:

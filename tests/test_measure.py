@@ -109,6 +109,27 @@ def test_half_cycles_follow_direction():
     assert rising[0][1] - rising[0][0] == pytest.approx(PERIOD, rel=1e-3)
 
 
+def test_fundamental_windows_ignore_ringing():
+    time = grid(cycles=6, points=8000)
+    # a sine lagging by 0.4 rad with ringing at 5.3 times its frequency, as large as itself
+    current = np.sin(OMEGA * time - 0.4) + np.sin(5.3 * OMEGA * time)
+    for direction, offset in (("rise", 0.0), ("fall", math.pi)):
+        windows = measure.fundamental_half_cycles(time, current, FREQUENCY, 0, time[-1], direction)
+        assert windows[0][0] == pytest.approx((0.4 + offset) / OMEGA, abs=0.02 / OMEGA)
+        assert windows[0][1] - windows[0][0] == pytest.approx(PERIOD, rel=1e-9)
+        assert len(windows) == 5
+    # the crossings of the raw current are many more
+    assert len(measure.crossings(time, current, 0.0, "rise")) > 10
+
+
+def test_fundamental_windows_need_a_current():
+    time = grid()
+    with pytest.raises(MeasurementError):
+        measure.fundamental_half_cycles(time, np.zeros_like(time), FREQUENCY, 0, time[-1], "rise")
+    with pytest.raises(MeasurementError):
+        measure.fundamental_half_cycles(time, np.sin(OMEGA * time), FREQUENCY, 0, time[-1], "up")
+
+
 def test_pulse_counts_and_faults():
     time = np.linspace(0, 3e-6, 30001)
     gate = np.zeros_like(time)
