@@ -5,157 +5,157 @@
 * BIAS
 * IB sits one VSG below VBAT. Every PMOS current source below is built from
 * the same 2 um by 2 um unit, so the ratios hold across the model bins.
-XMPIB IB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ 5 uA reference diode, two 2.5 uA units
+XMPIB IB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 5 uA reference diode, two 2.5 uA units
 * With over 3 V across it the kit's PMOS nearly doubles its current at ff,
 * so a wide series device takes the voltage and leaves XMPVG near 0.3 V.
-XMPVG VGM IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ two units, so VG recovers from the AC kick
-XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8 $ self-cascode of XMPVG
-XMN0 VG VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=2 $ two fingers of the input devices, 12.5 uA per branch
-XMPVC VC IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 $ about 1.3 uA into the cascode bias
-XMNVC VC VC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 $ long, holds the cascode sources near 0.3 V
+XMPVG VGM IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, so VG recovers from the AC kick
+XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ self-cascode of XMPVG
+XMN0 VG VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two fingers of the input devices, 12.5 uA per branch
+XMPVC VC IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA into the cascode bias
+XMNVC VC VC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, holds the cascode sources near 0.3 V
 XCVG VG GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds VG against the AC swing coupled through XMN1B
 
 * COMMON-GATE INPUT PAIR
 * The two input devices are matched and drawn interdigitated. The A side
 * is the replica of the AC side, with its source on GND.
-XMN1A CA VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ weak inversion, 1.6 mV sigma with its twin
-XMN1B CB VG AC GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 $ matched to XMN1A
-XMNCA RA VC CA GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ cascode, hides the input drain from RA
-XMNCB RB VC CB GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 $ matched to XMNCA
-XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ diode load
-XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 $ matched to XMPDA
-XMPLA SA IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA, 2.4 times its bias
-XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 $ caps the branch at 30 uA while AC sits on the body diode
+XMN1A CA VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ weak inversion, 1.6 mV sigma with its twin
+XMN1B CB VG AC GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ matched to XMN1A
+XMNCA RA VC CA GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ cascode, hides the input drain from RA
+XMNCB RB VC CB GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to XMNCA
+XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ diode load
+XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to XMPDA
+XMPLA SA IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ caps the branch at 30 uA, 2.4 times its bias
+XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ caps the branch at 30 uA while AC sits on the body diode
 
 * REVERSE-CURRENT OFFSET
 * Extra current into RB moves the trip below GND, so the switch opens
 * before the current reverses.
-XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 $ one unit, sets the offset near 10 mV
-XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ offset switch
+XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sets the offset near 10 mV
+XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset switch
 
 * SECOND STAGE
-XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 $ 12.5 uA tail
-XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 $ weak inversion for gm
-XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 $ matched to XMP2A
-XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ mirror load
-XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 $ matched to XMN2A
+XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA tail
+XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ weak inversion for gm
+XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to XMP2A
+XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMN2A
 
 * DECISION
-XMPT1 T1M Z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ strong, raises the Z threshold
-XMPT2 T1 MINON T1M VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ logic
-XMNT1 T1 Z GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 $ weak, raises the Z threshold
-XMNT2 T1 MINON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPT1 T1M Z VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, raises the Z threshold
+XMPT2 T1 MINON T1M VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic
+XMNT1 T1 Z GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, raises the Z threshold
+XMNT2 T1 MINON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * AC INTERLOCK
 * ACHI is high while AC is above about 0.8 V and blocks the output, so the
 * switch never turns on while its drain is up at the battery. Without it a
 * comparator still settling after enable decided late in a wake run and
 * shorted a leg through the cross-coupled PMOS.
-XMPAL ACLO AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 $ weak, trips near 0.8 V
-XMNAL ACLO AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ strong, trips near 0.8 V
-XMPAH ACHI ACLO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPAL ACLO AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips near 0.8 V
+XMNAL ACLO AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, trips near 0.8 V
+XMPAH ACHI ACLO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * OUTPUT
 * OUT = !(T1 | OFFQ | !EN | ACHI)
-XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
-XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
-XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
-XMPO4 OUT ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 $ logic, stack of four
-XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ fast on the turn-off edge
-XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNO3 OUT ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNO4 OUT ACHI GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
+XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
+XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
+XMPO4 OUT ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
+XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast on the turn-off edge
+XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNO3 OUT ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNO4 OUT ACHI GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * GATE SENSING
-XMPS1 GNB GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNS1 GNB GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPS2 GNS GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNS2 GNS GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPS3 GNXB GNX VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPS1 GNB GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNS1 GNB GN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPS2 GNS GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNS2 GNS GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPS3 GNXB GNX VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * MINIMUM ON-TIME
 * A starved inverter into a MOS capacitor delays GN by about 10 ns.
-XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 $ starved, sets the delay
-XMND1 DLY GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 $ starved, sets the delay
-XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 $ delay capacitor
-XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPD3 GNLATEB GNLATE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMND3 GNLATEB GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, sets the delay
+XMND1 DLY GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, sets the delay
+XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay capacitor
+XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPD3 GNLATEB GNLATE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMND3 GNLATEB GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * MINON = GN & !GNLATE, for the first 10 ns of every gate pulse
-XMPM1 M1 GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPM2 MINON GNLATE M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNM1 MINON GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNM2 MINON GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPM1 M1 GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPM2 MINON GNLATE M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNM1 MINON GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNM2 MINON GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * SETOFF = !GN & GNLATE, for the first 10 ns after every gate pulse
-XMPF1 F1 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPF2 SETOFF GNLATEB F1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNF1 SETOFF GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNF2 SETOFF GNLATEB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPF1 F1 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPF2 SETOFF GNLATEB F1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNF1 SETOFF GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNF2 SETOFF GNLATEB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * POWER-ON RESET
 * PO follows a fast VBAT step through the capacitor and decays through
 * the long NMOS, so PORB stays low for some tens of ns.
-XMCPO VBAT PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 $ coupling capacitor
-XMNPO PO VBAT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 $ weak discharge, sets the pulse length
-XMPPO PORB PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNPO2 PORB PO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMCPO VBAT PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ coupling capacitor
+XMNPO PO VBAT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak discharge, sets the pulse length
+XMPPO PORB PO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNPO2 PORB PO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * CLEAR = FORCE | !EN | power-on
-XMPE1 ENB EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNE1 ENB EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPE2 FORCEB FORCE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNE2 FORCEB FORCE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPC1 CLR FORCEB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPC2 CLR EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPC3 CLR PORB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNC1 CLR FORCEB C1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
-XMNC2 C1 EN C2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
-XMNC3 C2 PORB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic, stack of three
-XMPC4 CLRB CLR VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNC4 CLRB CLR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPE1 ENB EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNE1 ENB EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPE2 FORCEB FORCE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNE2 FORCEB FORCE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPC1 CLR FORCEB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPC2 CLR EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPC3 CLR PORB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNC1 CLR FORCEB C1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, stack of three
+XMNC2 C1 EN C2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, stack of three
+XMNC3 C2 PORB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, stack of three
+XMPC4 CLRB CLR VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNC4 CLRB CLR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * AC COMMUTATED
 * ACLB falls once AC has swung up to the battery, which ends the half cycle
 * even when the other leg missed its pulse and ran on its body diode.
-XMPAC ACLB AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNAC ACLB AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPAC ACLB AC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNAC ACLB AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * RESET = GNX | CLEAR | AC high, for both latches
 * Without the AC term one missed pulse leaves both hard-off latches set,
 * each waiting for the other gate, and both switches stay off.
-XMPR1 RST GNXB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPR2 RST CLRB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPR3 RST ACLB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNR1 RST GNXB R1 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
-XMNR2 R1 CLRB R2 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
-XMNR3 R2 ACLB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ logic, stack of three
+XMPR1 RST GNXB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPR2 RST CLRB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPR3 RST ACLB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNR1 RST GNXB R1 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ logic, stack of three
+XMNR2 R1 CLRB R2 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ logic, stack of three
+XMNR3 R2 ACLB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ logic, stack of three
 
 * OFFSET LATCH
 * Set while GN is high, cleared when the other leg turns on.
-XMPA1 A1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPA2 RCCQ RCCB A1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNA1 RCCQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNA2 RCCQ RCCB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPA3 A2 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPA4 RCCB RCCQ A2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNA3 RCCB GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNA4 RCCB RCCQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPA1 A1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPA2 RCCQ RCCB A1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNA1 RCCQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNA2 RCCQ RCCB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPA3 A2 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPA4 RCCB RCCQ A2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNA3 RCCB GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNA4 RCCB RCCQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * HARD-OFF LATCH
 * Set on the falling edge of GN, cleared when the other leg turns on. It
 * keeps the body-diode conduction that follows an early turn-off from
 * firing a second pulse.
-XMPB1 B1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPB2 OFFQ OFFB B1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNB1 OFFQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNB2 OFFQ OFFB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMPB3 B2 SETOFF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMPB4 OFFB OFFQ B2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNB3 OFFB SETOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
-XMNB4 OFFB OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPB1 B1 RST VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPB2 OFFQ OFFB B1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNB1 OFFQ RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNB2 OFFQ OFFB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPB3 B2 SETOFF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMPB4 OFFB OFFQ B2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNB3 OFFB SETOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNB4 OFFB OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 .ends adiode_comparator

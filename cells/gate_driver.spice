@@ -80,35 +80,35 @@ XN7 s7 VBAT BOTTOM GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 
 .subckt lowside_driver IN PH SEL FORCE GN VBAT GND
 
 * SELECT
-XMPS SELB SEL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNS SELB SEL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ logic
+XMPS SELB SEL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNS SELB SEL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * MUX
 * DB = !(FORCE | SEL & PH | !SEL & IN). The receive path, IN through
 * XMPI, is sized for the turn-off edge.
-XMPF M1 FORCE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 $ stack of three on the turn-off edge
-XMPSA M2 SEL M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 $ stack of three
-XMPP M2 PH M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 $ stack of three
-XMPSB DB SELB M2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 $ stack of three
-XMPI DB IN M2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 $ stack of three
-XMNF DB FORCE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ logic
-XMNSA DB SEL N1 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ stack of two
-XMNP N1 PH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ stack of two
-XMNSB DB SELB N2 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ stack of two
-XMNI N2 IN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 $ stack of two
+XMPF M1 FORCE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack of three on the turn-off edge
+XMPSA M2 SEL M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack of three
+XMPP M2 PH M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack of three
+XMPSB DB SELB M2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack of three
+XMPI DB IN M2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stack of three
+XMNF DB FORCE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNSA DB SEL N1 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two
+XMNP N1 PH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two
+XMNSB DB SELB N2 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two
+XMNI N2 IN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two
 
 * TAPER
-XMP1 E DB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 $ 5x up from the mux
-XMN1 E DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 $ 5x up from the mux
+XMP1 E DB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 5x up from the mux
+XMN1 E DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5x up from the mux
 
 * SPLIT PRE-DRIVER
 * The pull-up reaches P first and the pull-down reaches N first, with the
 * transmission gate between them, so the output PMOS is already off when
 * the output NMOS turns on, and the other way round.
-XMP2 P E VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 $ 5x, drives both output gates on the turn-off edge
-XMN2 N E GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 $ 5x
-XMTN N VBAT P GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 $ skew against shoot-through, about 0.1 ns into N
-XMTP N GND P VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 $ skew against shoot-through
+XMP2 P E VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 5x, drives both output gates on the turn-off edge
+XMN2 N E GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 5x
+XMTN N VBAT P GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ skew against shoot-through, about 0.1 ns into N
+XMTP N GND P VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ skew against shoot-through
 
 * OUTPUT STAGE
 XMPO GN P VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=23 ps=23 $ GN rise within 1.5 ns into 10 pF
