@@ -158,3 +158,82 @@ def overlap_time(time, gate_n, gate_p, vbat, start, stop, margin=1.0):
     _, supply = uniform(time, vbat, start, stop, STEP)
     both = (drive_n > margin) & (drive_p < supply - margin)
     return float(np.count_nonzero(both[:-1]) * (grid[1] - grid[0]))
+
+
+def conduction_windows(time, current, start, stop):
+    """Half cycles in which a diode's forward current is positive, each from its rise to its fall."""
+    band = RINGING * float(np.max(np.abs(current)))
+    rises = crossings(time, current, 0.0, "rise", band)
+    falls = crossings(time, current, 0.0, "fall", band)
+    windows = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        later = falls[falls > rise]
+        if len(later) and later[0] <= stop:
+            windows.append((float(rise), float(later[0])))
+    if not windows:
+        raise MeasurementError("no whole conduction half cycle in the window")
+    return windows
+
+
+def turn_off_lateness(time, gate, threshold, windows):
+    """Gate fall below threshold after each current reversal; negative is early.
+
+    The fall is searched from the start of the half cycle to half a half cycle
+    after its end. A half cycle whose gate never falls there raises.
+    """
+    falls = crossings(time, gate, threshold, "fall")
+    result = []
+    for start, stop in windows:
+        inside = falls[(falls > start) & (falls < stop + (stop - start) / 2)]
+        if len(inside) == 0:
+            raise MeasurementError(f"the gate does not fall after the reversal at {stop:g} s")
+        result.append(float(inside[-1] - stop))
+    return result
+
+
+def input_delays(time, node, level, direction, gate, threshold, windows, span):
+    """Times from the input crossing level to the gate's next crossing of threshold.
+
+    direction "fall" times a turn-on (input falling, gate rising), "rise" a
+    turn-off. The turn-on pairs the first input crossing in each half cycle
+    with the gate's next rise; the turn-off pairs the gate's last fall with
+    the input crossing just before it, looked for within span.
+    """
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be rise or fall, not {direction}")
+    inputs = crossings(time, node, level, direction)
+    result = []
+    if direction == "fall":
+        gates = crossings(time, gate, threshold, "rise")
+        for start, stop in windows:
+            first = inputs[(inputs >= start - span) & (inputs < stop)]
+            if len(first) == 0:
+                continue
+            after = gates[gates > first[0]]
+            if len(after) and after[0] < stop:
+                result.append(float(after[0] - first[0]))
+        return result
+    gates = crossings(time, gate, threshold, "fall")
+    for start, stop in windows:
+        off = gates[(gates > start) & (gates < stop + (stop - start) / 2)]
+        if len(off) == 0:
+            continue
+        before = inputs[(inputs <= off[-1]) & (inputs > off[-1] - span)]
+        if len(before):
+            result.append(float(off[-1] - before[-1]))
+    return result
+
+
+def peak_resistance(time, voltage, current, windows):
+    """Largest ratio of the switch drop to its current, each at the current's peak in a window."""
+    result = None
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasurementError(f"no sample in the window from {start:g} s")
+        index = np.nonzero(inside)[0][np.argmax(current[inside])]
+        if current[index] <= 0:
+            raise MeasurementError(f"no forward current in the window from {start:g} s")
+        ratio = -float(voltage[index]) / float(current[index])
+        result = ratio if result is None else max(result, ratio)
+    return result

@@ -26,6 +26,12 @@ SETTLED_AFTER = 1e-6
 # VBAT slope at the active start is taken over the 1 us before it
 SLOPE_SPAN = 1e-6
 
+# Cycles measured at the end of the active-diode run
+DIODE_CYCLES = 6
+
+# The input crossing that starts a switching delay is looked for within this span
+INPUT_SPAN = 40e-9
+
 
 def receiver(folder):
     table = read_table(os.path.join(folder, "rx.dat"),
@@ -52,6 +58,63 @@ def receiver(folder):
               + measure.pulse_counts(time, table["gate2"], level, windows2))
     figures["pulse_faults"] = measure.pulse_faults(counts)
     figures["half_cycles"] = len(counts)
+
+    error = abs(charge - target) / target
+    if error > CHARGE_TOLERANCE:
+        show(figures)
+        raise MeasurementError(
+            f"charge current {1000 * charge:.2f} mA is {100 * error:.1f}% from {1000 * target:.2f} mA")
+    return figures
+
+
+def active_diodes(folder):
+    table = read_table(os.path.join(folder, "adiode.dat"),
+                       ["ac1", "ac2", "icoil", "ibat", "gate1", "gate2", "vbat", "target", "freq",
+                        "trip", "idle"])
+    time = table["time"]
+    start, stop = last_cycles(time, table["freq"][0], DIODE_CYCLES)
+    target = table["target"][0]
+    trip = float(table["trip"][0])
+    idle = float(table["idle"][0])
+
+    # static figures from the ramp run, a failed measure left as a positive trip or negative current
+    figures = {}
+    if trip < 0:
+        figures["vos_mv"] = -1000 * trip
+    if idle > 0:
+        figures["idd_ua"] = 1e6 * idle
+    charge = measure.mean_current(time, table["ibat"], start, stop)
+    figures["charge_ma"] = 1000 * charge
+
+    # MN1 conducts while the coil current leaves AC1, MN2 while it leaves AC2
+    icoil = table["icoil"]
+    level = average(time, table["vbat"], start, stop) / 2
+    legs = ((table["ac1"], icoil, table["gate1"]), (table["ac2"], -icoil, table["gate2"]))
+    reverse, counts, late, delay_off, delay_on = [], [], [], [], []
+    for node, forward, gate in legs:
+        cycles = measure.half_cycles(time, forward, start, stop, "fall")
+        conducting = measure.conduction_windows(time, forward, start, stop)
+        reverse.append(measure.reverse_pct(time, forward, gate, GATE_ON, cycles))
+        counts += measure.pulse_counts(time, gate, level, cycles)
+        delay_on += measure.input_delays(time, node, 0.0, "fall", gate, GATE_ON, conducting, INPUT_SPAN)
+        if trip < 0:
+            delay_off += measure.input_delays(time, node, trip, "rise", gate, GATE_ON, conducting,
+                                              INPUT_SPAN)
+        try:
+            late += measure.turn_off_lateness(time, gate, GATE_ON, conducting)
+        except MeasurementError as error:
+            print(f"note: {error}", file=sys.stderr)
+            late.append(None)
+    figures["reverse_pct"] = max(reverse)
+    figures["pulse_faults"] = measure.pulse_faults(counts)
+    if None not in late:
+        figures["late_ns"] = 1e9 * max(late)
+    if delay_off:
+        figures["delay_ns"] = 1e9 * max(delay_off)
+    if delay_on:
+        figures["delay_on_ns"] = 1e9 * max(delay_on)
+    figures["ron_ohm"] = measure.peak_resistance(
+        time, table["ac1"], icoil, measure.conduction_windows(time, icoil, start, stop))
 
     error = abs(charge - target) / target
     if error > CHARGE_TOLERANCE:
@@ -173,7 +236,7 @@ def coldstart(folder):
     return figures
 
 
-BENCHES = {"rx": receiver, "tx": transmitter, "wake": wake, "release": release,
+BENCHES = {"rx": receiver, "adiode": active_diodes, "tx": transmitter, "wake": wake, "release": release,
            "coldstart": coldstart,
            "pd": lambda folder: idle(folder, "pd"), "bias": lambda folder: idle(folder, "bias")}
 

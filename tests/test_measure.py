@@ -184,3 +184,67 @@ def test_overlap_time():
     vbat = np.full_like(time, 3.7)
     assert measure.overlap_time(time, gate_n, gate_p, vbat, 0, 100e-9) == pytest.approx(4e-9, abs=0.05e-9)
     assert measure.overlap_time(time, gate_n, np.full_like(time, 3.7), vbat, 0, 100e-9) == 0
+
+
+def test_conduction_windows_run_from_rise_to_fall():
+    time = grid(points=4000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = measure.conduction_windows(time, current, 0.5 * PERIOD, 3.9 * PERIOD)
+    assert len(windows) == 3
+    for k, (start, stop) in enumerate(windows, start=1):
+        assert start == pytest.approx(k * PERIOD, abs=1e-11)
+        assert stop == pytest.approx((k + 0.5) * PERIOD, abs=1e-11)
+    with pytest.raises(MeasurementError):
+        measure.conduction_windows(time, current, 0.1 * PERIOD, 0.6 * PERIOD)
+
+
+def test_turn_off_lateness_sign_and_size():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = measure.conduction_windows(time, current, 0.5 * PERIOD, 3.9 * PERIOD)
+    late = measure.turn_off_lateness(time, late_gate(time, 6e-9), 0.7, windows)
+    early = measure.turn_off_lateness(time, late_gate(time, -5e-9), 0.7, windows)
+    assert late == pytest.approx([6e-9] * 3, abs=2e-11)
+    assert early == pytest.approx([-5e-9] * 3, abs=2e-11)
+
+
+def test_turn_off_lateness_needs_a_gate_fall():
+    time = grid(points=4000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = measure.conduction_windows(time, current, 0.5 * PERIOD, 3.9 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.turn_off_lateness(time, np.full_like(time, 3.7), 0.7, windows)
+
+
+def test_input_delays_in_both_directions():
+    time = np.linspace(0, 200e-9, 200001)
+    # the node falls through 0 at 30 ns and rises through -5 mV at 120 ns
+    node = np.interp(time, [0, 25e-9, 35e-9, 100e-9, 130e-9, 200e-9], [3.7, 1.0, -1.0, -0.025, 0.005, 3.7])
+    gate = np.where((time > 37e-9) & (time < 127e-9), 3.7, 0.0)
+    windows = [(25e-9, 120e-9)]
+    on = measure.input_delays(time, node, 0.0, "fall", gate, 0.7, windows, 20e-9)
+    off = measure.input_delays(time, node, -0.005, "rise", gate, 0.7, windows, 40e-9)
+    assert on == pytest.approx([7e-9], abs=1e-11)
+    assert off == pytest.approx([7e-9], abs=1e-11)
+    late_gate_off = np.where((time > 37e-9) & (time < 129e-9), 3.7, 0.0)
+    assert measure.input_delays(time, node, -0.005, "rise", late_gate_off, 0.7, windows, 40e-9) == \
+        pytest.approx([9e-9], abs=1e-11)
+    with pytest.raises(ValueError):
+        measure.input_delays(time, node, 0.0, "up", gate, 0.7, windows, 20e-9)
+
+
+def test_peak_resistance_takes_the_worst_in_both_orders():
+    time = np.linspace(0, 2 * PERIOD, 20001)
+    current = 0.0785 * np.abs(np.sin(OMEGA * time))
+    first = time < PERIOD
+    for low, high in ((0.4, 0.6), (0.6, 0.4)):
+        voltage = -current * np.where(first, low, high)
+        windows = [(0.1 * PERIOD, 0.9 * PERIOD), (1.1 * PERIOD, 1.9 * PERIOD)]
+        assert measure.peak_resistance(time, voltage, current, windows) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_peak_resistance_needs_forward_current():
+    time = np.linspace(0, PERIOD, 1001)
+    current = -0.01 * np.ones_like(time)
+    with pytest.raises(MeasurementError):
+        measure.peak_resistance(time, 0.01 * np.ones_like(time), current, [(0, PERIOD)])

@@ -161,3 +161,52 @@ def test_release_double_pulse_in_last_cycles_is_a_fault(tmp_path):
     figures = post.release(str(tmp_path))
     assert figures["pulse_faults"] == 1
     assert figures["active_us"] == pytest.approx(1e6 * (5 * PERIOD + 1e-9), abs=0.01)
+
+
+def write_diodes(folder, charge, target, lateness1=3e-9, lateness2=5e-9, cycles=10, trip=-0.008, idle=60e-6):
+    time = np.linspace(0, cycles * PERIOD, cycles * 6000 + 1)
+    peak = math.pi / 2 * charge
+    icoil = peak * np.sin(OMEGA * time)
+    phase = time % PERIOD
+    gate1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 + lateness1), 3.7, 0.0)
+    gate2 = np.where((phase > PERIOD / 2 + 1e-9) | (phase < lateness2), 3.7, 0.0)
+    ac1 = np.where(gate1 > 0, -0.5 * icoil, 3.7)
+    ac2 = np.where(gate2 > 0, 0.4 * icoil, 3.7)
+    columns = [time, ac1, ac2, icoil, np.abs(icoil), gate1, gate2, np.full_like(time, 3.7),
+               np.full_like(time, target), np.full_like(time, FREQUENCY), np.full_like(time, trip),
+               np.full_like(time, idle)]
+    names = "time ac1 ac2 icoil ibat gate1 gate2 vbat target freq trip idle"
+    np.savetxt(folder / "adiode.dat", np.column_stack(columns), header=names, comments="")
+
+
+def test_diode_figures(tmp_path):
+    write_diodes(tmp_path, 0.05, 0.05)
+    figures = post.active_diodes(str(tmp_path))
+    assert figures["vos_mv"] == pytest.approx(8)
+    assert figures["idd_ua"] == pytest.approx(60)
+    assert figures["charge_ma"] == pytest.approx(50, rel=1e-3)
+    assert figures["late_ns"] == pytest.approx(5, abs=0.05)
+    assert figures["reverse_pct"] == pytest.approx(100 * (OMEGA * 5e-9 / 2) ** 2, rel=0.05)
+    assert figures["pulse_faults"] == 0
+    assert figures["ron_ohm"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_diode_figures_worst_leg_in_both_orders(tmp_path):
+    write_diodes(tmp_path, 0.05, 0.05, lateness1=5e-9, lateness2=3e-9)
+    assert post.active_diodes(str(tmp_path))["late_ns"] == pytest.approx(5, abs=0.05)
+
+
+def test_diode_charge_off_target_fails(tmp_path):
+    write_diodes(tmp_path, 0.05, 0.04)
+    with pytest.raises(post.MeasurementError, match="charge current"):
+        post.active_diodes(str(tmp_path))
+
+
+def test_diode_failed_trip_prints_no_offset(tmp_path):
+    write_diodes(tmp_path, 0.05, 0.05, trip=1.0, idle=-1.0)
+    figures = post.active_diodes(str(tmp_path))
+    assert "vos_mv" not in figures and "idd_ua" not in figures and "delay_ns" not in figures
+
+
+def test_diode_missing_table_fails(tmp_path):
+    assert post.main(["adiode", "--folder", str(tmp_path)]) == 1
