@@ -47,7 +47,7 @@ CEOC eoc 0 0.1p
 * find the trip point. The link is undriven there and its coils are set to
 * 1 H, so the tank carries none of the ramp and is not rung by the bridge.
 .include $ROOT/benches/link.spice
-IRAMP ac1 ac2 PWL(0 0 250n 0 300n {60m*kpre} 400n {60m*kpre} 1150n 0)
+IRAMP ac1 ac2 PWL(0 0 250n 0 300n {60m*kpre} 400n {60m*kpre} 1300n 0)
 
 * AMPLITUDE LOOP
 .param loopgain=6e6 tfilter=150n tfreeze=1.6u
@@ -80,18 +80,19 @@ destroy all
 * STATIC CURRENT AND TRIP POINT
 * The receiver idles with no coil current until 250 ns. The current then
 * rises to 60 mA through the first leg, whose switch turns on, and falls
-* at 80 mA/us, so the AC level at which the comparator lets go, with its
+* at 67 mA/us, so the AC level at which the comparator lets go, with its
 * offset applied, is found within 0.5 mV. The body diode carries the rest
 * of the ramp. The trip level is read 2 ns before OUT falls, ahead of the
 * switch's own turn-off. The static current is the largest of idle, switch
-* on, and body diode after the trip.
+* on, and body diode from 100 ns after the trip, once the turn-on filter's
+* capacitor has charged.
 alterparam kpre=1
 alterparam drive=0
 alterparam steady=0
 alterparam lcoil=1
 reset
 save v(ac1) v(xdiode1.out) v(vbat) i(vsup)
-tran 2n 1.15u 0 2n
+tran 2n 1.3u 0 2n
 let vhalf = v(vbat)[0]/2
 let iidle = -1
 let ion = -1
@@ -104,9 +105,9 @@ let vtrip = 1
 if tfall > 0
   let tdecide = tfall - 2n
   meas tran vtrip find v(ac1) at=$&tdecide
-  let ta = tfall + 20n
-  let tb = tfall + 80n
-  if tb < 1.14u
+  let ta = tfall + 100n
+  let tb = tfall + 160n
+  if tb < 1.29u
     meas tran idiode avg i(vsup) from=$&ta to=$&tb
   end
 end

@@ -34,9 +34,13 @@ XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset switch
 
 * SECOND STAGE
+* The tail doubles while the gate is on, which is when the turn-off is
+* decided, so the idle and body-diode currents are unchanged.
 XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA tail
-XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ weak inversion for gm
-XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to XMP2A
+XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA more while on
+XMPTS T GNB TB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost switch
+XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and narrow, light load on RA
+XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMP2A
 XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMN2A
 
@@ -56,16 +60,43 @@ XMNAL ACLO AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMPAH ACHI ACLO VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
 XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
+* TURN-ON FILTER
+* BODY is high while RB is pulled below an NMOS threshold, which happens
+* only while the body diode conducts. The output may rise only once BODY has held
+* for about 6 ns (ONOK), and then holds itself through OUTB until the
+* comparator lets go. At a low point of the link's beat the coil current can
+* ring back through zero just after the node commutes. A switch turned on
+* there carries reverse current for the whole minimum on-time, and the
+* hard-off latch then leaves the real forward current to the body diode for
+* the rest of the half cycle.
+XMPBD BODY IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2.5 uA load, no crowbar while RB sits mid-rail
+XMNBD BODY RB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on RB, trips near its threshold
+XMPBB BODYB BODY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNBB BODYB BODY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPBR CHARGE BODYB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well below the resistor
+XMNBR CHARGE BODYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XRON CHARGE RAMP GND sky130_fd_pr__res_high_po_0p35 l=25 $ 23 kOhm
+XCON RAMP GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, about 6 ns to mid-rail with XRON
+XMNRR RAMP BODYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp within 1 ns once RB recovers
+XMPOK ONOKB RAMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNOK ONOKB RAMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPOB OUTB OUT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNOB OUTB OUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+
 * OUTPUT
-* OUT = !(T1 | OFFQ | !EN | ACHI)
-XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
-XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
-XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
-XMPO4 OUT ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of four
+* OUT = !(T1 | OFFQ | !EN | ACHI | !ONOK & !OUT)
+XMPO1 O1 T1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
+XMPO2 O2 OFFQ O1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
+XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
+XMPO4 O4 ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
+XMPO5 OUT ONOKB O4 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
+XMPO6 OUT OUTB O4 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the output, parallel to XMPO5
 XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast on the turn-off edge
 XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNO3 OUT ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNO4 OUT ACHI GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMNO5 OUT ONOKB O5 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, stack of two
+XMNO6 O5 OUTB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, stack of two
 
 * GATE SENSING
 XMPS1 GNB GN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
@@ -90,6 +121,15 @@ XMPM1 M1 GNB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XMPM2 MINON GNLATE M1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
 XMNM1 MINON GNB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNM2 MINON GNLATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+
+* Z HOLD
+* Z is held at the tail node through the minimum on-time. The first stage is
+* still recovering from the body-diode swing then, and a Z left low would
+* let the switch go at the end of the minimum on-time with the full current
+* flowing. Held high, the comparator needs a whole turn-off delay to let go.
+XMPM3 MINONB MINON VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
+XMNM3 MINONB MINON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XMPZH Z MINONB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds Z against the whole tail
 
 * SETOFF = !GN & GNLATE, for the first 10 ns after every gate pulse
 XMPF1 F1 GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic

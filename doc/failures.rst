@@ -118,6 +118,41 @@ stays blocked for the half cycle (rx, ss_cold, schematic, with the latch nodes s
 latch devices and loading its nodes did not stop it. The misses restarted the active start of the
 cold start at 3.2 V, above the 3.0 V that the first cut meets, so the rework was set aside.
 
+**Block bench passed where the receiver failed.** The active-diode bench drove one leg with a
+sinusoidal current, an ideal 5 uA bias, a 200 Ohm resistor for the coupling switch and an ideal
+pulse for the other leg, and read 0.48% and 3.3 ns late at ss_hot against 3.6 to 4.4% in the
+receiver. The whole receiver driven by the same sinusoidal current still read 0.38% and 3.0 ns at
+tt, against 3.64% in rx (adiode and rx, tt, 50 mA, schematic with junction areas). The coil
+current is not a sine. Its zero crossings are about 2.7 times steeper (8.8 mA/ns at 50 mA, tt),
+because the bridge's square wave drives the coil's own inductance and the loaded tank filters
+little, and the reverse charge grows with that slope. The bench now runs the whole receiver through
+the link with the receive bench's amplitude loop, and reads 3.61% where rx reads 3.64%.
+
+**Link operating point failed in the block bench.** With the first diode's supply split off for
+its ammeter, the plain `op` of the driven link failed gmin and source stepping and the transient
+operating point, and the secondary capacitor started from a guessed voltage (adiode, tt). The
+transient's own start converged by source stepping, so the deck now reads the coil terminals'
+difference from the first point of a 0.2 ns transient.
+
+**Trip level read after the switch opened.** With 2 ns steps the static run read the AC level at
+the output's fall after the switch had already opened, and printed 295 mV at ss_cold. The level is
+now read 2 ns earlier, where the ramp has moved it by 0.1 mV.
+
+**Switch turned on into a current ring.** At a low point of the link's start-up beat the coil
+current rang back through zero just after the node commuted. The comparator turned the switch on
+for the short forward bump, the current reversed through it for the minimum on-time, and the
+hard-off latch then left the half cycle's real forward current to the body diode. The charge
+current fell to 22 to 25 mA with 44 to 65% reverse charge (adiode, tt, 50 mA, with and without the
+faster second stage). The output may now rise only after the body diode has conducted for about
+6 ns, detected on the first stage's load node, and then holds itself until the comparator lets go.
+The first detector was a skewed inverter on RB, which drew 20 uA while RB sat mid-rail and added
+0.4 ns to the turn-off at ss_cold. It is now a small NMOS against a 2.5 uA unit.
+
+**Skewed decision stage gained nothing.** Moving the decision threshold to one PMOS threshold
+below VBAT, with a weak NMOS stack pulling T1 down, gave 7.09 ns at ss_cold against 7.06 ns with
+the original stage (adiode, 50 mA), while leaving the turn-on to a 0.42/4 device. The original
+decision stage is kept.
+
 **Turn-off delay over budget.** The comparator's delay is 8.9 to 9.8 ns against the 7 ns budget
 (adiode, all corners). The offset of 9 to 13 mV leads by 5 to 7 ns, so the block bench's lateness
 is 2 to 3 ns, but the whole receiver turns off 4.9 ns late and returns 3.0% (rx, tt, 50 mA). This
