@@ -171,19 +171,28 @@ Review of the first cut
    * - C3
      - The RCC offset exceeds the switch drop at 5 mA.
      - high
-     - Holds. Not fixed yet.
+     - Holds, and the case is wider than stated. At 5 mA the coil current rings through zero
+       several times a half cycle with both switches off, so forward current comes in bursts of
+       about 20 mA and 20 ns, and the switch carries the last 17 ns of each. Not fixed yet.
      - ``single_pulse`` and ``receive_light_stretch`` at 5 mA, listed.
    * - C4
      - The adiode bench feeds ideal bias and an ideal other leg, and passes where the receiver
        fails.
      - high
-     - Holds. Not fixed yet.
-     - Listed under ``adiode_bench_real_legs``.
+     - Holds. The bench now runs the whole receiver through the link with the receive bench's
+       amplitude loop, and separately ramps a slow current through the first leg for the trip
+       level and static current. A sinusoidal coil current does not predict the receiver,
+       because the real current crosses zero about 2.7 times faster.
+     - adiode rows. The bench read 0.46% and 1.49% where rx read 0.47% and 1.42% (tt and
+       ss_cold, 50 mA). Its remaining misses are listed under ``adiode_bench_real_legs``.
    * - C5
      - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
      - medium
-     - Holds. Not fixed yet.
-     - Listed under ``junction_areas``.
+     - Holds. Areas and perimeters now follow the kit's finger rule on every device of the
+       comparator, the bias reference and the low-side mux and pre-driver. The EOC comparator has
+       none yet.
+     - adiode at ss_hot moved from 9.98 to 10.70 ns with them (first-cut comparator, old bench).
+       The EOC comparator is listed under ``junction_areas``.
    * - C6
      - The start-up figures clip times before the end of a 50 us ramp to 0.
      - medium

@@ -153,9 +153,18 @@ below VBAT, with a weak NMOS stack pulling T1 down, gave 7.09 ns at ss_cold agai
 the original stage (adiode, 50 mA), while leaving the turn-on to a 0.42/4 device. The original
 decision stage is kept.
 
-**Turn-off delay over budget.** The comparator's delay is 8.9 to 9.8 ns against the 7 ns budget
-(adiode, all corners). The offset of 9 to 13 mV leads by 5 to 7 ns, so the block bench's lateness
-is 2 to 3 ns, but the whole receiver turns off 4.9 ns late and returns 3.0% (rx, tt, 50 mA). This
+**Turn-off delay over budget.** The first-cut comparator took 8.9 to 9.8 ns against the 7 ns
+budget (old adiode bench, all corners), and the whole receiver returned 2.99% at tt and 4.47% at
+ss_cold (rx, 50 mA). The second stage now uses 4/0.5 input devices, which load RA and RB far less,
+its tail doubles to 25 uA while the gate is on, and Z is held at the tail node through the minimum
+on-time. The delay is 5.69 ns at tt, 6.92 ns at ss_cold and 6.77 ns at ss_hot, and the reverse
+charge 0.47% at tt and 1.42% at ss_cold (adiode and rx, 50 mA, schematic). The margin at ss_cold is
+under 0.1 ns. The narrower second stage also raised the static trip from 9.4 to 13.3 mV at tt.
+
+**Static current over budget at ff_hot.** With the real bias reference the comparator and driver
+draw 70.1 uA idle and 126.8 uA with the switch on at ff_hot, against 80 uA, because the reference
+delivers about 1.6 times its tt current there (adiode, 50 mA, schematic). The first-cut comparator
+already read 79.6 uA at ff_hot from an ideal 5 uA bias, and the tail boost adds 12.5 uA at tt. This
 is still open and listed.
 
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
@@ -164,6 +173,15 @@ a cycle with battery current spikes of -200 mA (rx, tt). With the amplitude loop
 measure 3.8 to 4.6 mA, outside the bench's 5%, because the charge current moves about 24% for 1% of
 drive there and the pulses still come and go (rx, every corner, schematic). This is still open and
 listed.
+
+With the faster comparator the adiode bench lands 4.79 mA at 5 mA (tt, schematic), and shows why a
+smaller offset alone would not help. The coil current is not a half sine there: with both switches
+off the coil rings with the AC node capacitance, so the current crosses zero several times in each
+half cycle, and forward current comes in bursts of about 20 mA peak and 20 ns. The switch turns on
+about 10 ns into each burst and carries the rest of it (about 17 ns, with 7 mV across it). The pulse
+count then finds more zero crossings than half cycles and reads 34 faults. The light-load regime
+needs its own treatment (a smaller node capacitance, or the ringing damped), not only a
+load-dependent offset. This is still open and listed.
 
 Gate drivers and mode control
 -----------------------------
