@@ -148,6 +148,14 @@ faster second stage). The output may now rise only after the body diode has cond
 The first detector was a skewed inverter on RB, which drew 20 uA while RB sat mid-rail and added
 0.4 ns to the turn-off at ss_cold. It is now a small NMOS against a 2.5 uA unit.
 
+**Turn-on filter too short at ff_hot.** With 0.4 pF (about 6 ns to mid-rail) the switch still
+turned on into the current ring at ff_hot, where the poly resistor is at its low end. Six of 17
+half cycles of the first leg ended at the minimum on-time, and the run landed 41.1 mA with 3.61%
+(adiode, ff_hot, 50 mA). With 0.58 pF it lands 49.1 mA with 0.10% and no pulse fault. The turn-on
+then takes 11 to 19 ns from the AC crossing, and the turn-off delay at ss_cold grew to 7.00 ns, so
+the diode loads were shrunk to 2/1 (the same W/L with a quarter of the gate area on RA and RB),
+which brought it back to 6.81 ns.
+
 **Skewed decision stage gained nothing.** Moving the decision threshold to one PMOS threshold
 below VBAT, with a weak NMOS stack pulling T1 down, gave 7.09 ns at ss_cold against 7.06 ns with
 the original stage (adiode, 50 mA), while leaving the turn-on to a 0.42/4 device. The original
