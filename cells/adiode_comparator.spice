@@ -22,8 +22,8 @@ XMN1A CA VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.9
 XMN1B CB VG AC GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ matched to XMN1A
 XMNCA RA VC CA GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ cascode, hides the input drain from RA
 XMNCB RB VC CB GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to XMNCA
-XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, a quarter of the gate area of a 4/2 device at the same W/L
-XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMPDA
+XMPDA RA RA SA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ diode load
+XMPDB RB RB SB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to XMPDA
 XMPLA SA IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ caps the branch at 30 uA, 2.4 times its bias
 XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ caps the branch at 30 uA while AC sits on the body diode
 
@@ -91,7 +91,7 @@ XMPO3 O3 ENB O2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XMPO4 O4 ACHI O3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
 XMPO5 OUT ONOKB O4 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ logic, stack of five
 XMPO6 OUT OUTB O4 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the output, parallel to XMPO5
-XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast on the turn-off edge
+XMNO1 OUT T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast on the turn-off edge
 XMNO2 OUT OFFQ GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNO3 OUT ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNO4 OUT ACHI GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

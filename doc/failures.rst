@@ -152,9 +152,14 @@ The first detector was a skewed inverter on RB, which drew 20 uA while RB sat mi
 turned on into the current ring at ff_hot, where the poly resistor is at its low end. Six of 17
 half cycles of the first leg ended at the minimum on-time, and the run landed 41.1 mA with 3.61%
 (adiode, ff_hot, 50 mA). With 0.58 pF it lands 49.1 mA with 0.10% and no pulse fault. The turn-on
-then takes 11 to 19 ns from the AC crossing, and the turn-off delay at ss_cold grew to 7.00 ns, so
-the diode loads were shrunk to 2/1 (the same W/L with a quarter of the gate area on RA and RB),
-which brought it back to 6.81 ns.
+then takes 11 to 19 ns from the AC crossing, and the largest turn-off delay at ss_cold moved from
+6.92 to 7.00 ns.
+
+**Smaller diode loads upset ff_hot.** Diode loads of 2/1 in place of 4/2 (the same W/L with a
+quarter of the gate area on RA and RB), with a 4 um output pull-down, cut the delay to 6.81 ns at
+ss_cold and 6.47 ns at ss_hot. At ff_hot the supply current with the switch on rose to 822 uA and
+one half cycle ended at the minimum on-time (56.0 mA, adiode, 50 mA), and at tt the operating
+point of the short transient had not converged after 7 CPU-minutes. The change was withdrawn.
 
 **Skewed decision stage gained nothing.** Moving the decision threshold to one PMOS threshold
 below VBAT, with a weak NMOS stack pulling T1 down, gave 7.09 ns at ss_cold against 7.06 ns with
