@@ -50,8 +50,10 @@ First review
      - high
      - Net lateness at most 6 ns, turn-off delay at most 7 ns at the slow corners, offset at least
        4 mV after 3 sigma.
-     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. The
-       30-sample mismatch run of the adiode bench is not covered yet.
+     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. A
+       30-sample fixed-seed run of the adiode bench's trip at tt gave a mean of 13.4 mV and a
+       sigma of 1.86 mV, so 7.9 mV after 3 sigma (run outside CI). Mismatch rows are not built
+       yet.
    * - DR5
      - At ff_hot the 4.2 V receive run sat on the 4.20 V trip.
      - high
@@ -140,8 +142,10 @@ Second review
        depends on it.
      - medium
      - Holds for the plan. A 30-sample run of the comparator's trip gave a mean less 3 sigma of
-       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). The
-       mismatch rows of the adiode bench are not built yet.
+       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). With
+       the faster comparator the same run at tt gave 13.4 mV and 1.86 mV, 7.9 mV after 3 sigma,
+       with every sample between 9.7 and 18.6 mV. The mismatch rows of the adiode bench are not
+       built yet.
      - Not covered yet.
 
 Review of the first cut

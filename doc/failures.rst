@@ -170,15 +170,18 @@ decision stage is kept.
 budget (old adiode bench, all corners), and the whole receiver returned 2.99% at tt and 4.47% at
 ss_cold (rx, 50 mA). The second stage now uses 4/0.5 input devices, which load RA and RB far less,
 its tail doubles to 25 uA while the gate is on, and Z is held at the tail node through the minimum
-on-time. The delay is 5.69 ns at tt, 6.92 ns at ss_cold and 6.77 ns at ss_hot, and the reverse
-charge 0.47% at tt and 1.42% at ss_cold (adiode and rx, 50 mA, schematic). The margin at ss_cold is
-under 0.1 ns. The narrower second stage also raised the static trip from 9.4 to 13.3 mV at tt.
+on-time. With the turn-on filter below, the delay is 5.84 ns at tt, 7.00 ns at ss_cold, 6.76 ns at
+ss_hot and 4.60 ns at ff_hot, and the reverse charge 0.46%, 1.53%, 1.24% and 0.10% (adiode, 50 mA,
+schematic). The ss_cold figure is 0.004 ns over the budget, so the row stays listed. The narrower
+second stage also raised the static trip from 9.4 to 13.3 mV at tt.
 
 **Static current over budget at ff_hot.** With the real bias reference the comparator and driver
 draw 70.1 uA idle and 126.8 uA with the switch on at ff_hot, against 80 uA, because the reference
 delivers about 1.6 times its tt current there (adiode, 50 mA, schematic). The first-cut comparator
-already read 79.6 uA at ff_hot from an ideal 5 uA bias, and the tail boost adds 12.5 uA at tt. This
-is still open and listed.
+already read 79.6 uA at ff_hot from an ideal 5 uA bias, and the tail boost adds 12.5 uA at tt. In
+a 30-sample mismatch run of the static ramp at tt, 29 samples idled at 32 to 42 uA and one at
+100 uA, with its other states at 64 to 66 uA (adiode, tt, schematic). The cause of that sample's
+idle current is not found yet. This is still open and listed.
 
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
 AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
