@@ -117,7 +117,9 @@ Run the receiver at the typical corner, and the tests:
 temperature, and `make tx`, `make wake` and `make eoc` do the same for the other benches. The
 receive bench starts the link at its steady state, regulates the primary amplitude on the charge
 current as a transmitter's power control would, freezes it at 1.6 us and measures the next 10
-cycles. `make check` runs the unit tests of the measurement package and then `signoff run` on
+cycles. `make adiode` runs both active diodes in the whole receiver through the same link and
+loop and measures the last 6 cycles, after a slow current ramp through the first leg that finds
+the comparator's trip level and static current. `make check` runs the unit tests of the measurement package and then `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls. `make layout`, `make pex`, `make model` and `make charge-curve` stop with a
 message until those parts are built.
