@@ -187,7 +187,7 @@ Review of the first cut
        amplitude loop, and separately ramps a slow current through the first leg for the trip
        level and static current. A sinusoidal coil current does not predict the receiver,
        because the real current crosses zero about 2.7 times faster.
-     - adiode rows. The bench read 0.46% and 1.49% where rx read 0.47% and 1.42% (tt and
+     - adiode rows. The bench read 0.46% and 1.53% where rx read 0.49% and 1.57% (tt and
        ss_cold, 50 mA). Its remaining misses are listed under ``adiode_bench_real_legs``.
    * - C5
      - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
