@@ -53,8 +53,10 @@ First review
      - high
      - Net lateness at most 6 ns, turn-off delay at most 7 ns at the slow corners, offset at least
        4 mV after 3 sigma.
-     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. The
-       30-sample mismatch run of the adiode bench is not covered yet.
+     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. A
+       30-sample fixed-seed run of the adiode bench's trip at tt gave a mean of 13.4 mV and a
+       sigma of 1.86 mV, so 7.9 mV after 3 sigma (run outside CI). Mismatch rows are not built
+       yet.
    * - DR5
      - At ff_hot the 4.2 V receive run sat on the 4.20 V trip.
      - high
@@ -143,8 +145,10 @@ Second review
        depends on it.
      - medium
      - Holds for the plan. A 30-sample run of the comparator's trip gave a mean less 3 sigma of
-       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). The
-       mismatch rows of the adiode bench are not built yet.
+       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). With
+       the faster comparator the same run at tt gave 13.4 mV and 1.86 mV, 7.9 mV after 3 sigma,
+       with every sample between 9.7 and 18.6 mV. The mismatch rows of the adiode bench are not
+       built yet.
      - Not covered yet.
 
 Review of the first cut
@@ -176,19 +180,28 @@ Review of the first cut
    * - C3
      - The RCC offset exceeds the switch drop at 5 mA.
      - high
-     - Holds. Not fixed yet.
+     - Holds, and the case is wider than stated. At 5 mA the coil current rings through zero
+       several times a half cycle with both switches off, so forward current comes in bursts of
+       about 20 mA and 20 ns, and the switch carries the last 17 ns of each. Not fixed yet.
      - ``single_pulse`` and ``receive_light_stretch`` at 5 mA, listed.
    * - C4
      - The adiode bench feeds ideal bias and an ideal other leg, and passes where the receiver
        fails.
      - high
-     - Holds. Not fixed yet.
-     - Listed under ``adiode_bench_real_legs``.
+     - Holds. The bench now runs the whole receiver through the link with the receive bench's
+       amplitude loop, and separately ramps a slow current through the first leg for the trip
+       level and static current. A sinusoidal coil current does not predict the receiver,
+       because the real current crosses zero about 2.7 times faster.
+     - adiode rows. The bench read 0.46% and 1.53% where rx read 0.49% and 1.57% (tt and
+       ss_cold, 50 mA). Its remaining misses are listed under ``adiode_bench_real_legs``.
    * - C5
      - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
      - medium
-     - Holds. Not fixed yet.
-     - Listed under ``junction_areas``.
+     - Holds. Areas and perimeters now follow the kit's finger rule on every device of the
+       comparator, the bias reference and the low-side mux and pre-driver. The EOC comparator has
+       none yet.
+     - adiode at ss_hot moved from 9.98 to 10.70 ns with them (first-cut comparator, old bench).
+       The EOC comparator is listed under ``junction_areas``.
    * - C6
      - The start-up figures clip times before the end of a 50 us ramp to 0.
      - medium

@@ -118,10 +118,70 @@ stays blocked for the half cycle (rx, ss_cold, schematic, with the latch nodes s
 latch devices and loading its nodes did not stop it. The misses restarted the active start of the
 cold start at 3.2 V, above the 3.0 V that the first cut meets, so the rework was set aside.
 
-**Turn-off delay over budget.** The comparator's delay is 8.9 to 9.8 ns against the 7 ns budget
-(adiode, all corners). The offset of 9 to 13 mV leads by 5 to 7 ns, so the block bench's lateness
-is 2 to 3 ns, but the whole receiver turns off 4.9 ns late and returns 3.0% (rx, tt, 50 mA). This
-is still open and listed.
+**Block bench passed where the receiver failed.** The active-diode bench drove one leg with a
+sinusoidal current, an ideal 5 uA bias, a 200 Ohm resistor for the coupling switch and an ideal
+pulse for the other leg, and read 0.48% and 3.3 ns late at ss_hot against 3.6 to 4.4% in the
+receiver. The whole receiver driven by the same sinusoidal current still read 0.38% and 3.0 ns at
+tt, against 3.64% in rx (adiode and rx, tt, 50 mA, schematic with junction areas). The coil
+current is not a sine. Its zero crossings are about 2.7 times steeper (8.8 mA/ns at 50 mA, tt),
+because the bridge's square wave drives the coil's own inductance and the loaded tank filters
+little, and the reverse charge grows with that slope. The bench now runs the whole receiver through
+the link with the receive bench's amplitude loop, and reads 3.61% where rx reads 3.64%.
+
+**Link operating point failed in the block bench.** With the first diode's supply split off for
+its ammeter, the plain `op` of the driven link failed gmin and source stepping and the transient
+operating point, and the secondary capacitor started from a guessed voltage (adiode, tt). The
+transient's own start converged by source stepping, so the deck now reads the coil terminals'
+difference from the first point of a 0.2 ns transient.
+
+**Trip level read after the switch opened.** With 2 ns steps the static run read the AC level at
+the output's fall after the switch had already opened, and printed 295 mV at ss_cold. The level is
+now read 2 ns earlier, where the ramp has moved it by 0.1 mV.
+
+**Switch turned on into a current ring.** At a low point of the link's start-up beat the coil
+current rang back through zero just after the node commuted. The comparator turned the switch on
+for the short forward bump, the current reversed through it for the minimum on-time, and the
+hard-off latch then left the half cycle's real forward current to the body diode. The charge
+current fell to 22 to 25 mA with 44 to 65% reverse charge (adiode, tt, 50 mA, with and without the
+faster second stage). The output may now rise only after the body diode has conducted for about
+6 ns, detected on the first stage's load node, and then holds itself until the comparator lets go.
+The first detector was a skewed inverter on RB, which drew 20 uA while RB sat mid-rail and added
+0.4 ns to the turn-off at ss_cold. It is now a small NMOS against a 2.5 uA unit.
+
+**Turn-on filter too short at ff_hot.** With 0.4 pF (about 6 ns to mid-rail) the switch still
+turned on into the current ring at ff_hot, where the poly resistor is at its low end. Six of 17
+half cycles of the first leg ended at the minimum on-time, and the run landed 41.1 mA with 3.61%
+(adiode, ff_hot, 50 mA). With 0.58 pF it lands 49.1 mA with 0.10% and no pulse fault. The turn-on
+then takes 11 to 19 ns from the AC crossing, and the largest turn-off delay at ss_cold moved from
+6.92 to 7.00 ns.
+
+**Smaller diode loads upset ff_hot.** Diode loads of 2/1 in place of 4/2 (the same W/L with a
+quarter of the gate area on RA and RB), with a 4 um output pull-down, cut the delay to 6.81 ns at
+ss_cold and 6.47 ns at ss_hot. At ff_hot the supply current with the switch on rose to 822 uA and
+one half cycle ended at the minimum on-time (56.0 mA, adiode, 50 mA), and at tt the operating
+point of the short transient had not converged after 7 CPU-minutes. The change was withdrawn.
+
+**Skewed decision stage gained nothing.** Moving the decision threshold to one PMOS threshold
+below VBAT, with a weak NMOS stack pulling T1 down, gave 7.09 ns at ss_cold against 7.06 ns with
+the original stage (adiode, 50 mA), while leaving the turn-on to a 0.42/4 device. The original
+decision stage is kept.
+
+**Turn-off delay over budget.** The first-cut comparator took 8.9 to 9.8 ns against the 7 ns
+budget (old adiode bench, all corners), and the whole receiver returned 2.99% at tt and 4.47% at
+ss_cold (rx, 50 mA). The second stage now uses 4/0.5 input devices, which load RA and RB far less,
+its tail doubles to 25 uA while the gate is on, and Z is held at the tail node through the minimum
+on-time. With the turn-on filter below, the delay is 5.84 ns at tt, 7.00 ns at ss_cold, 6.76 ns at
+ss_hot and 4.60 ns at ff_hot, and the reverse charge 0.46%, 1.53%, 1.24% and 0.10% (adiode, 50 mA,
+schematic). The ss_cold figure is 0.004 ns over the budget, so the row stays listed. The narrower
+second stage also raised the static trip from 9.4 to 13.3 mV at tt.
+
+**Static current over budget at ff_hot.** With the real bias reference the comparator and driver
+draw 70.1 uA idle and 126.8 uA with the switch on at ff_hot, against 80 uA, because the reference
+delivers about 1.6 times its tt current there (adiode, 50 mA, schematic). The first-cut comparator
+already read 79.6 uA at ff_hot from an ideal 5 uA bias, and the tail boost adds 12.5 uA at tt. In
+a 30-sample mismatch run of the static ramp at tt, 29 samples idled at 32 to 42 uA and one at
+100 uA, with its other states at 64 to 66 uA (adiode, tt, schematic). The cause of that sample's
+idle current is not found yet. This is still open and listed.
 
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
 AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
@@ -129,6 +189,15 @@ a cycle with battery current spikes of -200 mA (rx, tt). With the amplitude loop
 measure 3.8 to 4.6 mA, outside the bench's 5%, because the charge current moves about 24% for 1% of
 drive there and the pulses still come and go (rx, every corner, schematic). This is still open and
 listed.
+
+With the faster comparator the adiode bench lands 4.79 mA at 5 mA (tt, schematic), and shows why a
+smaller offset alone would not help. The coil current is not a half sine there: with both switches
+off the coil rings with the AC node capacitance, so the current crosses zero several times in each
+half cycle, and forward current comes in bursts of about 20 mA peak and 20 ns. The switch turns on
+about 10 ns into each burst and carries the rest of it (about 17 ns, with 7 mV across it). The pulse
+count then finds more zero crossings than half cycles and reads 34 faults. The light-load regime
+needs its own treatment (a smaller node capacitance, or the ringing damped), not only a
+load-dependent offset. This is still open and listed.
 
 Gate drivers and mode control
 -----------------------------
