@@ -31,8 +31,8 @@ def reactance(frequency=FREQUENCY):
 # Rectifier fundamental in phase with the coil current: a back EMF of
 # IN_PHASE times the square wave's 4 VBAT / pi, plus RECTIFIER_RESISTANCE
 # times the current. Fitted to receive runs at 5 and 50 mA, tt.
-IN_PHASE = 0.96
-RECTIFIER_RESISTANCE = 4.4
+IN_PHASE = 0.973
+RECTIFIER_RESISTANCE = 3.55
 
 
 def rectifier_load(battery, charge):

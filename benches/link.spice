@@ -7,7 +7,7 @@
 * beat after a step lasts several us.
 
 .param pinum=3.141592653589793 fdrive=6.78e6 lcoil=560n ccoil=1n rcoil=0.35 kcoil=0.3
-.param icharge=0.05 drive=1 steady=1 rsource=1.7 inphase=0.96 rrect=4.4
+.param icharge=0.05 drive=1 steady=1 rsource=1.7 inphase=0.973 rrect=3.55
 .param r1={rcoil+rsource}
 .param wdrive={2*pinum*fdrive} mutual={kcoil*lcoil} wm={wdrive*mutual}
 .param xcoil={wdrive*lcoil-1/(wdrive*ccoil)}

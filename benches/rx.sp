@@ -28,12 +28,13 @@ CEOC eoc 0 0.1p
 * AMPLITUDE LOOP
 * The bench regulates the primary amplitude on the charge current, as a
 * transmitter's power control would, and freezes it before the measured
-* cycles. The charge current is filtered over about one cycle.
-.param loopgain=6e6 tfilter=150n tfreeze=1.6u
+* cycles. The charge current is filtered over about one cycle, and the
+* loop waits 0.3 us for the start's own transient to pass.
+.param loopgain=6e6 tfilter=150n tstart=0.3u tfreeze=1.6u
 BSENSE 0 chargesense I = i(VOUT)
 RSENSE chargesense 0 1
 CSENSE chargesense 0 {tfilter}
-BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > 1p)*(time < {tfreeze})
+BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})*(time < {tfreeze})
 
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}

@@ -74,6 +74,32 @@ within 10 ps with 1 ns steps.
 crossings found three or four per half cycle. Crossings of the coil current now count only once the
 current has left plus or minus 10% of its peak.
 
+**Operating point fell back to a transient one.** With the link started at its steady state the
+whole receiver's operating point failed gmin and source stepping, and ngspice's transient fallback
+left the mode control's release latch and the comparators' latches in arbitrary states. In one rx
+run at tt ENC started low and HOLD high, so the first 150 ns ran on the body diodes and the loop
+overshot to 53.6 mA. The rx and release decks now give .ic values to the NMOS gates, the release
+latch and the comparators' latches, and the coil terminals' difference is taken as VBAT plus the
+peak current through about 1 Ohm instead of from an operating point. Forcing the comparator outputs
+and the PMOS gates as well fought the circuit at the operating point and drew 100 mA from the
+battery, so only latch nodes are given. Gmin stepping now converges, and the ff_hot runs, which
+alternated between active rectification and the minimum on-time, land at 48.9 and 49.0 mA.
+
+**Light-load half cycles split by ringing.** At 5 mA the coil current rings through zero several
+times a half cycle while both switches are off, so windows taken from its zero crossings numbered
+78 in 10 cycles and every window without a gate pulse counted as a fault (rx, tt). The windows
+now follow the zero crossings of the current's fundamental.
+
+**Drive model off at 5 mA.** With the faster comparator the phasor drive gave 4.13 mA at 5 mA and
+tt, and the amplitude loop, reacting first to the start's own transient, froze at 4.21 mA. Two
+open-loop runs at 1.000 and 1.008 of the drive gave 4.13 and 4.70 mA (rx, tt, schematic). The
+rectifier model was refitted to 0.973 of the square wave's fundamental plus 3.55 Ohm, which moves
+the 5 mA drive by 1.15% and the 50 mA drive by 0.1%, and the loop now starts at 0.3 us.
+
+**End-of-charge run started inside the hysteresis band again.** The eoc bench with VREF valid from
+the start began at 4.15 V, between the two trips, and 7 of 30 samples at ff_hot started with EOC
+high. It now starts at 4.00 V and steps to 4.15 V.
+
 Active diode
 ------------
 
@@ -221,6 +247,13 @@ release signal and the delayed mode.
 **Pull-down current read twice its DC value.** The pull-down's long channels take microseconds to
 settle. The current is now measured in a second short run started from an operating point with both
 pins at VBAT.
+
+**PMOS gate kicked below the on level on a forced entry.** With the coil driven, forcing an NMOS on
+swings its AC node from VBAT plus a diode drop to 0 V in 0.25 ns, and the power PMOS's gate-drain
+overlap pulled its held gate 0.69 V below VBAT for about 70 ps (release, tt; 0.53 V in modes,
+ff_hot). With the overlap read at a PMOS on level of 0.65 V that counted as 0.07 ns of overlap. The
+high-side hold pull-up went from 600 to 1000 um with its buffer scaled, and the dip no longer
+reaches the on level (release at tt and ff_hot, modes at ff_hot).
 
 Bias reference and end-of-charge comparator
 -------------------------------------------

@@ -6,10 +6,10 @@ from belcoil import link
 
 
 def test_rectifier_load():
-    # back EMF 0.96 * 4 * 3.7 / pi = 4.522 V over a 78.54 mA peak, plus 4.4 Ohm
-    assert link.rectifier_load(3.7, 0.05) == pytest.approx(4.4 + 4.5222 / 0.078540, rel=1e-4)
+    # back EMF 0.973 * 4 * 3.7 / pi = 4.5839 V over a 78.54 mA peak, plus 3.55 Ohm
+    assert link.rectifier_load(3.7, 0.05) == pytest.approx(3.55 + 4.5839 / 0.078540, rel=1e-4)
     # the back EMF weighs ten times more at a tenth of the current
-    assert link.rectifier_load(3.7, 0.005) - 4.4 == pytest.approx(10 * (link.rectifier_load(3.7, 0.05) - 4.4))
+    assert link.rectifier_load(3.7, 0.005) - 3.55 == pytest.approx(10 * (link.rectifier_load(3.7, 0.05) - 3.55))
     with pytest.raises(ValueError):
         link.rectifier_load(3.7, 0.0)
     with pytest.raises(ValueError):
@@ -31,9 +31,9 @@ def test_solution_at_resonance():
 def test_solution_detuned_link():
     drive = link.solve(3.7, 0.05)
     assert link.reactance() == pytest.approx(0.3818, abs=1e-3)
-    assert drive.load == pytest.approx(61.98, abs=0.01)
-    assert abs(drive.primary) == pytest.approx(0.6841, abs=1e-3)
-    assert abs(drive.source) == pytest.approx(1.9812, abs=1e-3)
+    assert drive.load == pytest.approx(61.91, abs=0.01)
+    assert abs(drive.primary) == pytest.approx(0.6833, abs=1e-3)
+    assert abs(drive.source) == pytest.approx(1.9796, abs=1e-3)
 
 
 def test_charge_current_inverts_solution():
