@@ -45,11 +45,11 @@ RACX acx 0 1meg
 * at 3.7 V, which scales with the battery and barely with the load, because
 * the coil's inductance sets it. The zero crossing is at tzero.
 .param slope={8.8e6*vdd/3.7}
-.param tzero={990n+ipk/slope}
+.param tzero={1070n+ipk/slope}
 VTZERO tzero 0 {tzero}
 VIC ac aci 0
-ICOIL aci 0 PWL(0 0 100n 0 105n -40m 130n -40m 135n 0 150n 0 160n {ipk} 220n {ipk} 820n -10m
-+ 830n -40m 900n -40m 910n 0 920n 0 930n {ipk} 990n {ipk} {tzero} 0 {tzero+40m/slope} -40m 1100n -40m)
+ICOIL aci 0 PWL(0 0 100n 0 105n -40m 130n -40m 135n 0 150n 0 160n {ipk} 300n {ipk} 900n -10m
++ 910n -40m 980n -40m 990n 0 1000n 0 1010n {ipk} 1070n {ipk} {tzero} 0 {tzero+40m/slope} -40m 1180n -40m)
 VPAR par 0 {icharge}
 
 .options klu
@@ -57,7 +57,7 @@ VPAR par 0 {icharge}
 .control
 set num_threads=1
 save v(ac) v(gn) v(vbat) v(xdut.out) v(tzero) v(par) i(vsup) i(vic)
-tran 0.1n 1100n 0 0.5n
+tran 0.1n 1180n 0 0.5n
 
 let vth = 0.5
 let vhalf = v(vbat)[0]/2
@@ -66,15 +66,16 @@ let tz = v(tzero)[0]
 let per = 1/6.78e6
 
 * STATIC CURRENTS
-* idle before the first pulse, and with the switch held on at the peak
+* idle before the first pulse, and at the peak with the switch on (50 mA)
+* or on its body diode (5 mA), once the turn-on has settled
 let iidle = -1
 let ion = -1
 meas tran iidle avg i(vsup) from=50n to=95n
-meas tran ion avg i(vsup) from=190n to=215n
+meas tran ion avg i(vsup) from=260n to=295n
 
 * SWITCH RESISTANCE AT THE PEAK
 let vpk = 0
-meas tran vpk avg v(ac) from=190n to=215n
+meas tran vpk avg v(ac) from=260n to=295n
 let ron = -vpk/(3.14159265/2*ich)
 
 * TRIP POINT
@@ -82,7 +83,7 @@ let ron = -vpk/(3.14159265/2*ich)
 * applied. The level is read 2 ns before OUT falls.
 let tfall = -1
 let vtrip = 1
-meas tran tfall when v(xdut.out)=$&vhalf fall=1 from=220n to=830n
+meas tran tfall when v(xdut.out)=$&vhalf fall=1 from=300n to=910n
 if tfall > 0
   let tdecide = tfall - 2n
   meas tran vtrip find v(ac) at=$&tdecide
@@ -93,15 +94,15 @@ end
 let faults = 0
 let r1 = -1
 let r2 = -1
-meas tran r1 when v(gn)=$&vhalf rise=1 from=140n to=900n
-meas tran r2 when v(gn)=$&vhalf rise=2 from=140n to=900n
+meas tran r1 when v(gn)=$&vhalf rise=1 from=140n to=980n
+meas tran r2 when v(gn)=$&vhalf rise=2 from=140n to=980n
 if (r1 < 0) or (r2 > 0)
   let faults = faults + 1
 end
 let r3 = -1
 let r4 = -1
-meas tran r3 when v(gn)=$&vhalf rise=1 from=910n to=1100n
-meas tran r4 when v(gn)=$&vhalf rise=2 from=910n to=1100n
+meas tran r3 when v(gn)=$&vhalf rise=1 from=990n to=1180n
+meas tran r4 when v(gn)=$&vhalf rise=2 from=990n to=1180n
 if (r3 < 0) or (r4 > 0)
   let faults = faults + 1
 end
@@ -110,11 +111,11 @@ end
 * lateness from the current's zero crossing to the gate below its on level,
 * delay from AC crossing the trip level to the same point
 let toff = -1
-meas tran toff when v(gn)=$&vth fall=1 from=930n to=1100n
+meas tran toff when v(gn)=$&vth fall=1 from=1010n to=1180n
 let vx = vtrip
 let tx = -1
 if (toff > 0) and (vtrip < 0)
-  meas tran tx when v(ac)=$&vx rise=1 from=990n to=$&toff
+  meas tran tx when v(ac)=$&vx rise=1 from=1070n to=$&toff
 end
 
 * REVERSE CHARGE
@@ -122,12 +123,12 @@ end
 * of the forward charge of the half cycle, icharge / (2 fsw)
 let irev = -i(vic)*(i(vic) lt 0)*(v(gn) gt vth)
 let qrev = -1
-meas tran qrev integ irev from=990n to=1100n
+meas tran qrev integ irev from=1070n to=1180n
 let qhalf = ich*per/2
 
 * SUPPLY IN OPERATION
 let iavg = -1
-meas tran iavg avg i(vsup) from=920n to=1100n
+meas tran iavg avg i(vsup) from=1000n to=1180n
 
 * FIGURES
 if (tfall > 0) and (vtrip < 0) and (ich > 0.02)

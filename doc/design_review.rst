@@ -175,55 +175,76 @@ Review of the first cut
    * - C2
      - One drive correction lands 46.4 to 47.1 mA at 50 mA and far off at 5 mA.
      - high
-     - Fixed at 50 mA by the bench's amplitude loop. At 5 mA the runs still miss the 5%.
-     - Rows ``charge_current_50ma`` (met at every corner) and ``charge_current_5ma`` (listed).
+     - Fixed at 50 mA: the rx bench regulates the primary amplitude on the filtered charge
+       current from 0.3 us and freezes it at 1.6 us, and the link model was refitted for the
+       faster comparator. Holds at 5 mA, where the receiver has two light-load states with
+       charge currents about 30% apart at the same drive and the loop cannot settle between them
+       within the run.
+     - Rows ``charge_current_50ma`` and ``charge_current_5ma``; the rx post step fails a run
+       beyond 5%, and its test holds a current below and within the target.
    * - C3
      - The RCC offset exceeds the switch drop at 5 mA.
      - high
      - Holds, and the case is wider than stated. At 5 mA the coil current rings through zero
        several times a half cycle with both switches off, so forward current comes in bursts of
-       about 20 mA and 20 ns, and the switch carries the last 17 ns of each. Not fixed yet.
-     - ``single_pulse`` and ``receive_light_stretch`` at 5 mA, listed.
+       about 20 mA and 20 ns, and the switch carries the last 17 ns of each. The rx bench now
+       takes its half cycles from the current's fundamental, so each holds exactly one gate
+       pulse there; the offset still ends each pulse at the minimum on-time.
+     - ``single_pulse`` and ``receive_light_stretch`` at 5 mA; listed under
+       ``charge_current_5ma``.
    * - C4
      - The adiode bench feeds ideal bias and an ideal other leg, and passes where the receiver
        fails.
      - high
-     - Holds. The bench now runs the whole receiver through the link with the receive bench's
-       amplitude loop, and separately ramps a slow current through the first leg for the trip
-       level and static current. A sinusoidal coil current does not predict the receiver,
-       because the real current crosses zero about 2.7 times faster.
-     - adiode rows. The bench read 0.46% and 1.53% where rx read 0.49% and 1.57% (tt and
-       ss_cold, 50 mA). Its remaining misses are listed under ``adiode_bench_real_legs``.
+     - Fixed in part. The bench runs one leg with the real bias reference and drives it with a
+       current that falls through zero at the receive run's own slope (8.8 mA/ns at 3.7 V, about
+       2.6 times a sine's), which is what sets the lateness. On the drawn first-cut cell it read
+       11.0% reverse charge where rx read 13.0% (tt, 50 mA). A bench running the whole receiver
+       through the link agreed within 0.1 points but cost 3.8 us of whole-circuit transient a
+       run, about 40 CPU-minutes over its rows at 75 s of CPU a simulated microsecond, and was
+       replaced. The other leg's driver and
+       coupling switch are not in the bench.
+     - adiode rows, and the 30-sample rows ``adiode_offset_spread`` and ``adiode_late_spread``
+       on the same bench at tt and ff_hot.
    * - C5
      - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
      - medium
-     - Holds. Areas and perimeters now follow the kit's finger rule on every device of the
-       comparator, the bias reference and the low-side mux and pre-driver. The EOC comparator has
-       none yet.
+     - Fixed. Areas and perimeters follow the kit's finger rule on every device of the
+       comparator, the bias reference, the EOC comparator and the low-side mux and pre-driver,
+       and the drawn active diode takes its own from the extraction.
      - adiode at ss_hot moved from 9.98 to 10.70 ns with them (first-cut comparator, old bench).
-       The EOC comparator is listed under ``junction_areas``.
    * - C6
      - The start-up figures clip times before the end of a 50 us ramp to 0.
      - medium
-     - Holds. Not fixed yet.
-     - Listed under ``startup_unclipped``.
+     - Fixed. The startup bench ramps the battery at 1 V/us, twice the cold start's slope, and
+       measures from VBAT crossing 2.0 V without clipping; a reference that is active before
+       2.0 V reads negative.
+     - Rows ``bias_startup``, ``bias_active`` and ``bias_restart`` at every corner.
    * - C7
      - Overlap and dead time are read 1.0 V from each rail, and fast cold at 4.2 V is never run.
      - medium
-     - Holds. Not fixed yet.
-     - Listed under ``crossing_runs``.
+     - Fixed. A switch counts as on at about 15 nA/um at ff_hot: 0.5 V from its rail for the
+       NMOS and 0.65 V for the PMOS, whose thresholds there are 0.76 V and 0.97 V. An overlap
+       figure fails when either switch never turns on in its window. The lower level found a
+       0.07 ns overlap on forced entry with the coil driven, mended in the high-side hold.
+       ``make crossings`` runs each block's shortest bench at ss -20 C 3.0 V with low passives,
+       ff 85 C 3.0 V, ff -20 C 4.2 V and ff 85 C 4.2 V with high passives.
+     - Rows ``modes_overlap``, ``release_overlap``, ``wake_overlap``, ``transmit_dead_time``,
+       ``driver_dead_min``; ``doc/crossings.rst``.
    * - C8
      - pd's PD pull-up sits ahead of the ammeter, and modes presets its figures to passing
        values.
      - low
-     - Holds. Not fixed yet.
-     - Listed under ``bench_presets``.
+     - Fixed. PD is pulled up from the battery pin after the ammeter, and every modes figure
+       starts at a failing value.
+     - Rows ``power_down`` and ``modes_pulldown``.
    * - C9
      - The sign-off run cost 318 CPU-minutes and cannot land on 2 cores.
      - high
      - Every whole-circuit run was shortened: rx 3.07 us with the drive regulated from the start,
        tx 2.2 us, wake 4 us, release 6 us, cold start on 100 nF, and every ``save`` follows the
-       last ``reset``.
+       last ``reset``. The end-of-charge benches were split so that the 120 mismatch runs of the
+       trip cover 0.82 ms each, and the active-diode rows moved to a one-leg bench of about 10 s.
      - ``doc/bench_times.rst``.
    * - A1
      - A coarse trip on a MOS threshold moves 8% from 25 to -20 C.
@@ -238,9 +259,18 @@ Review of the first cut
        change of validity holds EOC low and the hysteresis off for about 1.5 us while the
        comparator settles on the new reference.
      - Rows ``reference_handover`` and ``reference_dip``.
-   * - A3 to A5
-     - The transmit limit's threshold and FORCE gating on one leg's PMOS.
-     - high to medium
-     - Parts of the plan not built yet.
-     - Listed under ``transmit_current_limit`` and ``force_gated_by_pmos``.
-
+   * - A3
+     - A fixed 1 A transmit limit stops battery-to-battery transfer.
+     - high
+     - Part of the plan not built yet.
+     - Listed under ``transmit_current_limit``; ``transmit_unloaded_peak`` is listed unmet.
+   * - A4
+     - The CPU budget did not fit the long runs.
+     - high
+     - The cold start runs on 100 nF and every bench's CPU time is recorded from the CI run.
+     - ``doc/bench_times.rst``.
+   * - A5
+     - FORCE gated on both PMOS gates can wait for ever.
+     - medium
+     - Part of the plan not built yet.
+     - Listed under ``force_gated_by_pmos``.
