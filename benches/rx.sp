@@ -30,7 +30,8 @@ CEOC eoc 0 0.1p
 * transmitter's power control would, and freezes it before the measured
 * cycles. The charge current is filtered over about one cycle, and the
 * loop waits 0.3 us for the start's own transient to pass.
-.param loopgain=6e6 tfilter=150n tstart=0.3u tfreeze=1.6u
+.param loopgain=6e6 tfilter=150n tstart=0.3u
+.param tfreeze={icharge < 0.01 ? 2.4u : 1.6u}
 BSENSE 0 chargesense I = i(VOUT)
 RSENSE chargesense 0 1
 CSENSE chargesense 0 {tfilter}
@@ -39,6 +40,11 @@ BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})*(t
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
+
+* END OF RUN
+* 10 cycles after the loop is frozen
+VSTOP stop 0 PWL(0 0 {tfreeze+10/fdrive} 0 {tfreeze+10/fdrive+0.1n} 1)
+VFROZEN frozen 0 {tfreeze}
 
 * STARTING STATE
 * The coil current starts at its peak out of AC1, through MN1 and the PMOS
@@ -52,20 +58,23 @@ VFREQ freq 0 {fdrive}
 + v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)={vdd}
 
 .options klu
+.tran 1n 3.9u 0 1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
-tran 1n 3.0749u 0 1n
+save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
+stop when v(stop) > 0.5
+run
+let tfrozen = v(frozen)[0]
 
 * FIGURES
 let trim_end = v(drivetrim)[length(v(drivetrim))-1]
 let drive = 1 + trim_end
 echo "drive = $&drive"
-meas tran eoc_max max v(eoc) from=1.6u to=3.0749u
+meas tran eoc_max max v(eoc) from=$&tfrozen to=3.9u
 echo "eoc_v = $&eoc_max"
 let pin = (v(ac2) - v(ac1)) * i(vi)
 let pout = v(vbat) * i(vout)
