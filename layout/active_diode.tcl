@@ -22,8 +22,10 @@ set subcircuits {
         XMPOS  p 2    2    1  OS      IB      VBAT
         XMPSW  p 1    0.5  1  RB      RCCB    OS
         XMPT   p 10   2    5  T       IB      VBAT
-        XMP2A  p 16   1    2  DA      RA      T
-        XMP2B  p 16   1    2  Z       RB      T
+        XMPTB  p 10   2    5  TB      IB      VBAT
+        XMPTS  p 2    0.5  1  T       GNB     TB
+        XMP2A  p 4    0.5  1  DA      RA      T
+        XMP2B  p 4    0.5  1  Z       RB      T
         XMN2A  n 4    1    1  DA      DA      GND
         XMN2B  n 4    1    1  Z       DA      GND
         XMPT1  p 4    0.5  1  T1M     Z       VBAT
@@ -34,14 +36,29 @@ set subcircuits {
         XMNAL  n 4    0.5  1  ACLO    AC      GND
         XMPAH  p 2    0.5  1  ACHI    ACLO    VBAT
         XMNAH  n 1    0.5  1  ACHI    ACLO    GND
+        XMPBD  p 2    2    1  BODY    IB      VBAT
+        XMNBD  n 1    0.5  1  BODY    RB      GND
+        XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
+        XMNBB  n 1    0.5  1  BODYB   BODY    GND
+        XMPBR  p 2    0.5  1  CHARGE  BODYB   VBAT
+        XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
+        XMNRR  n 2    0.5  1  RAMP    BODYB   GND
+        XMPOK  p 1    0.5  1  ONOKB   RAMP    VBAT
+        XMNOK  n 1    0.5  1  ONOKB   RAMP    GND
+        XMPOB  p 1    0.5  1  OUTB    OUT     VBAT
+        XMNOB  n 1    0.5  1  OUTB    OUT     GND
         XMPO1  p 8    0.5  1  O1      T1      VBAT
         XMPO2  p 8    0.5  1  O2      OFFQ    O1
         XMPO3  p 8    0.5  1  O3      ENB     O2
-        XMPO4  p 8    0.5  1  OUT     ACHI    O3
+        XMPO4  p 8    0.5  1  O4      ACHI    O3
+        XMPO5  p 8    0.5  1  OUT     ONOKB   O4
+        XMPO6  p 8    0.5  1  OUT     OUTB    O4
         XMNO1  n 3    0.5  1  OUT     T1      GND
         XMNO2  n 1    0.5  1  OUT     OFFQ    GND
         XMNO3  n 1    0.5  1  OUT     ENB     GND
         XMNO4  n 1    0.5  1  OUT     ACHI    GND
+        XMNO5  n 1    0.5  1  OUT     ONOKB   O5
+        XMNO6  n 1    0.5  1  O5      OUTB    GND
         XMPS1  p 2    0.5  1  GNB     GN      VBAT
         XMNS1  n 1    0.5  1  GNB     GN      GND
         XMPS2  p 2    0.5  1  GNS     GNB     VBAT
@@ -59,6 +76,9 @@ set subcircuits {
         XMPM2  p 2    0.5  1  MINON   GNLATE  M1
         XMNM1  n 1    0.5  1  MINON   GNB     GND
         XMNM2  n 1    0.5  1  MINON   GNLATE  GND
+        XMPM3  p 2    0.5  1  MINONB  MINON   VBAT
+        XMNM3  n 1    0.5  1  MINONB  MINON   GND
+        XMPZH  p 2    0.5  1  Z       MINONB  T
         XMPF1  p 2    0.5  1  F1      GNS     VBAT
         XMPF2  p 2    0.5  1  SETOFF  GNLATEB F1
         XMNF1  n 1    0.5  1  SETOFF  GNS     GND
@@ -134,6 +154,12 @@ set subcircuits {
 # capacitors: name, subcircuit, top plate, bottom plate, w, l
 set capacitors {
     XCVG adiode_comparator VG GND 20 20
+    XCON adiode_comparator RAMP GND 17 17
+}
+
+# resistors, all sky130_fd_pr__res_high_po_0p35: name, subcircuit, ends, body, l
+set resistors {
+    XRON adiode_comparator CHARGE RAMP GND 25
 }
 
 # instances of the top cell as in the netlist, in placement order from the
@@ -347,14 +373,26 @@ foreach {instance subcircuit connections} $instances {
         lappend flat [list $instance.$name $kind $w $l $nf {*}$nets $body]
     }
 }
+# passives: {name kind size net net}, with the capacitor's top plate or
+# the resistor's first end first
+set passives {}
 foreach {name subcircuit top bottom w l} $capacitors {
     foreach {instance cell connections} $instances {
         if {$cell eq $subcircuit} {
             set ports_of [dict get $port_lists $subcircuit]
-            set cap_name $instance.$name
-            set cap_top [net_name $instance $top $ports_of $connections]
-            set cap_bottom [net_name $instance $bottom $ports_of $connections]
-            set cap_size [list $w $l]
+            lappend passives [list $instance.$name c [list $w $l] \
+                [net_name $instance $top $ports_of $connections] \
+                [net_name $instance $bottom $ports_of $connections]]
+        }
+    }
+}
+foreach {name subcircuit first second body l} $resistors {
+    foreach {instance cell connections} $instances {
+        if {$cell eq $subcircuit} {
+            set ports_of [dict get $port_lists $subcircuit]
+            lappend passives [list $instance.$name r $l \
+                [net_name $instance $first $ports_of $connections] \
+                [net_name $instance $second $ports_of $connections]]
         }
     }
 }
@@ -696,7 +734,12 @@ foreach row $rows {
 set drawing 1
 
 # nets that appear in more than one channel get a met4 trunk
-set trunk_nets [lsort -unique [concat $ports [list $cap_top $cap_bottom]]]
+set passive_nets {}
+foreach passive $passives {
+    lappend passive_nets {*}[lrange $passive 3 4]
+}
+set passive_nets [lsort -unique $passive_nets]
+set trunk_nets [lsort -unique [concat $ports $passive_nets]]
 set reach [dict create]
 set channel 0
 foreach columns $channel_columns {
@@ -711,35 +754,90 @@ dict for {net list} $reach {
 }
 set trunk_nets [lsort -unique $trunk_nets]
 
-# The capacitor sits above the last channel at the left, and its two nets
-# reach it on trunks to its right.
-set cap_cell [device_cell sky130_fd_pr__cap_mim_m3_1 mim_[join $cap_size x] [dict create w [lindex $cap_size 0] l [lindex $cap_size 1]]]
-set cap_shapes [read_shapes $cap_cell]
-set cx0 1e9; set cy0 1e9; set cx1 -1e9; set cy1 -1e9
-foreach shape [dict get $cap_shapes metal3] {
-    lassign $shape a b c d
-    set cx0 [expr {min($cx0, $a)}]; set cy0 [expr {min($cy0, $b)}]
-    set cx1 [expr {max($cx1, $c)}]; set cy1 [expr {max($cy1, $d)}]
+# PASSIVE ROW
+# The capacitors and then the resistor sit in a row above the last channel
+# at the left, and their nets reach them on trunks to their right.
+proc shape_extent {shapes layers} {
+    set extent {1e9 1e9 -1e9 -1e9}
+    dict for {layer list} $shapes {
+        if {$layer ni $layers} {continue}
+        foreach shape $list {
+            lassign $shape x0 y0 x1 y1
+            lassign $extent ex0 ey0 ex1 ey1
+            set extent [list [expr {min($ex0, $x0)}] [expr {min($ey0, $y0)}] \
+                [expr {max($ex1, $x1)}] [expr {max($ey1, $y1)}]]
+        }
+    }
+    return $extent
 }
-set cap_x [expr {1.0 - $cx0}]
+set passive_cells {}
+set passive_x 1.0
+foreach passive $passives {
+    lassign $passive name kind size
+    if {$kind eq "c"} {
+        lassign $size w l
+        set cell [device_cell sky130_fd_pr__cap_mim_m3_1 mim_${w}x${l} [dict create w $w l $l]]
+        set extent [shape_extent [read_shapes $cell] metal3]
+    } else {
+        set cell [device_cell sky130_fd_pr__res_high_po_0p35 [string map {. p} res_high_po_0p35_l$size] [dict create l $size]]
+        set extent [shape_extent [read_shapes $cell] {psubdiff pwell ppolyres xpolycontact metal1}]
+    }
+    lassign $extent ex0 ey0 ex1 ey1
+    lappend passive_cells [list $cell [expr {$passive_x - $ex0}] $extent]
+    set passive_x [expr {$passive_x + $ex1 - $ex0 + 2.0}]
+}
+set passive_height 0.0
+foreach item $passive_cells {
+    lassign [lindex $item 2] - ey0 - ey1
+    set passive_height [expr {max($passive_height, $ey1 - $ey0)}]
+}
 set cap_channel [llength $channel_columns]
+
+# A top plate leaves its capacitor upwards on met4 and runs right at its own
+# level to the trunk. The leftmost plate runs highest and its trunk lies
+# furthest right, so that no plate run crosses another's riser or trunk.
+set top_nets {}
+foreach passive [lreverse $passives] {
+    if {[lindex $passive 1] eq "c"} {lappend top_nets [lindex $passive 3]}
+}
+set passive_order {}
+foreach net $passive_nets {
+    if {$net ni $top_nets} {lappend passive_order $net}
+}
+set passive_order [concat $passive_order $top_nets]
 
 # TRUNKS
 # Each trunk lies near the middle of its net's columns, at the nearest free
 # place: trunks closer than the pitch must not share a channel.
 set taken [list [list $ac_x 0 0] [list $gnd_x 0 0]]
 set trunk_x [dict create]
+set candidate [expr {$passive_x + 0.5}]
+foreach net $passive_order {
+    set low [tcl::mathfunc::min {*}[lmap item [dict get $reach $net] {lindex $item 0}]]
+    while {1} {
+        set free 1
+        foreach other $taken {
+            lassign $other ox olow ohigh
+            if {abs($ox - $candidate) < $track_pitch && !($ohigh < $low || $cap_channel < $olow)} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {break}
+        set candidate [expr {$candidate + 0.5}]
+    }
+    dict set trunk_x $net $candidate
+    lappend taken [list $candidate $low $cap_channel]
+    set candidate [expr {$candidate + $track_pitch}]
+}
 set wanted {}
 foreach net $trunk_nets {
+    if {$net in $passive_nets} {continue}
     set places [lsort -real [lmap item [dict get $reach $net] {lindex $item 1}]]
     set channels [lmap item [dict get $reach $net] {lindex $item 0}]
     set low [tcl::mathfunc::min {*}$channels]
     set high [tcl::mathfunc::max {*}$channels]
     set left -1e9
-    if {$net eq $cap_top || $net eq $cap_bottom} {
-        set high $cap_channel
-        set left [expr {$cap_x + $cx1 + 1.5}]
-    }
     lappend wanted [list $net [lindex $places [expr {[llength $places] / 2}]] $low $high $left]
 }
 foreach item [lsort -decreasing -command {apply {{a b} {
@@ -839,23 +937,56 @@ set y $y0
 via3 $ac_x [dict get $stripe_track AC]
 via3 $gnd_x [dict get $stripe_track GND]
 
-# CAPACITOR
-# The bottom plate reaches its trunk on met3, and the top plate reaches its
-# trunk on met4 above the plate's own met4 contact strip.
-set cap_y [expr {$y + 1.0 - $cy0}]
-place $cap_cell $cap_x $cap_y
-set bottom_y [expr {$cap_y + ($cy0 + $cy1) / 2.0}]
-set bottom_x [dict get $trunk_x $cap_bottom]
-rect m3 [expr {$cap_x + $cx1 - 0.5}] [expr {$bottom_y - 0.5}] [expr {$bottom_x + 0.3}] [expr {$bottom_y + 0.5}]
-via3 $bottom_x $bottom_y
-dict set trunk_high $cap_bottom $bottom_y
-set top_y [expr {$cap_y + $cy1 + 1.5}]
-set top_x [dict get $trunk_x $cap_top]
-set plate [lindex [dict get $cap_shapes mimcapcontact] 0]
-set plate_x [expr {$cap_x + ([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
-rect m4 [expr {$plate_x - 0.5}] [expr {$cap_y + [lindex $plate 3] - 1.0}] [expr {$plate_x + 0.5}] [expr {$top_y + 0.5}]
-rect m4 [expr {$plate_x - 0.5}] [expr {$top_y - 0.5}] [expr {$top_x + 0.25}] [expr {$top_y + 0.5}]
-dict set trunk_high $cap_top $top_y
+# PASSIVES
+# A bottom plate reaches its trunk on met3 at its middle. A resistor end
+# reaches its trunk on met2 and steps up to met4 there.
+set passive_y [expr {$y + 1.0}]
+set level [expr {$passive_y + $passive_height + 1.5 + 2.0 * ([llength $top_nets] - 1)}]
+foreach passive $passives item $passive_cells {
+    lassign $passive name kind size first second
+    lassign $item cell px extent
+    lassign $extent ex0 ey0 ex1 ey1
+    set py [expr {$passive_y - $ey0}]
+    place $cell $px $py
+    set shapes [read_shapes $cell]
+    if {$kind eq "c"} {
+        set bottom_y [expr {$py + ($ey0 + $ey1) / 2.0}]
+        set bottom_x [dict get $trunk_x $second]
+        rect m3 [expr {$px + $ex1 - 0.5}] [expr {$bottom_y - 0.5}] [expr {$bottom_x + 0.3}] [expr {$bottom_y + 0.5}]
+        via3 $bottom_x $bottom_y
+        if {![dict exists $trunk_high $second] || [dict get $trunk_high $second] < $bottom_y} {
+            dict set trunk_high $second $bottom_y
+        }
+        set top_x [dict get $trunk_x $first]
+        set plate [lindex [dict get $shapes mimcapcontact] 0]
+        set plate_x [expr {$px + ([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
+        rect m4 [expr {$plate_x - 0.5}] [expr {$py + [lindex $plate 3] - 1.0}] [expr {$plate_x + 0.5}] [expr {$level + 0.5}]
+        rect m4 [expr {$plate_x - 0.5}] [expr {$level - 0.5}] [expr {$top_x + 0.25}] [expr {$level + 0.5}]
+        dict set trunk_high $first $level
+        set level [expr {$level - 2.0}]
+        continue
+    }
+
+    # resistor ends, the upper one first
+    set upper [shape_extent [dict create metal1 [lmap shape [dict get $shapes metal1] {
+        expr {[lindex $shape 1] > 0 ? $shape : [continue]}}]] metal1]
+    set lower [shape_extent [dict create metal1 [lmap shape [dict get $shapes metal1] {
+        expr {[lindex $shape 3] < 0 ? $shape : [continue]}}]] metal1]
+    foreach extent_of_end [list $upper $lower] net [list $first $second] {
+        set end_y [expr {([lindex $extent_of_end 1] + [lindex $extent_of_end 3]) / 2.0}]
+        set ry [expr {$py + $end_y}]
+        set tx [dict get $trunk_x $net]
+        rect m1 [expr {$px - 0.2}] [expr {$ry - 0.6}] [expr {$px + 0.2}] [expr {$ry + 0.6}]
+        center_rect via1 $px $ry 0.26 0.8
+        rect m2 [expr {$px - 0.25}] [expr {$ry - 0.5}] [expr {$tx + 0.3}] [expr {$ry + 0.5}]
+        via2 $tx $ry
+        center_rect m3 $tx $ry 0.6 0.6
+        via3 $tx $ry
+        if {![dict exists $trunk_high $net] || [dict get $trunk_high $net] < $ry} {
+            dict set trunk_high $net $ry
+        }
+    }
+}
 
 # TRUNKS AND PORTS
 dict for {net tx} $trunk_x {

@@ -47,9 +47,34 @@ def test_table_reads_every_device():
     assert table["power_nmos"][1]["XMN"][1:4] == (4900.0, 0.5, 490)
 
 
-def test_capacitor_follows_the_netlist():
+def passive_table(name):
     text = (ROOT / "layout" / "active_diode.tcl").read_text()
-    name, subcircuit, top, bottom, w, l = re.search(r"^set capacitors \{\n\s+(.*?)\n\}", text, re.M | re.S)[1].split()
-    line = re.search(rf"^{name} .*$", (ROOT / "cells" / "adiode_comparator.spice").read_text(), re.M)[0].split()
-    assert line[1:4] == [top, bottom, "sky130_fd_pr__cap_mim_m3_1"]
-    assert line[4:6] == [f"w={w}", f"l={l}"]
+    body = re.search(rf"^set {name} \{{\n(.*?)^\}}", text, re.M | re.S)[1]
+    return [line.split() for line in body.splitlines() if line.strip()]
+
+
+def netlist_line(name):
+    return re.search(rf"^{name} .*$", (ROOT / "cells" / "adiode_comparator.spice").read_text(), re.M)[0].split()
+
+
+def netlist_names(model):
+    text = (ROOT / "cells" / "adiode_comparator.spice").read_text()
+    return sorted(re.findall(rf"^(X\w+) .* {model} ", text, re.M))
+
+
+def test_capacitors_follow_the_netlist():
+    rows = passive_table("capacitors")
+    assert sorted(row[0] for row in rows) == netlist_names("sky130_fd_pr__cap_mim_m3_1")
+    for name, subcircuit, top, bottom, w, l in rows:
+        line = netlist_line(name)
+        assert line[1:4] == [top, bottom, "sky130_fd_pr__cap_mim_m3_1"], name
+        assert line[4:6] == [f"w={w}", f"l={l}"], name
+
+
+def test_resistors_follow_the_netlist():
+    rows = passive_table("resistors")
+    assert sorted(row[0] for row in rows) == netlist_names("sky130_fd_pr__res_high_po_0p35")
+    for name, subcircuit, first, second, body, l in rows:
+        line = netlist_line(name)
+        assert line[1:5] == [first, second, body, "sky130_fd_pr__res_high_po_0p35"], name
+        assert line[5] == f"l={l}", name
