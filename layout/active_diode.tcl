@@ -3,62 +3,67 @@
 # in the netlist: name, model (n or p), w, l, nf, drain, gate, source. Bodies
 # are GND for n and VBAT for p. Nets not among the ports are local to the
 # instance. Redraw from here whenever a netlist size changes.
+# Rows fill in table order, so each block lists the turn-off path first: the
+# turn-on filter, output gate, decision, second stage and input pair of the
+# comparator, and the driver from its output stage down to the mux, which
+# then sits next to the comparator's output.
 set subcircuits {
     adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND} {
+        XMNBD  n 1    0.5  1  BODY    RB      GND
+        XMPBD  p 2    2    1  BODY    IB      VBAT
+        XMNBB  n 1    0.5  1  BODYB   BODY    GND
+        XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
+        XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
+        XMPBR  p 2    0.5  1  CHARGE  BODYB   VBAT
+        XMNRR  n 2    0.5  1  RAMP    BODYB   GND
+        XMNOK  n 1    0.5  1  ONOKB   RAMP    GND
+        XMPOK  p 1    0.5  1  ONOKB   RAMP    VBAT
+        XMNOB  n 1    0.5  1  OUTB    OUT     GND
+        XMPOB  p 1    0.5  1  OUTB    OUT     VBAT
+        XMNO5  n 1    0.5  1  OUT     ONOKB   O5
+        XMNO6  n 1    0.5  1  O5      OUTB    GND
+        XMPO5  p 8    0.5  1  OUT     ONOKB   O4
+        XMPO6  p 8    0.5  1  OUT     OUTB    O4
+        XMPO4  p 8    0.5  1  O4      ACHI    O3
+        XMPO3  p 8    0.5  1  O3      ENB     O2
+        XMPO2  p 8    0.5  1  O2      OFFQ    O1
+        XMPO1  p 8    0.5  1  O1      T1      VBAT
+        XMNO1  n 3    0.5  1  OUT     T1      GND
+        XMNO2  n 1    0.5  1  OUT     OFFQ    GND
+        XMNO3  n 1    0.5  1  OUT     ENB     GND
+        XMNO4  n 1    0.5  1  OUT     ACHI    GND
+        XMNT1  n 0.5  1    1  T1      Z       GND
+        XMNT2  n 1    0.5  1  T1      MINON   GND
+        XMPT1  p 4    0.5  1  T1M     Z       VBAT
+        XMPT2  p 4    0.5  1  T1      MINON   T1M
+        XMPZH  p 2    0.5  1  Z       MINONB  T
+        XMN2A  n 4    1    1  DA      DA      GND
+        XMN2B  n 4    1    1  Z       DA      GND
+        XMP2A  p 4    0.5  1  DA      RA      T
+        XMP2B  p 4    0.5  1  Z       RB      T
+        XMPT   p 10   2    5  T       IB      VBAT
+        XMPTS  p 2    0.5  1  T       GNB     TB
+        XMPTB  p 10   2    5  TB      IB      VBAT
+        XMNCA  n 16   0.5  2  RA      VC      CA
+        XMNCB  n 16   0.5  2  RB      VC      CB
+        XMPDA  p 4    2    2  RA      RA      SA
+        XMPDB  p 4    2    2  RB      RB      SB
+        XMPSW  p 1    0.5  1  RB      RCCB    OS
+        XMPOS  p 2    2    1  OS      IB      VBAT
+        XMN1A  n 40   1.25 5  CA      VG      GND
+        XMN1B  n 40   1.25 5  CB      VG      AC
         XMPIB  p 4    2    2  IB      IB      VBAT
         XMPVG  p 4    2    2  VGM     IB      VBAT
         XMPVG2 p 16   2    8  VG      IB      VGM
         XMN0   n 16   1.25 2  VG      VG      GND
         XMPVC  p 2    4    1  VC      IB      VBAT
         XMNVC  n 1    4    1  VC      VC      GND
-        XMN1A  n 40   1.25 5  CA      VG      GND
-        XMN1B  n 40   1.25 5  CB      VG      AC
-        XMNCA  n 16   0.5  2  RA      VC      CA
-        XMNCB  n 16   0.5  2  RB      VC      CB
-        XMPDA  p 4    2    2  RA      RA      SA
-        XMPDB  p 4    2    2  RB      RB      SB
         XMPLA  p 24   2    12 SA      IB      VBAT
         XMPLB  p 24   2    12 SB      IB      VBAT
-        XMPOS  p 2    2    1  OS      IB      VBAT
-        XMPSW  p 1    0.5  1  RB      RCCB    OS
-        XMPT   p 10   2    5  T       IB      VBAT
-        XMPTB  p 10   2    5  TB      IB      VBAT
-        XMPTS  p 2    0.5  1  T       GNB     TB
-        XMP2A  p 4    0.5  1  DA      RA      T
-        XMP2B  p 4    0.5  1  Z       RB      T
-        XMN2A  n 4    1    1  DA      DA      GND
-        XMN2B  n 4    1    1  Z       DA      GND
-        XMPT1  p 4    0.5  1  T1M     Z       VBAT
-        XMPT2  p 4    0.5  1  T1      MINON   T1M
-        XMNT1  n 0.5  1    1  T1      Z       GND
-        XMNT2  n 1    0.5  1  T1      MINON   GND
         XMPAL  p 0.42 2    1  ACLO    AC      VBAT
         XMNAL  n 4    0.5  1  ACLO    AC      GND
         XMPAH  p 2    0.5  1  ACHI    ACLO    VBAT
         XMNAH  n 1    0.5  1  ACHI    ACLO    GND
-        XMPBD  p 2    2    1  BODY    IB      VBAT
-        XMNBD  n 1    0.5  1  BODY    RB      GND
-        XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
-        XMNBB  n 1    0.5  1  BODYB   BODY    GND
-        XMPBR  p 2    0.5  1  CHARGE  BODYB   VBAT
-        XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
-        XMNRR  n 2    0.5  1  RAMP    BODYB   GND
-        XMPOK  p 1    0.5  1  ONOKB   RAMP    VBAT
-        XMNOK  n 1    0.5  1  ONOKB   RAMP    GND
-        XMPOB  p 1    0.5  1  OUTB    OUT     VBAT
-        XMNOB  n 1    0.5  1  OUTB    OUT     GND
-        XMPO1  p 8    0.5  1  O1      T1      VBAT
-        XMPO2  p 8    0.5  1  O2      OFFQ    O1
-        XMPO3  p 8    0.5  1  O3      ENB     O2
-        XMPO4  p 8    0.5  1  O4      ACHI    O3
-        XMPO5  p 8    0.5  1  OUT     ONOKB   O4
-        XMPO6  p 8    0.5  1  OUT     OUTB    O4
-        XMNO1  n 3    0.5  1  OUT     T1      GND
-        XMNO2  n 1    0.5  1  OUT     OFFQ    GND
-        XMNO3  n 1    0.5  1  OUT     ENB     GND
-        XMNO4  n 1    0.5  1  OUT     ACHI    GND
-        XMNO5  n 1    0.5  1  OUT     ONOKB   O5
-        XMNO6  n 1    0.5  1  O5      OUTB    GND
         XMPS1  p 2    0.5  1  GNB     GN      VBAT
         XMNS1  n 1    0.5  1  GNB     GN      GND
         XMPS2  p 2    0.5  1  GNS     GNB     VBAT
@@ -78,7 +83,6 @@ set subcircuits {
         XMNM2  n 1    0.5  1  MINON   GNLATE  GND
         XMPM3  p 2    0.5  1  MINONB  MINON   VBAT
         XMNM3  n 1    0.5  1  MINONB  MINON   GND
-        XMPZH  p 2    0.5  1  Z       MINONB  T
         XMPF1  p 2    0.5  1  F1      GNS     VBAT
         XMPF2  p 2    0.5  1  SETOFF  GNLATEB F1
         XMNF1  n 1    0.5  1  SETOFF  GNS     GND
@@ -125,26 +129,26 @@ set subcircuits {
         XMNB4  n 1    0.5  1  OFFB    OFFQ    GND
     }
     lowside_driver {IN PH SEL FORCE GN VBAT GND} {
-        XMPS   p 2    0.5  1  SELB    SEL     VBAT
-        XMNS   n 1    0.5  1  SELB    SEL     GND
-        XMPF   p 12   0.5  1  M1      FORCE   VBAT
-        XMPSA  p 12   0.5  1  M2      SEL     M1
-        XMPP   p 12   0.5  1  M2      PH      M1
-        XMPSB  p 12   0.5  1  DB      SELB    M2
-        XMPI   p 12   0.5  1  DB      IN      M2
-        XMNF   n 2    0.5  1  DB      FORCE   GND
-        XMNSA  n 3    0.5  1  DB      SEL     N1
-        XMNP   n 3    0.5  1  N1      PH      GND
-        XMNSB  n 3    0.5  1  DB      SELB    N2
-        XMNI   n 3    0.5  1  N2      IN      GND
-        XMP1   p 16   0.5  2  E       DB      VBAT
-        XMN1   n 8    0.5  1  E       DB      GND
+        XMPO   p 400  0.5  40 GN      P       VBAT
+        XMNO   n 200  0.5  20 GN      N       GND
         XMP2   p 80   0.5  8  P       E       VBAT
         XMN2   n 40   0.5  4  N       E       GND
         XMTN   n 12   0.5  1  N       VBAT    P
         XMTP   p 24   0.5  2  N       GND     P
-        XMPO   p 400  0.5  40 GN      P       VBAT
-        XMNO   n 200  0.5  20 GN      N       GND
+        XMP1   p 16   0.5  2  E       DB      VBAT
+        XMN1   n 8    0.5  1  E       DB      GND
+        XMPI   p 12   0.5  1  DB      IN      M2
+        XMNI   n 3    0.5  1  N2      IN      GND
+        XMPSB  p 12   0.5  1  DB      SELB    M2
+        XMNSB  n 3    0.5  1  DB      SELB    N2
+        XMPP   p 12   0.5  1  M2      PH      M1
+        XMNP   n 3    0.5  1  N1      PH      GND
+        XMPSA  p 12   0.5  1  M2      SEL     M1
+        XMNSA  n 3    0.5  1  DB      SEL     N1
+        XMPF   p 12   0.5  1  M1      FORCE   VBAT
+        XMNF   n 2    0.5  1  DB      FORCE   GND
+        XMPS   p 2    0.5  1  SELB    SEL     VBAT
+        XMNS   n 1    0.5  1  SELB    SEL     GND
     }
     power_nmos {AC GN GND} {
         XMN    n 4900 0.5  490 AC     GN      GND
