@@ -323,3 +323,34 @@ halved the cell's area. The turn-off delay is still 17.6 ns and the reverse char
 costs about 6.5 ns and the junction areas, which the schematic leaves out, most of the rest. The
 whole receiver gives 45.9 mA, 87.9% and 13.0% reverse charge (rx, tt, extracted). This is still
 open and listed: the comparator must be sized for these loads.
+
+**Table behind the reworked comparator.** The layout table still held the first-cut comparator,
+so the table test failed and LVS found about 25 devices missing or resized, the turn-on filter's
+MIM capacitor and poly resistor among them. The table was rebuilt from the netlists, and the
+passives now sit in one row with plate and resistor runs that cannot cross (``doc/layout.rst``).
+The resistor comes from the kit's generator with its guard ring, and its 0.25 um end metal takes a
+wider met1 pad under the via. Both fault patches were made again against the new script, and the
+offset fault's netlist hunk, which had stopped applying when junction areas were added, with it.
+
+**First redraw in netlist order.** With the rows in netlist order the turn-off delay was 12.0 ns
+at tt, 16.5 ns at ss_cold and 14.4 ns at ss_hot, with 6.8%, 11.5% and 9.0% reverse charge
+(adiode, 50 mA, extracted), against 5.7, 6.9 and 6.8 ns on the schematic. With the switch held on
+at the peak the cell drew 1.16 mA at ss_cold, which is the gate charge of a switch turned on about
+20 ns later than on the schematic.
+
+**Output gate first, turn-on filter spread out.** Listing the output gate, decision and second
+stage first put the turn-on filter's devices in three bands. BODY, which only 2.5 uA pulls up,
+grew to 50 fF and ONOKB to 56 fF, and the delay rose to 14.8 ns at tt, 28.6 ns at ss_cold and
+32.7 ns at ss_hot (adiode, 50 mA, extracted). The filter is now listed first, with the output gate,
+decision, second stage, cascodes, loads and input pair after it, and the driver from its output
+stage to its mux. This gives 11.0, 15.5 and 13.9 ns and 5.6%, 10.3% and 8.3% reverse charge.
+
+**Late turn-on holds RB down at the zero crossing.** In that placement the switch still turns on
+17 ns later than on the schematic at ss_cold. Most of it is BODY, which rises 19 ns after RB falls
+against 4.5 ns on the schematic, because its 2.5 uA pull-up charges 18 fF of wiring. RB then climbs back from -0.77 V at about 0.035 V/ns. It meets RA only 3 ns after the current's
+zero crossing, and Z falls at 0.15 V/ns against 0.33 V/ns on the schematic (adiode, ss_cold,
+50 mA, extracted, with the first stage's nodes saved). RB carries 57 fF, the limiters' sources
+39 to 43 fF, and the interleaved fingers double the pairs' drain junctions. Doubling the body
+detector's pull-up XMPBD in the extraction alone gave 14.2 ns at ss_cold, so it is not adopted.
+This is still open and listed. RB and the limiters must come into the first band and the pairs'
+fingers must share their diffusion before the comparator is resized for the drawn loads.

@@ -10,10 +10,20 @@ Floorplan
 ---------
 
 The power NMOS sits at the bottom, with the low-side driver's rows above it and then the
-comparator's. Devices are placed in table order in bands, each an NMOS row with its PMOS row above,
-so that the devices of one function sit close together. Every source, drain and gate rises on met2
-into a met3 channel over its row. A net that leaves its row takes a met4 trunk placed near the
-middle of its columns. The 0.8 pF MIM capacitor on the input bias sits above the last channel.
+comparator's. Devices are placed in table order in bands, each an NMOS row with its PMOS row above.
+The table lists the turn-off path first. The comparator's first band holds the turn-on filter, the
+output gate, the decision stage, the second stage, the cascodes, the diode loads and the input pair,
+and the driver is listed from its output stage down to the mux, so the mux sits just below the
+comparator's output gate and the output stage next to the switch's gate rail. Every source, drain
+and gate rises on met2 into a met3 channel over its row. A net that leaves its row takes a met4
+trunk placed near the middle of its columns.
+
+The passives sit in one row above the last channel: the 0.8 pF MIM capacitor on the input bias
+(XCVG), the 0.58 pF turn-on filter capacitor (XCON) and the filter's 23 kOhm poly resistor (XRON,
+sky130_fd_pr__res_high_po_0p35 from the kit's generator, straight and in its own guard ring). Their
+trunks lie to the right of the row. A bottom plate reaches its trunk on met3 and a resistor end on
+met2. A top plate rises on met4 and runs right at its own level. The leftmost plate runs highest and
+its trunk lies furthest right, so that no plate run crosses another plate's riser or trunk.
 
 The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are drawn
 one finger a device, in the order A B B A repeated, with a dummy finger at each end. The dummies have
@@ -54,25 +64,37 @@ Wiring loads
 ------------
 
 The extraction adds about 3.9 pF of wiring, of which 1.4 pF lies between AC and GND in the
-switch's stripes and bands. The comparator's own nets carry 3 to 120 fF each, for example 41 fF
-on each first-stage output (RA and RB), 28 fF on Z and 16 fF on the minimum on-time node (DLY).
-These loads slow the comparator (see ``doc/failures.rst``).
+switch's stripes and bands. The turn-off path's nets carry these loads (wiring and coupling, from
+the merged extraction):
 
-The receive bench at tt (3.7 V, 50 mA) gives these figures with the schematic and with the merged
-extraction (`signoff sim` on commit 803d375; the guard ring ties drawn since join only ground). Each run is one ngspice process on one thread, and its CPU time was read from the
-process while it ran.
+=====================  =======  =====================  =======
+Net                    fF       Net                    fF
+=====================  =======  =====================  =======
+CA, CB                 31, 36   OUT                    65
+RA, RB                 39, 57   DB                     36
+Z                      22       E                      36
+DA                     14       P                      93
+T                      21       N                      54
+T1                     17       BODY                   18
+RAMP                   91       CHARGE                 54
+=====================  =======  =====================  =======
 
-========================  =========  =========
-Figure                    Schematic  Extracted
-========================  =========  =========
-charge_ma                 49.91      45.92
-efficiency_pct            94.43      87.93
-reverse_pct               3.06       12.98
-battery_reverse_pct       3.35       15.67
-pulse_faults              0          0
-CPU time of one run (s)   241, 247   246
-========================  =========  =========
+The interleaved pairs are drawn one finger a device, so each finger has drain and source diffusion
+of its own, and the extracted junction areas of the pairs are about twice the netlist's (XMNCB
+4.64 um2 of drain against 2.32, XMPLB 6.96 against 3.48). The limiters XMPLA/B do not fit in the
+first band and sit one band higher, with 39 to 43 fF on SA and SB. These loads still hold the
+comparator far above its budget (see ``doc/failures.rst``).
 
-The extracted run fails the bench's 5% check on the charge current, so its rows read as not
-measured. The merge keeps the run at the schematic's speed; without it Magic's netlist adds 490
-fingers to the receiver's 600 or so transistors.
+The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
+figures are from the same deck with the schematic active diode.
+
+============  ========  ========  =========  =========  ========  ========
+Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot
+                                  sch.       extr.      sch.      extr.
+============  ========  ========  =========  =========  ========  ========
+delay_ns      5.72      10.95     6.89       15.54      6.75      13.91
+late_ns       2.01      7.45      3.36       12.33      3.11      10.54
+reverse_pct   0.50      5.63      1.12       10.30      0.96      8.35
+vos_mv        13.05     12.37     10.33      9.41       15.01     13.91
+pulse_faults  0         0         0          0          0         0
+============  ========  ========  =========  =========  ========  ========
