@@ -5,7 +5,7 @@ import sys
 import tomllib
 
 # Each block's shortest bench
-BENCHES = ["adiode", "driver", "modes", "eoc", "startup"]
+BENCHES = ["adiode", "driver", "modes", "eoc", "eocref", "startup"]
 
 # Crossings of process, temperature, supply and passives that the sign-off corners leave out
 CORNERS = [

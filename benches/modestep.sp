@@ -30,10 +30,7 @@ VFREQ freq 0 {fdrive}
 * STARTING STATE
 * receive at 50 mA, as the rx bench starts
 .ic v(xdut.gn1)={vdd} v(xdut.gn2)=0 v(xdut.xmode.seen)={vdd} v(xdut.xmode.seenb)=0
-+ v(xdut.xdiode1.xcmp.offq)=0 v(xdut.xdiode1.xcmp.offb)={vdd}
-+ v(xdut.xdiode1.xcmp.rccq)={vdd} v(xdut.xdiode1.xcmp.rccb)=0
-+ v(xdut.xdiode2.xcmp.offq)=0 v(xdut.xdiode2.xcmp.offb)={vdd}
-+ v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)={vdd}
+.ic v(xdut.xeoc.filt)={vdd}
 
 .options klu
 .tran 1n 3u 0 1n

@@ -33,14 +33,12 @@ VFREQ freq 0 {fdrive}
 
 * STARTING STATE
 * The coil current starts at its peak out of AC1, through MN1 and the PMOS
-* of the other leg, with the comparators enabled. The latches are set to
-* match. Without them the operating point fails gmin and source stepping
-* and falls back to a transient one, which leaves them in arbitrary states.
+* of the other leg, with the comparators enabled. The mode control's release
+* latch is set to match. Without these the operating point fails gmin and
+* source stepping and falls back to a transient one, which leaves the latches
+* in arbitrary states. The comparators' own latches are inside the drawn cell,
+* whose extracted nets carry other names, and settle in the first cycle.
 .ic v(xdut.gn1)=4.00 v(xdut.gn2)=0 v(xdut.xmode.seen)=4.00 v(xdut.xmode.seenb)=0
-+ v(xdut.xdiode1.xcmp.offq)=0 v(xdut.xdiode1.xcmp.offb)=4.00
-+ v(xdut.xdiode1.xcmp.rccq)=4.00 v(xdut.xdiode1.xcmp.rccb)=0
-+ v(xdut.xdiode2.xcmp.offq)=0 v(xdut.xdiode2.xcmp.offb)=4.00
-+ v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)=4.00
 
 .options klu
 .tran 1n 6u 0 1n

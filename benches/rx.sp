@@ -48,14 +48,12 @@ VFROZEN frozen 0 {tfreeze}
 
 * STARTING STATE
 * The coil current starts at its peak out of AC1, through MN1 and the PMOS
-* of the other leg, with the comparators enabled. The latches are set to
-* match. Without them the operating point fails gmin and source stepping
-* and falls back to a transient one, which leaves them in arbitrary states.
+* of the other leg, with the comparators enabled. The mode control's release
+* latch is set to match. Without these the operating point fails gmin and
+* source stepping and falls back to a transient one, which leaves the latches
+* in arbitrary states. The comparators' own latches are inside the drawn cell,
+* whose extracted nets carry other names, and settle in the first cycle.
 .ic v(xdut.gn1)={vdd} v(xdut.gn2)=0 v(xdut.xmode.seen)={vdd} v(xdut.xmode.seenb)=0
-+ v(xdut.xdiode1.xcmp.offq)=0 v(xdut.xdiode1.xcmp.offb)={vdd}
-+ v(xdut.xdiode1.xcmp.rccq)={vdd} v(xdut.xdiode1.xcmp.rccb)=0
-+ v(xdut.xdiode2.xcmp.offq)=0 v(xdut.xdiode2.xcmp.offb)={vdd}
-+ v(xdut.xdiode2.xcmp.rccq)=0 v(xdut.xdiode2.xcmp.rccb)={vdd}
 
 .options klu
 .tran 1n 3.9u 0 1n
