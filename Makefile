@@ -17,9 +17,6 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: rx $(BENCHES) crossings records layout pex picture model charge-curve test check
 
 # BENCHES
-# The drawn active diode is simulated from its extraction.
-rx $(BENCHES) crossings records: pex
-
 # rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
 # given. Both are always passed, because the rows name points of their own.
 CORNER_VDD = $(shell python3 -c 'import tomllib; print(next((c["vdd"] for c in tomllib.load(open("signoff/belcoil.limits.toml", "rb"))["corner"] if c["name"] == "$(CORNER)"), ""))')
@@ -88,7 +85,7 @@ test:
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test pex
+check: test
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status

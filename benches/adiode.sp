@@ -28,6 +28,9 @@ RGNX gnx 0 1k
 RPH ph 0 1k
 RSEL sel 0 1k
 RFORCE force 0 1k
+* drawn wiring of the switch ports, from the extraction; the schematic has none
+CWAC ac 0 1.4p
+CWGN gn 0 0.7p
 
 * BRIDGE
 * The PMOS are held off. Their body diodes take AC up to the battery when

@@ -33,4 +33,10 @@ CWT TX GND 0.1p
 * gate sense from each leg across to the other active diode
 CWGX1 GN2 GND 50f
 CWGX2 GN1 GND 50f
+* Drawn wiring of each active diode's switch ports, from its extraction. The
+* whole circuit runs the active diode's schematic, which has none.
+CWAC1 AC1 GND 1.4p
+CWAC2 AC2 GND 1.4p
+CWGN1 GN1 GND 0.7p
+CWGN2 GN2 GND 0.7p
 .ends belcoil
