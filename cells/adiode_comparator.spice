@@ -37,7 +37,7 @@ XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * The tail doubles while the gate is on, which is when the turn-off is
 * decided, so the idle and body-diode currents are unchanged.
 XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA tail
-XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA more while on
+XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 22.5 uA more while on, for the drawn load on Z
 XMPTS T GNB TB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost switch
 XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and narrow, light load on RA
 XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMP2A
@@ -69,7 +69,8 @@ XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * there carries reverse current for the whole minimum on-time, and the
 * hard-off latch then leaves the real forward current to the body diode for
 * the rest of the half cycle. A 6 ns filter still let this through at ff_hot.
-XMPBD BODY IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2.5 uA load, no crowbar while RB sits mid-rail
+XMPBD BODY IB BE VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units, 10 uA, lifts BODY and its wiring within a few ns
+XMPBE BE GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the pull-up while the gate is on
 XMNBD BODY RB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on RB, trips near its threshold
 XMPBB BODYB BODY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNBB BODYB BODY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

@@ -387,3 +387,20 @@ zero crossing, and Z falls at 0.15 V/ns against 0.33 V/ns on the schematic (adio
 detector's pull-up XMPBD in the extraction alone gave 14.2 ns at ss_cold, so it is not adopted.
 This is still open and listed. RB and the limiters must come into the first band and the pairs'
 fingers must share their diffusion before the comparator is resized for the drawn loads.
+
+**Faster body detector raised the on-state current.** Four 2.5 uA units in XMPBD (10 uA) lifted
+BODY 5.8 ns after RB fell, against 18 ns with one unit, and RB was back level with RA at the zero
+crossing (1.53 V against 1.54 V). The delay fell to 13.1 ns at ss_cold and 10.4 ns at tt, but the
+pull-up also runs while the gate is on, and the supply current rose to 86.1 uA at tt against 80 uA
+(adiode, 50 mA, extracted, with the pairs in two-finger units). A series switch (XMPBE, gated by
+GNS) now cuts the pull-up while the gate is on, when BODY is not needed, and the tail boost XMPTB
+grew from 5 to 9 units with the current saved. This gives 12.96 ns at ss_cold, 12.33 ns at ss_hot
+and 10.49 ns at tt, with 73.3 uA at tt (adiode, 50 mA, extracted).
+
+**Turn-off still slow after the turn-on was fixed.** With the turn-on corrected, the first stage
+crosses only 1.6 ns later than on the schematic, at AC = +2 mV against -3 mV (adiode, ss_cold,
+50 mA, extracted, with the stage's nodes saved). Z then falls at 0.16 V/ns against 0.31 V/ns on
+the schematic and takes 6 ns to reach the decision threshold, and the logic and driver from Z to
+the gate add 3.2 ns against 2.0 ns. The extra tail current barely helped, because near the trip RB
+and RA differ by only 40 to 80 mV and the second stage steers a small part of its tail into the
+25 fF on Z. This is still open and listed.

@@ -25,9 +25,11 @@ trunks lie to the right of the row. A bottom plate reaches its trunk on met3 and
 met2. A top plate rises on met4 and runs right at its own level. The leftmost plate runs highest and
 its trunk lies furthest right, so that no plate run crosses another plate's riser or trunk.
 
-The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are drawn
-one finger a device, in the order A B B A repeated, with a dummy finger at each end. The dummies have
-every terminal on their body net and are dropped by LVS.
+The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are
+interleaved in the order A B B A repeated, with a dummy finger at each end. A device with an even
+finger count is drawn in units of two fingers that share their drain strip, so its drain junction
+is the netlist's. The odd pairs (the five-finger input devices and the one-finger second stage) are
+drawn one finger a unit. The dummies have every terminal on their body net and are dropped by LVS.
 
 Power NMOS
 ----------
@@ -70,31 +72,35 @@ the merged extraction):
 =====================  =======  =====================  =======
 Net                    fF       Net                    fF
 =====================  =======  =====================  =======
-CA, CB                 31, 36   OUT                    65
-RA, RB                 39, 57   DB                     36
-Z                      22       E                      36
-DA                     14       P                      93
-T                      21       N                      54
-T1                     17       BODY                   18
-RAMP                   91       CHARGE                 54
+CA, CB                 35, 39   OUT                    66
+RA, RB                 30, 47   DB                     38
+Z                      25       E                      36
+DA                     15       P                      93
+T                      21       N                      55
+T1                     19       BODY                   24
+RAMP                   95       CHARGE                 60
+SA, SB                 36, 38
 =====================  =======  =====================  =======
 
-The interleaved pairs are drawn one finger a device, so each finger has drain and source diffusion
-of its own, and the extracted junction areas of the pairs are about twice the netlist's (XMNCB
-4.64 um2 of drain against 2.32, XMPLB 6.96 against 3.48). The limiters XMPLA/B do not fit in the
-first band and sit one band higher, with 39 to 43 fF on SA and SB. These loads still hold the
-comparator far above its budget (see ``doc/failures.rst``).
+The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
+five-finger input pair is still drawn one finger a unit, so CA and CB carry about 1.7 times the
+netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B do not fit in the
+first band and sit two bands higher, with 36 to 38 fF on SA and SB. These loads still hold the
+comparator above its budget (see ``doc/failures.rst``).
 
 The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
 figures are from the same deck with the schematic active diode.
 
-============  ========  ========  =========  =========  ========  ========
-Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot
-                                  sch.       extr.      sch.      extr.
-============  ========  ========  =========  =========  ========  ========
-delay_ns      5.72      10.95     6.89       15.54      6.75      13.91
-late_ns       2.01      7.45      3.36       12.33      3.11      10.54
-reverse_pct   0.50      5.63      1.12       10.30      0.96      8.35
-vos_mv        13.05     12.37     10.33      9.41       15.01     13.91
-pulse_faults  0         0         0          0          0         0
-============  ========  ========  =========  =========  ========  ========
+============  ========  ========  =========  =========  ========  ========  ========  ========
+Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
+                                  sch.       extr.      sch.      extr.     sch.      extr.
+============  ========  ========  =========  =========  ========  ========  ========  ========
+delay_ns      5.48      10.49     6.70       12.96      6.56      12.33     4.18      8.17
+late_ns       1.73      7.00      3.15       9.74       2.89      8.95      0.68      4.86
+reverse_pct   0.35      5.13      0.96       7.53       0.83      6.67      0.06      3.09
+vos_mv        13.23     12.32     10.39      9.43       15.13     13.92     15.09     14.26
+idd_ua        72.35     73.29     49.62      49.84      66.63     67.37     126.42    127.96
+pulse_faults  0         0         0          0          0         0         0         0
+============  ========  ========  =========  =========  ========  ========  ========  ========
+
+At 5 mA every corner gives no pulse fault, with the schematic and with the extraction.

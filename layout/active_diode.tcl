@@ -10,7 +10,8 @@
 set subcircuits {
     adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND} {
         XMNBD  n 1    0.5  1  BODY    RB      GND
-        XMPBD  p 2    2    1  BODY    IB      VBAT
+        XMPBD  p 8    2    4  BODY    IB      BE
+        XMPBE  p 2    0.5  1  BE      GNS     VBAT
         XMNBB  n 1    0.5  1  BODYB   BODY    GND
         XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
         XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
@@ -43,7 +44,7 @@ set subcircuits {
         XMP2B  p 4    0.5  1  Z       RB      T
         XMPT   p 10   2    5  T       IB      VBAT
         XMPTS  p 2    0.5  1  T       GNB     TB
-        XMPTB  p 10   2    5  TB      IB      VBAT
+        XMPTB  p 18   2    9  TB      IB      VBAT
         XMNCA  n 16   0.5  2  RA      VC      CA
         XMNCB  n 16   0.5  2  RB      VC      CB
         XMPDA  p 4    2    2  RA      RA      SA
@@ -175,8 +176,8 @@ set instances {
 }
 set ports {AC GN GNX PH SEL FORCE EN IB VBAT GND}
 
-# Matched pairs are drawn one finger a device, interleaved A B B A between
-# one dummy finger at each end.
+# Matched pairs are interleaved A B B A between one dummy finger at each
+# end, two fingers a unit where the finger count is even.
 set matched {
     XCMP XMN1A XMN1B
     XCMP XMNCA XMNCB
@@ -429,23 +430,30 @@ foreach device $flat {
             error "$name and its pair differ"
         }
         set finger [expr {$w / double($nf)}]
-        set cell [mos_cell $kind $finger $l 1]
-        set sequence [list [list $body $body $body]]
-        for {set k 0} {$k < $nf} {incr k} {
-            set a [list $source $gate $drain]
-            set b [list [lindex $other 7] [lindex $other 6] [lindex $other 5]]
+        set dummy [mos_cell $kind $finger $l 1]
+
+        # Pairs of an even finger count are drawn two fingers a unit, so
+        # that the two fingers share one drain strip as in the netlist.
+        set unit_nf [expr {$nf % 2 == 0 ? 2 : 1}]
+        set cell [mos_cell $kind [expr {$finger * $unit_nf}] $l $unit_nf]
+        set a [list $source $gate $drain]
+        set b [list [lindex $other 7] [lindex $other 6] [lindex $other 5]]
+        set sequence {}
+        for {set k 0} {$k < $nf / $unit_nf} {incr k} {
             if {$k % 2 == 0} {
                 lappend sequence $a $b
             } else {
                 lappend sequence $b $a
             }
         }
-        lappend sequence [list $body $body $body]
-        set block {}
+        set block [list [list $dummy [list $body $body] $body $kind]]
         foreach terminals $sequence {
             lassign $terminals s g d
-            lappend block [list $cell [list $s $d] $g $kind]
+            set strip_nets [list $s $d]
+            if {$unit_nf == 2} {lappend strip_nets $s}
+            lappend block [list $cell $strip_nets $g $kind]
         }
+        lappend block [list $dummy [list $body $body] $body $kind]
         lappend blocks $block
         continue
     }

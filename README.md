@@ -144,9 +144,10 @@ device generators, with every device size in one table that follows `cells/activ
 a change of size is redrawn by editing the table and running `make layout`. The power NMOS is five
 subarrays of 98 fingers, each in its own guard ring, with source and drain straps on met1 to met5
 that carry the 0.7 A peak of a parked receiver under a strong field. The comparator's matched
-pairs (input devices, cascodes, loads, limiters and second stage) are drawn one finger a device,
-interleaved between dummy fingers. Every terminal rises on met2 into a met3 channel above its row,
-and nets that leave their row run on met4 trunks at the right. AC and GND are labelled on the met5
+pairs (input devices, cascodes, loads, limiters and second stage) are interleaved between dummy
+fingers, two fingers a unit with a shared drain where a device has an even finger count. Every
+terminal rises on met2 into a met3 channel above its row, and nets that leave their row run on met4
+trunks at the right. AC and GND are labelled on the met5
 buses of the switch, the other ports on their trunks.
 
 | Target | Result |
