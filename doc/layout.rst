@@ -15,8 +15,10 @@ The table lists the turn-off path first. The comparator's first band holds the t
 output gate, the decision stage, the second stage, the cascodes, the diode loads and the input pair,
 and the driver is listed from its output stage down to the mux, so the mux sits just below the
 comparator's output gate and the output stage next to the switch's gate rail. Every source, drain
-and gate rises on met2 into a met3 channel over its row. A net that leaves its row takes a met4
-trunk placed near the middle of its columns.
+and gate rises on met2 into a met3 channel over its row. The turn-off path's nets (CA, CB, RA, RB,
+DA, T, Z, T1, OUT and BODY) take the lowest tracks of each channel, next to their devices, and the
+other nets the tracks above. A net that leaves its row takes a met4 trunk placed near the middle of
+its columns.
 
 The passives sit in one row above the last channel: the 0.8 pF MIM capacitor on the input bias
 (XCVG), the 0.58 pF turn-on filter capacitor (XCON) and the filter's 23 kOhm poly resistor (XRON,
@@ -72,14 +74,14 @@ the merged extraction):
 =====================  =======  =====================  =======
 Net                    fF       Net                    fF
 =====================  =======  =====================  =======
-CA, CB                 35, 39   OUT                    66
-RA, RB                 30, 47   DB                     38
-Z                      25       E                      36
-DA                     15       P                      93
-T                      21       N                      55
-T1                     19       BODY                   24
-RAMP                   95       CHARGE                 60
-SA, SB                 36, 38
+CA, CB                 32, 37   OUT                    59
+RA, RB                 31, 48   DB                     37
+Z                      21       E                      34
+DA                     13       P                      93
+T                      19       N                      55
+T1                     17       BODY                   23
+RAMP                   94       CHARGE                 60
+SA, SB                 35, 38
 =====================  =======  =====================  =======
 
 The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
@@ -95,11 +97,11 @@ figures are from the same deck with the schematic active diode.
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
                                   sch.       extr.      sch.      extr.     sch.      extr.
 ============  ========  ========  =========  =========  ========  ========  ========  ========
-delay_ns      5.48      10.49     6.70       12.96      6.56      12.33     4.18      8.17
-late_ns       1.73      7.00      3.15       9.74       2.89      8.95      0.68      4.86
-reverse_pct   0.35      5.13      0.96       7.53       0.83      6.67      0.06      3.09
-vos_mv        13.23     12.32     10.39      9.43       15.13     13.92     15.09     14.26
-idd_ua        72.35     73.29     49.62      49.84      66.63     67.37     126.42    127.96
+delay_ns      5.48      10.25     6.70       12.45      6.56      11.98     4.18      8.11
+late_ns       1.73      6.75      3.15       9.22       2.89      8.60      0.68      4.80
+reverse_pct   0.35      4.84      0.96       6.97       0.83      6.27      0.06      3.01
+vos_mv        13.23     12.32     10.39      9.47       15.13     13.96     15.09     14.26
+idd_ua        72.35     73.70     49.62      50.58      66.63     68.16     126.42    128.23
 pulse_faults  0         0         0          0          0         0         0         0
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 

@@ -196,6 +196,7 @@ set row_width 110.0        ;# longest device row
 set track_pitch 1.0
 set track_width 0.5
 set column_width 0.32
+set fast_nets {XCMP.Z XCMP.RB XCMP.RA XCMP.T1 OUT XCMP.BODY XCMP.T XCMP.DA XCMP.CB XCMP.CA}
 set device_gap 0.9
 set stripe_width 4.0       ;# power straps on met4 and met5
 set stripe_space 1.6
@@ -874,9 +875,10 @@ foreach item [lsort -decreasing -command {apply {{a b} {
 }
 
 # Tracks are given by left edge, so that nets which do not overlap share a
-# track.
+# track. The turn-off path's nets take the lowest tracks first, which keeps
+# their risers short.
 proc assign_tracks {columns} {
-    global trunk_x track_pitch track_width
+    global trunk_x track_pitch track_width fast_nets
     set spans [dict create]
     foreach column $columns {
         lassign $column net cx
@@ -893,16 +895,31 @@ proc assign_tracks {columns} {
         lassign $span a b
         lappend order [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]
     }
-    set ends {}
+    set order [lsort -real -index 1 $order]
+    set first [lmap item $order {expr {[lindex $item 0] in $fast_nets ? $item : [continue]}}]
+    set rest [lmap item $order {expr {[lindex $item 0] ni $fast_nets ? $item : [continue]}}]
+    set used {}
     set tracks [dict create]
-    foreach item [lsort -real -index 1 $order] {
+    foreach item [concat $first $rest] {
         lassign $item net a b
         set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $track_width + 0.5 > $a} {incr t}
-        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
+        while {$t < [llength $used]} {
+            set free 1
+            foreach span [lindex $used $t] {
+                lassign $span ua ub
+                if {$ua < $b + $track_width + 0.5 && $a < $ub + $track_width + 0.5} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {break}
+            incr t
+        }
+        if {$t == [llength $used]} {lappend used {}}
+        lset used $t [concat [lindex $used $t] [list [list $a $b]]]
         dict set tracks $net [list $t $a $b]
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks [llength $used]]
 }
 
 # DRAWN ROWS AND TRACKS
