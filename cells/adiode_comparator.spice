@@ -39,8 +39,8 @@ XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMPT T IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 uA tail
 XMPTB TB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 22.5 uA more while on, for the drawn load on Z
 XMPTS T GNB TB VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost switch
-XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and narrow, light load on RA
-XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMP2A
+XMP2A DA RA T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two fingers, gm into the drawn load on Z
+XMP2B Z RB T VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XMP2A
 XMN2A DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMN2B Z DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMN2A
 

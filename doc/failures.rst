@@ -403,4 +403,19 @@ crosses only 1.6 ns later than on the schematic, at AC = +2 mV against -3 mV (ad
 the schematic and takes 6 ns to reach the decision threshold, and the logic and driver from Z to
 the gate add 3.2 ns against 2.0 ns. The extra tail current barely helped, because near the trip RB
 and RA differ by only 40 to 80 mV and the second stage steers a small part of its tail into the
-25 fF on Z. This is still open and listed.
+25 fF on Z. Removing the wiring capacitance of single nets from the extraction shows where the time
+goes (adiode, ss_cold, 50 mA, from 12.96 ns): Z alone gives 9.44 ns, RA, RB, CA and CB together
+10.41 ns, and T1, OUT and the driver's nets 11.64 ns. With the turn-off path's nets on the lowest
+channel tracks the delay is 12.45 ns, and without RB's wiring it would be 10.38 ns.
+
+**Turn-off nets kept off neighbouring tracks.** RA and RB on neighbouring tracks coupled 8.2 fF.
+Keeping any two of the turn-off path's nets a track apart cut that to 5.6 fF, the rest being in the
+interleaved fingers' risers, and moved the delay from 12.45 to 12.41 ns at ss_cold (adiode, 50 mA,
+extracted). The gain is within the spread of a redraw, so the rule was not kept.
+
+**Body detector moved into the band of RB.** With 125 um rows, a band forced to open at the
+decision stage and the body detector listed next to the cascodes, RB fell only from 48 to 45 fF
+and Z from 21 to 15 fF, but T1 now crossed from the decision stage to the output gate in the band
+below and rose from 17 to 48 fF. The delay went from 12.45 to 12.66 ns at ss_cold and from 11.98
+to 12.25 ns at ss_hot, though tt improved from 10.25 to 10.07 ns (adiode, 50 mA, extracted). The
+floorplan was kept.

@@ -30,7 +30,7 @@ its trunk lies furthest right, so that no plate run crosses another plate's rise
 The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are
 interleaved in the order A B B A repeated, with a dummy finger at each end. A device with an even
 finger count is drawn in units of two fingers that share their drain strip, so its drain junction
-is the netlist's. The odd pairs (the five-finger input devices and the one-finger second stage) are
+is the netlist's. The odd pairs (the five-finger input devices and the one-finger mirror XMN2A/B) are
 drawn one finger a unit. The dummies have every terminal on their body net and are dropped by LVS.
 
 Power NMOS
@@ -75,10 +75,10 @@ the merged extraction):
 Net                    fF       Net                    fF
 =====================  =======  =====================  =======
 CA, CB                 32, 37   OUT                    59
-RA, RB                 31, 48   DB                     37
+RA, RB                 32, 49   DB                     37
 Z                      21       E                      34
-DA                     13       P                      93
-T                      19       N                      55
+DA                     14       P                      93
+T                      23       N                      55
 T1                     17       BODY                   23
 RAMP                   94       CHARGE                 60
 SA, SB                 35, 38
@@ -87,7 +87,7 @@ SA, SB                 35, 38
 The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
 five-finger input pair is still drawn one finger a unit, so CA and CB carry about 1.7 times the
 netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B do not fit in the
-first band and sit two bands higher, with 36 to 38 fF on SA and SB. These loads still hold the
+band of the diode loads and sit two bands higher, with 35 to 38 fF on SA and SB. These loads still hold the
 comparator above its budget (see ``doc/failures.rst``).
 
 The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
@@ -97,11 +97,11 @@ figures are from the same deck with the schematic active diode.
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
                                   sch.       extr.      sch.      extr.     sch.      extr.
 ============  ========  ========  =========  =========  ========  ========  ========  ========
-delay_ns      5.48      10.25     6.70       12.45      6.56      11.98     4.18      8.11
-late_ns       1.73      6.75      3.15       9.22       2.89      8.60      0.68      4.80
-reverse_pct   0.35      4.84      0.96       6.97       0.83      6.27      0.06      3.01
-vos_mv        13.23     12.32     10.39      9.47       15.13     13.96     15.09     14.26
-idd_ua        72.35     73.70     49.62      50.58      66.63     68.16     126.42    128.23
+delay_ns      5.57      10.05     6.72       12.04      6.59      11.78     4.46      8.09
+late_ns       1.96      6.70      3.25       8.84       3.04      8.49      1.19      5.01
+reverse_pct   0.48      4.82      1.01       6.54       0.87      6.11      0.18      3.26
+vos_mv        12.72     11.80     10.15      9.35       14.64     13.60     14.11     13.28
+idd_ua        73.24     74.17     51.05      51.69      68.86     69.83     127.77    129.03
 pulse_faults  0         0         0          0          0         0         0         0
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 

@@ -40,8 +40,8 @@ set subcircuits {
         XMPZH  p 2    0.5  1  Z       MINONB  T
         XMN2A  n 4    1    1  DA      DA      GND
         XMN2B  n 4    1    1  Z       DA      GND
-        XMP2A  p 4    0.5  1  DA      RA      T
-        XMP2B  p 4    0.5  1  Z       RB      T
+        XMP2A  p 8    0.5  2  DA      RA      T
+        XMP2B  p 8    0.5  2  Z       RB      T
         XMPT   p 10   2    5  T       IB      VBAT
         XMPTS  p 2    0.5  1  T       GNB     TB
         XMPTB  p 18   2    9  TB      IB      VBAT
