@@ -406,12 +406,18 @@ and RA differ by only 40 to 80 mV and the second stage steers a small part of it
 25 fF on Z. Removing the wiring capacitance of single nets from the extraction shows where the time
 goes (adiode, ss_cold, 50 mA, from 12.96 ns): Z alone gives 9.44 ns, RA, RB, CA and CB together
 10.41 ns, and T1, OUT and the driver's nets 11.64 ns. With the turn-off path's nets on the lowest
-channel tracks the delay is 12.45 ns, and without RB's wiring it would be 10.38 ns.
+channel tracks the delay is 12.45 ns, and without RB's wiring it would be 10.38 ns. An 8/0.5 second
+stage input pair in place of 4/0.5 brought it to 12.04 ns at ss_cold and 11.78 ns at ss_hot, with
+6.5% and 6.1% reverse charge (adiode, 50 mA, extracted). A 16/0.5 pair gave 12.07 ns at ss_cold,
+11.44 ns at ss_hot and 9.84 ns at tt. The slowest corner did not move and the gate load on RA and
+RB doubled, so the 8/0.5 pair was kept. This is still open and listed. Z and RB
+must lose most of their wiring, which takes a router that keeps each of them within its own
+devices' columns.
 
 **Turn-off nets kept off neighbouring tracks.** RA and RB on neighbouring tracks coupled 8.2 fF.
 Keeping any two of the turn-off path's nets a track apart cut that to 5.6 fF, the rest being in the
 interleaved fingers' risers, and moved the delay from 12.45 to 12.41 ns at ss_cold (adiode, 50 mA,
-extracted). The gain is within the spread of a redraw, so the rule was not kept.
+extracted). A gain of 0.04 ns did not justify the extra rule, so it was not kept.
 
 **Body detector moved into the band of RB.** With 125 um rows, a band forced to open at the
 decision stage and the body detector listed next to the cascodes, RB fell only from 48 to 45 fF

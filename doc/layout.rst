@@ -86,8 +86,9 @@ SA, SB                 35, 38
 
 The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
 five-finger input pair is still drawn one finger a unit, so CA and CB carry about 1.7 times the
-netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B do not fit in the
-band of the diode loads and sit two bands higher, with 35 to 38 fF on SA and SB. These loads still hold the
+netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B, 97 um wide as a
+pair in two-finger units, do not fit in the band of the diode loads and sit two bands higher, with
+35 to 38 fF on SA and SB. These loads still hold the
 comparator above its budget (see ``doc/failures.rst``).
 
 The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
