@@ -410,7 +410,8 @@ channel tracks the delay is 12.45 ns, and without RB's wiring it would be 10.38 
 stage input pair in place of 4/0.5 brought it to 12.04 ns at ss_cold and 11.78 ns at ss_hot, with
 6.5% and 6.1% reverse charge (adiode, 50 mA, extracted). A 16/0.5 pair gave 12.07 ns at ss_cold,
 11.44 ns at ss_hot and 9.84 ns at tt. The slowest corner did not move and the gate load on RA and
-RB doubled, so the 8/0.5 pair was kept. This is still open and listed. Z and RB
+RB doubled, so the 8/0.5 pair was kept. A 6 um output pull-down XMNO1 in place of 3 um then gave
+11.87 ns at ss_cold, 11.55 ns at ss_hot and 9.89 ns at tt. This is still open and listed. Z and RB
 must lose most of their wiring, which takes a router that keeps each of them within its own
 devices' columns.
 

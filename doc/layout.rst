@@ -98,11 +98,11 @@ figures are from the same deck with the schematic active diode.
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
                                   sch.       extr.      sch.      extr.     sch.      extr.
 ============  ========  ========  =========  =========  ========  ========  ========  ========
-delay_ns      5.57      10.05     6.72       12.04      6.59      11.78     4.46      8.09
-late_ns       1.96      6.70      3.25       8.84       3.04      8.49      1.19      5.01
-reverse_pct   0.48      4.82      1.01       6.54       0.87      6.11      0.18      3.26
-vos_mv        12.72     11.80     10.15      9.35       14.64     13.60     14.11     13.28
-idd_ua        73.24     74.17     51.05      51.69      68.86     69.83     127.77    129.03
+delay_ns      5.48      9.89      6.69       11.87      6.52      11.55     4.33      7.93
+late_ns       1.86      6.43      3.22       8.65       2.96      8.21      1.02      4.70
+reverse_pct   0.44      4.46      1.01       6.35       0.88      5.84      0.13      2.96
+vos_mv        12.75     12.19     10.16      9.42       14.66     13.75     14.24     13.92
+idd_ua        73.24     74.18     51.05      51.70      68.86     69.80     127.77    129.05
 pulse_faults  0         0         0          0          0         0         0         0
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 

@@ -29,7 +29,7 @@ set subcircuits {
         XMPO3  p 8    0.5  1  O3      ENB     O2
         XMPO2  p 8    0.5  1  O2      OFFQ    O1
         XMPO1  p 8    0.5  1  O1      T1      VBAT
-        XMNO1  n 3    0.5  1  OUT     T1      GND
+        XMNO1  n 6    0.5  2  OUT     T1      GND
         XMNO2  n 1    0.5  1  OUT     OFFQ    GND
         XMNO3  n 1    0.5  1  OUT     ENB     GND
         XMNO4  n 1    0.5  1  OUT     ACHI    GND
