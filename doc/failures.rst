@@ -387,3 +387,42 @@ zero crossing, and Z falls at 0.15 V/ns against 0.33 V/ns on the schematic (adio
 detector's pull-up XMPBD in the extraction alone gave 14.2 ns at ss_cold, so it is not adopted.
 This is still open and listed. RB and the limiters must come into the first band and the pairs'
 fingers must share their diffusion before the comparator is resized for the drawn loads.
+
+**Faster body detector raised the on-state current.** Four 2.5 uA units in XMPBD (10 uA) lifted
+BODY 5.8 ns after RB fell, against 18 ns with one unit, and RB was back level with RA at the zero
+crossing (1.53 V against 1.54 V). The delay fell to 13.1 ns at ss_cold and 10.4 ns at tt, but the
+pull-up also runs while the gate is on, and the supply current rose to 86.1 uA at tt against 80 uA
+(adiode, 50 mA, extracted, with the pairs in two-finger units). A series switch (XMPBE, gated by
+GNS) now cuts the pull-up while the gate is on, when BODY is not needed, and the tail boost XMPTB
+grew from 5 to 9 units with the current saved. This gives 12.96 ns at ss_cold, 12.33 ns at ss_hot
+and 10.49 ns at tt, with 73.3 uA at tt (adiode, 50 mA, extracted).
+
+**Turn-off still slow after the turn-on was fixed.** With the turn-on corrected, the first stage
+crosses only 1.6 ns later than on the schematic, at AC = +2 mV against -3 mV (adiode, ss_cold,
+50 mA, extracted, with the stage's nodes saved). Z then falls at 0.16 V/ns against 0.31 V/ns on
+the schematic and takes 6 ns to reach the decision threshold, and the logic and driver from Z to
+the gate add 3.2 ns against 2.0 ns. The extra tail current barely helped, because near the trip RB
+and RA differ by only 40 to 80 mV and the second stage steers a small part of its tail into the
+25 fF on Z. Removing the wiring capacitance of single nets from the extraction shows where the time
+goes (adiode, ss_cold, 50 mA, from 12.96 ns): Z alone gives 9.44 ns, RA, RB, CA and CB together
+10.41 ns, and T1, OUT and the driver's nets 11.64 ns. With the turn-off path's nets on the lowest
+channel tracks the delay is 12.45 ns, and without RB's wiring it would be 10.38 ns. An 8/0.5 second
+stage input pair in place of 4/0.5 brought it to 12.04 ns at ss_cold and 11.78 ns at ss_hot, with
+6.5% and 6.1% reverse charge (adiode, 50 mA, extracted). A 16/0.5 pair gave 12.07 ns at ss_cold,
+11.44 ns at ss_hot and 9.84 ns at tt. The slowest corner did not move and the gate load on RA and
+RB doubled, so the 8/0.5 pair was kept. A 6 um output pull-down XMNO1 in place of 3 um then gave
+11.87 ns at ss_cold, 11.55 ns at ss_hot and 9.89 ns at tt. This is still open and listed. Z and RB
+must lose most of their wiring, which takes a router that keeps each of them within its own
+devices' columns.
+
+**Turn-off nets kept off neighbouring tracks.** RA and RB on neighbouring tracks coupled 8.2 fF.
+Keeping any two of the turn-off path's nets a track apart cut that to 5.6 fF, the rest being in the
+interleaved fingers' risers, and moved the delay from 12.45 to 12.41 ns at ss_cold (adiode, 50 mA,
+extracted). A gain of 0.04 ns did not justify the extra rule, so it was not kept.
+
+**Body detector moved into the band of RB.** With 125 um rows, a band forced to open at the
+decision stage and the body detector listed next to the cascodes, RB fell only from 48 to 45 fF
+and Z from 21 to 15 fF, but T1 now crossed from the decision stage to the output gate in the band
+below and rose from 17 to 48 fF. The delay went from 12.45 to 12.66 ns at ss_cold and from 11.98
+to 12.25 ns at ss_hot, though tt improved from 10.25 to 10.07 ns (adiode, 50 mA, extracted). The
+floorplan was kept.

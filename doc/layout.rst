@@ -15,8 +15,10 @@ The table lists the turn-off path first. The comparator's first band holds the t
 output gate, the decision stage, the second stage, the cascodes, the diode loads and the input pair,
 and the driver is listed from its output stage down to the mux, so the mux sits just below the
 comparator's output gate and the output stage next to the switch's gate rail. Every source, drain
-and gate rises on met2 into a met3 channel over its row. A net that leaves its row takes a met4
-trunk placed near the middle of its columns.
+and gate rises on met2 into a met3 channel over its row. The turn-off path's nets (CA, CB, RA, RB,
+DA, T, Z, T1, OUT and BODY) take the lowest tracks of each channel, next to their devices, and the
+other nets the tracks above. A net that leaves its row takes a met4 trunk placed near the middle of
+its columns.
 
 The passives sit in one row above the last channel: the 0.8 pF MIM capacitor on the input bias
 (XCVG), the 0.58 pF turn-on filter capacitor (XCON) and the filter's 23 kOhm poly resistor (XRON,
@@ -25,9 +27,11 @@ trunks lie to the right of the row. A bottom plate reaches its trunk on met3 and
 met2. A top plate rises on met4 and runs right at its own level. The leftmost plate runs highest and
 its trunk lies furthest right, so that no plate run crosses another plate's riser or trunk.
 
-The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are drawn
-one finger a device, in the order A B B A repeated, with a dummy finger at each end. The dummies have
-every terminal on their body net and are dropped by LVS.
+The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are
+interleaved in the order A B B A repeated, with a dummy finger at each end. A device with an even
+finger count is drawn in units of two fingers that share their drain strip, so its drain junction
+is the netlist's. The odd pairs (the five-finger input devices and the one-finger mirror XMN2A/B) are
+drawn one finger a unit. The dummies have every terminal on their body net and are dropped by LVS.
 
 Power NMOS
 ----------
@@ -70,31 +74,36 @@ the merged extraction):
 =====================  =======  =====================  =======
 Net                    fF       Net                    fF
 =====================  =======  =====================  =======
-CA, CB                 31, 36   OUT                    65
-RA, RB                 39, 57   DB                     36
-Z                      22       E                      36
+CA, CB                 32, 37   OUT                    59
+RA, RB                 32, 49   DB                     37
+Z                      21       E                      34
 DA                     14       P                      93
-T                      21       N                      54
-T1                     17       BODY                   18
-RAMP                   91       CHARGE                 54
+T                      23       N                      55
+T1                     17       BODY                   23
+RAMP                   94       CHARGE                 60
+SA, SB                 35, 38
 =====================  =======  =====================  =======
 
-The interleaved pairs are drawn one finger a device, so each finger has drain and source diffusion
-of its own, and the extracted junction areas of the pairs are about twice the netlist's (XMNCB
-4.64 um2 of drain against 2.32, XMPLB 6.96 against 3.48). The limiters XMPLA/B do not fit in the
-first band and sit one band higher, with 39 to 43 fF on SA and SB. These loads still hold the
-comparator far above its budget (see ``doc/failures.rst``).
+The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
+five-finger input pair is still drawn one finger a unit, so CA and CB carry about 1.7 times the
+netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B, 97 um wide as a
+pair in two-finger units, do not fit in the band of the diode loads and sit two bands higher, with
+35 to 38 fF on SA and SB. These loads still hold the
+comparator above its budget (see ``doc/failures.rst``).
 
 The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
 figures are from the same deck with the schematic active diode.
 
-============  ========  ========  =========  =========  ========  ========
-Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot
-                                  sch.       extr.      sch.      extr.
-============  ========  ========  =========  =========  ========  ========
-delay_ns      5.72      10.95     6.89       15.54      6.75      13.91
-late_ns       2.01      7.45      3.36       12.33      3.11      10.54
-reverse_pct   0.50      5.63      1.12       10.30      0.96      8.35
-vos_mv        13.05     12.37     10.33      9.41       15.01     13.91
-pulse_faults  0         0         0          0          0         0
-============  ========  ========  =========  =========  ========  ========
+============  ========  ========  =========  =========  ========  ========  ========  ========
+Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
+                                  sch.       extr.      sch.      extr.     sch.      extr.
+============  ========  ========  =========  =========  ========  ========  ========  ========
+delay_ns      5.48      9.89      6.69       11.87      6.52      11.55     4.33      7.93
+late_ns       1.86      6.43      3.22       8.65       2.96      8.21      1.02      4.70
+reverse_pct   0.44      4.46      1.01       6.35       0.88      5.84      0.13      2.96
+vos_mv        12.75     12.19     10.16      9.42       14.66     13.75     14.24     13.92
+idd_ua        73.24     74.18     51.05      51.70      68.86     69.80     127.77    129.05
+pulse_faults  0         0         0          0          0         0         0         0
+============  ========  ========  =========  =========  ========  ========  ========  ========
+
+At 5 mA every corner gives no pulse fault, with the schematic and with the extraction.

@@ -10,7 +10,8 @@
 set subcircuits {
     adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND} {
         XMNBD  n 1    0.5  1  BODY    RB      GND
-        XMPBD  p 2    2    1  BODY    IB      VBAT
+        XMPBD  p 8    2    4  BODY    IB      BE
+        XMPBE  p 2    0.5  1  BE      GNS     VBAT
         XMNBB  n 1    0.5  1  BODYB   BODY    GND
         XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
         XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
@@ -28,7 +29,7 @@ set subcircuits {
         XMPO3  p 8    0.5  1  O3      ENB     O2
         XMPO2  p 8    0.5  1  O2      OFFQ    O1
         XMPO1  p 8    0.5  1  O1      T1      VBAT
-        XMNO1  n 3    0.5  1  OUT     T1      GND
+        XMNO1  n 6    0.5  2  OUT     T1      GND
         XMNO2  n 1    0.5  1  OUT     OFFQ    GND
         XMNO3  n 1    0.5  1  OUT     ENB     GND
         XMNO4  n 1    0.5  1  OUT     ACHI    GND
@@ -39,11 +40,11 @@ set subcircuits {
         XMPZH  p 2    0.5  1  Z       MINONB  T
         XMN2A  n 4    1    1  DA      DA      GND
         XMN2B  n 4    1    1  Z       DA      GND
-        XMP2A  p 4    0.5  1  DA      RA      T
-        XMP2B  p 4    0.5  1  Z       RB      T
+        XMP2A  p 8    0.5  2  DA      RA      T
+        XMP2B  p 8    0.5  2  Z       RB      T
         XMPT   p 10   2    5  T       IB      VBAT
         XMPTS  p 2    0.5  1  T       GNB     TB
-        XMPTB  p 10   2    5  TB      IB      VBAT
+        XMPTB  p 18   2    9  TB      IB      VBAT
         XMNCA  n 16   0.5  2  RA      VC      CA
         XMNCB  n 16   0.5  2  RB      VC      CB
         XMPDA  p 4    2    2  RA      RA      SA
@@ -175,8 +176,8 @@ set instances {
 }
 set ports {AC GN GNX PH SEL FORCE EN IB VBAT GND}
 
-# Matched pairs are drawn one finger a device, interleaved A B B A between
-# one dummy finger at each end.
+# Matched pairs are interleaved A B B A between one dummy finger at each
+# end, two fingers a unit where the finger count is even.
 set matched {
     XCMP XMN1A XMN1B
     XCMP XMNCA XMNCB
@@ -195,6 +196,7 @@ set row_width 110.0        ;# longest device row
 set track_pitch 1.0
 set track_width 0.5
 set column_width 0.32
+set fast_nets {XCMP.Z XCMP.RB XCMP.RA XCMP.T1 OUT XCMP.BODY XCMP.T XCMP.DA XCMP.CB XCMP.CA}
 set device_gap 0.9
 set stripe_width 4.0       ;# power straps on met4 and met5
 set stripe_space 1.6
@@ -429,23 +431,30 @@ foreach device $flat {
             error "$name and its pair differ"
         }
         set finger [expr {$w / double($nf)}]
-        set cell [mos_cell $kind $finger $l 1]
-        set sequence [list [list $body $body $body]]
-        for {set k 0} {$k < $nf} {incr k} {
-            set a [list $source $gate $drain]
-            set b [list [lindex $other 7] [lindex $other 6] [lindex $other 5]]
+        set dummy [mos_cell $kind $finger $l 1]
+
+        # Pairs of an even finger count are drawn two fingers a unit, so
+        # that the two fingers share one drain strip as in the netlist.
+        set unit_nf [expr {$nf % 2 == 0 ? 2 : 1}]
+        set cell [mos_cell $kind [expr {$finger * $unit_nf}] $l $unit_nf]
+        set a [list $source $gate $drain]
+        set b [list [lindex $other 7] [lindex $other 6] [lindex $other 5]]
+        set sequence {}
+        for {set k 0} {$k < $nf / $unit_nf} {incr k} {
             if {$k % 2 == 0} {
                 lappend sequence $a $b
             } else {
                 lappend sequence $b $a
             }
         }
-        lappend sequence [list $body $body $body]
-        set block {}
+        set block [list [list $dummy [list $body $body] $body $kind]]
         foreach terminals $sequence {
             lassign $terminals s g d
-            lappend block [list $cell [list $s $d] $g $kind]
+            set strip_nets [list $s $d]
+            if {$unit_nf == 2} {lappend strip_nets $s}
+            lappend block [list $cell $strip_nets $g $kind]
         }
+        lappend block [list $dummy [list $body $body] $body $kind]
         lappend blocks $block
         continue
     }
@@ -866,9 +875,10 @@ foreach item [lsort -decreasing -command {apply {{a b} {
 }
 
 # Tracks are given by left edge, so that nets which do not overlap share a
-# track.
+# track. The turn-off path's nets take the lowest tracks first, which keeps
+# their risers short.
 proc assign_tracks {columns} {
-    global trunk_x track_pitch track_width
+    global trunk_x track_pitch track_width fast_nets
     set spans [dict create]
     foreach column $columns {
         lassign $column net cx
@@ -885,16 +895,31 @@ proc assign_tracks {columns} {
         lassign $span a b
         lappend order [list $net [expr {$a - 0.3}] [expr {$b + 0.3}]]
     }
-    set ends {}
+    set order [lsort -real -index 1 $order]
+    set first [lmap item $order {expr {[lindex $item 0] in $fast_nets ? $item : [continue]}}]
+    set rest [lmap item $order {expr {[lindex $item 0] ni $fast_nets ? $item : [continue]}}]
+    set used {}
     set tracks [dict create]
-    foreach item [lsort -real -index 1 $order] {
+    foreach item [concat $first $rest] {
         lassign $item net a b
         set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $track_width + 0.5 > $a} {incr t}
-        if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
+        while {$t < [llength $used]} {
+            set free 1
+            foreach span [lindex $used $t] {
+                lassign $span ua ub
+                if {$ua < $b + $track_width + 0.5 && $a < $ub + $track_width + 0.5} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {break}
+            incr t
+        }
+        if {$t == [llength $used]} {lappend used {}}
+        lset used $t [concat [lindex $used $t] [list [list $a $b]]]
         dict set tracks $net [list $t $a $b]
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks [llength $used]]
 }
 
 # DRAWN ROWS AND TRACKS
