@@ -426,3 +426,13 @@ and Z from 21 to 15 fF, but T1 now crossed from the decision stage to the output
 below and rose from 17 to 48 fF. The delay went from 12.45 to 12.66 ns at ss_cold and from 11.98
 to 12.25 ns at ss_hot, though tt improved from 10.25 to 10.07 ns (adiode, 50 mA, extracted). The
 floorplan was kept.
+
+**Extracted receiver out of its reverse-charge budget.** With the drawn active diode in every
+whole-circuit bench the receiver at 50 mA gave 88.1% and 7.5% reverse charge at tt and landed
+47.8 mA, and at ss_cold 69.7% and 41.8 mA, which fails the bench's charge check (rx, extracted, on
+the layout of commit 68324ec). The schematic gives 95.0% and 0.5% at tt. Four layouts have
+been tried (the first drawing at 17.6 ns of turn-off delay at tt, the redraw in netlist order at
+16.5 ns at ss_cold, the turn-off path placed first at 15.5 ns, and the shared drain strips, short
+tracks and resized second stage at 11.9 ns), and each is recorded above. Until the routing keeps Z
+and RB within their own devices' columns, the whole-circuit benches run the active diode's
+schematic with the drawn port wiring added, and the extracted receiver is listed as unmet.

@@ -91,8 +91,10 @@ pair in two-finger units, do not fit in the band of the diode loads and sit two 
 35 to 38 fF on SA and SB. These loads still hold the
 comparator above its budget (see ``doc/failures.rst``).
 
-The adiode bench at 50 mA gives these figures with the schematic and the extraction. The schematic
-figures are from the same deck with the schematic active diode.
+The adiode bench at 50 mA gives these figures with the schematic and the extraction (the deck
+that signoff writes, run at each corner on the layout of commit 4803438, and the same deck with the
+schematic active diode and no port wiring). The whole-circuit benches therefore run the schematic
+with the drawn port wiring added, and the extracted receiver is listed in ``signoff/pending``.
 
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot

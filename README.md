@@ -157,11 +157,17 @@ buses of the switch, the other ports on their trunks.
 | `make picture` | `doc/active_diode_layout.png`, drawn by KLayout |
 
 `signoff/active_diode.toml` holds the cell's DRC (the kit's KLayout deck and Magic's full rules),
-LVS, extraction and its own row, the switch resistance at 78.5 mA with FORCE high. In
-`signoff/belcoil.toml` the active diode takes the merged extraction, so every whole-circuit bench
-simulates the drawn cell. The merge keeps the whole receiver at the speed of the schematic, since
-Magic writes each of the switch's 490 fingers as a device of its own. The extraction holds no wire
-resistance, so the switch resistance row does not count the straps.
+LVS, extraction and its own row, the switch resistance at 78.5 mA with FORCE high. The extraction
+holds no wire resistance, so that row does not count the straps. `make pex` merges the switch's
+490 fingers, which Magic writes as a device each, so that a whole-circuit run on the extraction
+keeps the speed of the schematic.
+
+The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's schematic, with
+the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN) added at the level above. On the
+extraction the comparator's own nets carry 14 to 94 fF of wiring, and its turn-off delay at 50 mA
+reads 11.9 ns at ss_cold and 11.6 ns at ss_hot against the 7 ns budget (6.7 and 6.5 ns on the
+schematic), so the extracted receiver misses the reverse-charge rows. `doc/layout.rst` gives the
+figures and `signoff/pending` lists the part.
 
 ## Required tools
 
