@@ -85,7 +85,7 @@ test:
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
