@@ -127,7 +127,7 @@ runs another point, and `make tx`, `make wake`, `make eoc` and the other bench t
 for their benches. The receive bench starts the link at its steady state with the rectifier
 conducting, regulates the primary amplitude on the charge current as a transmitter's power control
 would, freezes it at 1.6 us and measures the next 10 cycles. `make check` runs the unit tests of
-the measurement package, builds the layout and its extraction, and then runs `signoff run` on
+the measurement package, draws the layout, and then runs `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls.
 
