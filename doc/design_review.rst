@@ -46,17 +46,15 @@ First review
        NMOS gates are high.
      - Rows ``release_overlap`` (tt, ff_hot), ``wake_overlap`` (every corner) and
        ``modes_overlap``, ``modes_hold_lead``, ``modes_release_gap`` (mode_control through PD,
-       EOC and both MODE changes). A MODE step of the whole circuit with the coil driven is not
-       covered yet.
+       EOC and both MODE changes). A MODE step of the whole circuit with the coil driven
+       (``make records``, outside CI) shows no overlap (``doc/crossings.rst``).
    * - DR4
      - A 10 ns turn-off delay with a 3 mV offset left 3.0 to 3.5% of reverse charge.
      - high
      - Net lateness at most 6 ns, turn-off delay at most 7 ns at the slow corners, offset at least
        4 mV after 3 sigma.
-     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``. A
-       30-sample fixed-seed run of the adiode bench's trip at tt gave a mean of 13.4 mV and a
-       sigma of 1.86 mV, so 7.9 mV after 3 sigma (run outside CI). Mismatch rows are not built
-       yet.
+     - Rows ``adiode_late``, ``adiode_delay``, ``adiode_offset`` and ``reverse_charge``, and the
+       30-sample rows ``adiode_offset_spread`` and ``adiode_late_spread`` at tt and ff_hot.
    * - DR5
      - At ff_hot the 4.2 V receive run sat on the 4.20 V trip.
      - high
@@ -98,7 +96,8 @@ First review
      - Parked or at end of charge under a strong field, each NMOS carries 0.7 A peak.
      - medium
      - The field is stated, and the straps are to be drawn for it.
-     - Not covered yet: pd and eoc with the coil driven by the transmitting bridge.
+     - The parked and tripped runs under a 4.2 V square-wave primary (``make records``, outside
+       CI) carry 497 and 503 mA RMS through each NMOS at ss_hot (``doc/crossings.rst``).
    * - DR12
      - The power-device gate budgets were too small.
      - low
@@ -144,12 +143,10 @@ Second review
      - The active-diode offset is never simulated under mismatch, though the reverse charge
        depends on it.
      - medium
-     - Holds for the plan. A 30-sample run of the comparator's trip gave a mean less 3 sigma of
-       4.0 mV at ff_hot (schematic, a trip-point copy of the adiode bench run outside CI). With
-       the faster comparator the same run at tt gave 13.4 mV and 1.86 mV, 7.9 mV after 3 sigma,
-       with every sample between 9.7 and 18.6 mV. The mismatch rows of the adiode bench are not
-       built yet.
-     - Not covered yet.
+     - Fixed. The adiode bench runs 30 fixed-seed samples at tt and ff_hot, and the offset and
+       the lateness are held as 3-sigma rows against the 4 mV and 6 ns budgets. The first-cut
+       comparator read 4.0 mV after 3 sigma at ff_hot in a run outside CI.
+     - Rows ``adiode_offset_spread`` and ``adiode_late_spread``.
 
 Review of the first cut
 -----------------------
