@@ -23,8 +23,11 @@ XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
 * VREF has been present for longer than the validity filter's delay, so the filter
-* starts charged and the run sees the VREF trip, not the coarse one.
-.ic v(xdut.xeoc.filt)=4.00
+* and the validity logic start settled, with EOC low, and the run sees the VREF trip,
+* not the coarse one. Without these the operating point at ff_hot failed gmin stepping
+* and started on the coarse trip.
+.ic v(xdut.xeoc.filt)=4.00 v(xdut.xeoc.valid)=4.00 v(xdut.xeoc.validd)=4.00 v(xdut.xeoc.dly)=4.00
+.ic v(eoc)=0
 
 VFREQ freq 0 {fdrive}
 
