@@ -21,8 +21,9 @@ RECORDS = [
     {"name": "parked", "deck": "benches/parked.sp", "post": "python3 -m belcoil.post parked"},
 ]
 
-# Row keys that tie a row to the sign-off corners or to a mismatch run
-DROPPED = {"corners", "reason", "samples", "statistic", "out_of_reach"}
+# Row keys that tie a row to the sign-off corners or to a mismatch run; a
+# reason stays, because it also says why a deck does not use {vdd}
+DROPPED = {"corners", "samples", "statistic", "out_of_reach"}
 
 
 def value(item):

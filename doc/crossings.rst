@@ -52,3 +52,57 @@ figure below is from the run of commit 2ba4db9, with the drawn active diode's ex
 The shorted secondary carries the 0.7 A peak that the plan states for this field, and the NMOS
 straps are drawn for it (``doc/layout.rst``). The battery neither charges nor discharges
 measurably in the shorted state (0.03 mA parked, 0.26 mA out of the battery tripped).
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's shortest bench (adiode, driver, modes, eoc, eocref and
+startup) at four crossings that the sign-off corners leave out, with every row that reads those
+benches and no mismatch samples. The active diode is simulated from its schematic, as in the
+sign-off run. Every figure below is from the run of commit 43478f3.
+
+==================  =======  ====  ======  ===========
+Corner              Process  VBAT  Temp    Passives
+==================  =======  ====  ======  ===========
+ss_cold_low_rc      ss       3.0   -20 C   low
+ff_hot_3v0          ff       3.0   85 C    low
+ff_cold_4v2         ff       4.2   -20 C   low
+ff_hot_high_rc      ff       4.2   85 C    high
+==================  =======  ====  ======  ===========
+
+Twenty of the 25 rows are met at all four crossings. The others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 16 44
+
+   * - Row
+     - Limit
+     - Worst
+     - Disposition
+   * - modes_overlap
+     - 0 ns
+     - 2.22 ns at ff_cold_4v2
+     - A PMOS and the NMOS of its leg overlap in the mode sequences at the fast cold crossing.
+       Not mended yet, and listed in ``signoff/pending``.
+   * - modes_pulldown
+     - 1 uA
+     - 1.03 uA at ff_cold_4v2
+     - The pin pull-downs' long channels pass 3% more than the budget. Listed.
+   * - adiode_current
+     - 80 uA
+     - 97.0 uA at ff_hot_high_rc
+     - The same miss as at ff_hot (127.8 uA), listed.
+   * - eoc_current
+     - 25 uA
+     - 27.2 uA at ff_hot_3v0
+     - The row is stated at tt, where the cell draws 21.3 uA; printed here for the record.
+   * - eoc_trip
+     - 4.14 to 4.26 V
+     - not measured
+     - The generator dropped the row's reason, which says why the eoc deck does not take
+       {vdd}, so signoff refused the row. The reason is now kept; the row was not rerun.
+
+The worst met figures include a turn-off delay of 5.99 ns and a lateness of 2.41 ns at
+ss_cold_low_rc (adiode, 50 mA), a shortest driver dead time of 1.24 ns at ff_cold_4v2 and a coarse
+trip of 3.807 to 3.818 V.
