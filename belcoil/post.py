@@ -142,16 +142,22 @@ def wake(folder):
     return figures
 
 
+def one_pulse(time, signal, vbat, name):
+    """Times at which signal rises and then falls through VBAT/2, each exactly once."""
+    rises = measure.crossings(time, signal - vbat / 2, 0.0, "rise")
+    falls = measure.crossings(time, signal - vbat / 2, 0.0, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasurementError(f"{name} rises {len(rises)} and falls {len(falls)} times, not once each in order")
+    return float(rises[0]), float(falls[0])
+
+
 def release(folder):
     table = read_table(os.path.join(folder, "release.dat"),
                        ["icoil", "iout", "eoc", "gate1", "gate2", "gatep1", "gatep2", "vbat", "freq"])
     time = table["time"]
-    rises = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "rise")
-    falls = measure.crossings(time, table["eoc"] - table["vbat"] / 2, 0.0, "fall")
-    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        raise MeasurementError(f"EOC rises {len(rises)} and falls {len(falls)} times, not once each in order")
-    figures = release_figures(time, table, float(falls[0]), float(time[-1]))
-    shorted = (float(rises[0]) + SETTLED_AFTER, float(falls[0]))
+    rise, fall = one_pulse(time, table["eoc"], table["vbat"], "EOC")
+    figures = release_figures(time, table, fall, float(time[-1]))
+    shorted = (rise + SETTLED_AFTER, fall)
     if shorted[1] <= shorted[0]:
         raise MeasurementError("the trip held for less than 1 us")
     figures["tripped_charge_ma"] = 1000 * average(time, table["iout"], *shorted)
@@ -194,10 +200,7 @@ def modestep(folder):
     table = read_table(os.path.join(folder, "modestep.dat"),
                        ["icoil", "iout", "mode", "gate1", "gate2", "gatep1", "gatep2", "vbat", "freq"])
     time = table["time"]
-    rises = measure.crossings(time, table["mode"] - table["vbat"] / 2, 0.0, "rise")
-    falls = measure.crossings(time, table["mode"] - table["vbat"] / 2, 0.0, "fall")
-    if len(rises) != 1 or len(falls) != 1:
-        raise MeasurementError(f"MODE rises {len(rises)} and falls {len(falls)} times, not once each")
+    one_pulse(time, table["mode"], table["vbat"], "MODE")
     start, stop = float(time[0]), float(time[-1])
     return {"overlap_ns": leg_overlap(time, table, start, stop),
             "battery_peak_ma": 1000 * float(np.max(np.abs(table["iout"]))),
