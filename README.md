@@ -48,68 +48,71 @@ holds the link's phasor solution.
 ## Results
 
 The table holds the worst value of each row of the specification over the corners that the row
-names. Every figure is from the schematic (transistors with estimated wire loads); nothing is
-extracted yet and the model is not built. The table is the `spec/table.md` that
-`signoff run signoff/belcoil.toml` wrote in the `.ci/run` of 2026-12-21 on a clean clone of commit
-0afe554, copied unchanged. A row reads "not measured" where a run it needs failed, mostly because
-the receive bench rejects a run whose charge current lands more than 5% from its target.
-
-The active diode has since been drawn, and every whole-circuit bench now simulates its extraction.
-At tt the receiver then lands at 45.9 mA with 13.0% reverse charge and fails the bench's charge
-check, because the layout's loads slow the comparator (`doc/layout.rst`); the table is not yet
-renewed.
+names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
+2026-12-21 on a clean clone of commit a3cc3e6, copied unchanged. Every figure is from the
+schematic: the whole-circuit benches run the active diode's schematic with the drawn wiring of its
+switch ports, because on the extraction its comparator turns off about 5 ns later than the budget
+allows (see Layout below). The model is not built. A row reads "not measured" where a run it needs
+failed, here the 5 mA receive run at ff_hot, which lands 10.1% below its target.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 |  | % |  |  |  | not measured |
-| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.384 | % | tt vdd=3.7 | 94.384 | 94.384 | met on the schematic |
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.093 | % | ss_hot vdd=3.7 | 94.093 | 95.014 | met on the schematic |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 95.014 | % | tt vdd=3.7 | 95.014 | 95.014 | met on the schematic |
 | Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
 | Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
-| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.384 | % | tt vdd=3.7 | 94.384 | 94.384 | met on the schematic (stretch) |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 95.014 | % | tt vdd=3.7 | 95.014 | 95.014 | met on the schematic (stretch) |
 | Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.237 | % | ss_hot vdd=4.2 | 95.237 | 95.9 | met on the schematic |
-| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.666 | % | tt vdd=4.2 | 95.666 | 95.666 | met on the schematic |
-| Active rectification after PD release, 3.0 V battery | at most 10 | 1.166 | us | ff_hot vdd=3.0 | 0.87372 | 1.166 | met on the schematic |
-| Current reference settled after a battery ramp from 0 V | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8625 | V | ss_cold | 2.7889 | 2.8625 | met on the schematic |
-| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.16553 | uA | ff_hot temp=85 vdd=4.2 | 0.031739 | 0.16553 | met on the schematic |
-| End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2194 | V | ff_hot, 3sigma of 30 samples | 4.1816 | 4.2194 | met on the schematic |
-| Battery current in receive mode, no coil input, no switching | at most 250 | 96.563 | uA | tt | 96.563 | 96.563 | met on the schematic |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.116 | % | ff_hot vdd=4.2 | 95.116 | 95.777 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.564 | % | tt vdd=4.2 | 95.564 | 95.564 | met on the schematic |
+| Active rectification after PD release, 3.0 V battery | at most 10 | 0.88353 | us | ss_hot vdd=3.0 | 0.87775 | 0.88353 | met on the schematic |
+| Current reference settled after a battery ramp from 0 V | at most 10 | 2.2937 | us | ff_hot | 1.3108 | 2.2937 | met on the schematic |
+| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8755 | V | ss_cold | 2.8025 | 2.8755 | met on the schematic |
+| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.49727 | uA | ff_hot temp=85 vdd=4.2 | 0.28128 | 0.49727 | met on the schematic |
+| End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2233 | V | ss_hot, 3sigma of 30 samples | 4.1792 | 4.2233 | met on the schematic |
+| Battery current in receive mode, no coil input, no switching | at most 250 | 133.13 | uA | tt | 133.13 | 133.13 | met on the schematic |
 | Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 |  | points |  |  |  | not measured |
-| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.594 | mA | ss_cold icharge=0.05 | 49.594 | 50.237 | met on the schematic |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.329 | mA | ss_hot icharge=0.05 | 49.329 | 49.757 | met on the schematic |
 | Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
 | EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
 | Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, PD released at 0.5 us | at most 0 | 0 |  | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, through the end-of-charge trip and its release with the coil driven | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, after the end-of-charge release | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 2.8435 | V | ff_hot vrefin=0 | 2.8435 | 2.8435 | met on the schematic |
+| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.9582 | V | ff_hot vrefin=0 | 3.9582 | 3.9582 | met on the schematic |
+| Rising trip on the coarse reference, VREF left open | at least 3.6, at most 4.1 | 3.8053 | V | ff_hot | 3.8053 | 3.821 | met on the schematic |
+| Rising trip on the coarse reference, VREF left open, mean and three sigma of mismatch | at least 3.6, at most 4.1 | 3.6691 | V | tt, 3sigma of 30 samples | 3.6691 | 3.9422 | met on the schematic |
+| EOC at 4.10 V about 100 us after VREF, ramped from 0 V over 300 us, passes 1.1 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
+| EOC at 4.10 V about 90 us after a 1 us dip of VREF to 0 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
+| End-of-charge comparator with its divider and coarse reference, 4.10 V, against 15 uA and 10 uA | at most 25 | 21.33 | uA | tt | 21.33 | 21.33 | met on the schematic |
 | Gate pulses in the idle receive run, whose current excludes switching | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Reference output settled after EN rises | at most 3 | 0.2871 | us | ss_hot | 0.2237 | 0.2871 | met on the schematic |
+| Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | -0.12979 | us | ss_cold | -0.34032 | -0.12979 | met on the schematic |
+| Reference output settled after EN rises | at most 3 | 0.30154 | us | ss_hot | 0.22428 | 0.30154 | met on the schematic |
 | Current of the bias reference itself | at most 20 | 10.925 | uA | tt | 10.925 | 10.925 | met on the schematic |
-| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.4367 | ns | ss_cold vdd=4.2 | 1.4367 | 1.7988 | met on the schematic |
-| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1526.9 | mA | tt rterm=0 vdd=4.2 | 1526.9 | 1526.9 | missed on the schematic |
-| Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57852 | Ohm | ss_hot icharge=0.05 | 0.40137 | 0.57852 | met on the schematic |
-| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2693 | ns | ss_hot icharge=0.05 | -21.011 | 3.2693 | met on the schematic |
-| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 9.981 | ns | ss_hot icharge=0.05 | 9.6364 | 9.981 | missed on the schematic |
-| Reverse charge of one active diode, against the 2% budget | at most 2 | 0.48302 | % | ss_hot icharge=0.05 | 0 | 0.48302 | met on the schematic |
+| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.424 | ns | ss_cold vdd=4.2 | 1.424 | 1.7685 | met on the schematic |
+| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1530.3 | mA | tt rterm=0 vdd=4.2 | 1530.3 | 1530.3 | missed on the schematic |
+| Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57881 | Ohm | ss_hot icharge=0.05 | 0.4014 | 0.57881 | met on the schematic |
+| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2555 | ns | ss_cold icharge=0.05 | -34.321 | 3.2555 | met on the schematic |
+| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 6.726 | ns | ss_cold icharge=0.05 | 6.559 | 6.726 | met on the schematic |
+| Reverse charge of one active diode, against the 2% budget | at most 2 | 1.0127 | % | ss_cold icharge=0.05 | 0 | 1.0127 | met on the schematic |
 | Half cycles without exactly one gate pulse, one active diode | at most 0 | 0 |  | tt icharge=0.005 | 0 | 0 | met on the schematic |
-| Reverse-current-control offset, against the 4 mV budget | at least 4 | 8.6999 | mV | ff_hot icharge=0.05 | 8.6999 | 12.819 | met on the schematic |
-| Comparator and driver current, against the 80 uA budget | at most 80 | 78.649 | uA | ff_hot icharge=0.005 | 62.344 | 78.649 | met on the schematic |
-| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.5885 | ns | ff_hot | 1.5885 | 2.7217 | met on the schematic |
-| Longest dead time, against the 6 ns budget | at most 6 | 3.5311 | ns | ss_hot | 2.1465 | 3.5311 | met on the schematic |
-| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 26.27 | ns | ff_hot | 26.27 | 52.349 | met on the schematic |
-| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 68.996 | ns | ff_hot | 68.996 | 130.04 | met on the schematic |
+| Reverse-current-control offset, against the 4 mV budget | at least 4 | 10.156 | mV | ss_cold icharge=0.05 | 10.156 | 14.66 | met on the schematic |
+| Comparator and driver current, against the 80 uA budget | at most 80 | 127.78 | uA | ff_hot icharge=0.05 | 47.785 | 127.78 | missed on the schematic |
+| Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 8.5373 | mV | tt, 3sigma of 30 samples | 8.5373 | 19.213 | met on the schematic |
+| Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 3.347 | ns | tt, 3sigma of 30 samples | -0.28946 | 3.347 | met on the schematic |
+| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.5044 | ns | ff_hot | 1.5044 | 2.5723 | met on the schematic |
+| Longest dead time, against the 6 ns budget | at most 6 | 3.5028 | ns | ss_hot | 2.114 | 3.5028 | met on the schematic |
+| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 22.884 | ns | ff_hot | 22.884 | 51.347 | met on the schematic |
+| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 71.575 | ns | ff_hot | 71.575 | 126.45 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.6488 | uA | ff_hot | 0.21886 | 0.6488 | met on the schematic |
-| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.1087 | mA | tt | -0.15227 | -0.1087 | met on the schematic |
+| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17522 | mA | tt | -0.23495 | -0.17522 | met on the schematic |
 
-The receive runs that failed the charge check still printed their figures in the same CI run. At
-50 mA into 3.7 V the receiver gives 93.5 to 94.4% at tt, ss_cold and ss_hot; at ff_hot it alternates
-between active rectification and the minimum on-time alone and lands at 30 mA. The 5 mA runs land at
-3.8 to 4.6 mA. The rows that are not met, with their best figures and reasons, are listed in
-`signoff/pending`, which CI prints. The sign-off run took 140 CPU-minutes (`doc/bench_times.rst`).
+At 50 mA the receiver gives 92.5 to 95.1% with 0.10 to 1.39% reverse charge at every corner, and at
+5 mA 72.4 to 83.4%. The rows that are not met, with their best figures and reasons, are listed in
+`signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off. The sign-off run took 167
+CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction
+and switch-resistance row in `signoff/active_diode.toml`.
 
 ## Use
 
