@@ -108,7 +108,7 @@ failed, here the 5 mA receive run at ff_hot, which lands 10.1% below its target.
 | Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.6488 | uA | ff_hot | 0.21886 | 0.6488 | met on the schematic |
 | Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17522 | mA | tt | -0.23495 | -0.17522 | met on the schematic |
 
-At 50 mA the receiver gives 92.5 to 95.1% with 0.10 to 1.39% reverse charge at every corner, and at
+At 50 mA the receiver gives 92.5 to 95.0% with 0.10 to 1.36% reverse charge at every corner, and at
 5 mA 72.4 to 83.4%. The rows that are not met, with their best figures and reasons, are listed in
 `signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off. The sign-off run took 167
 CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction
