@@ -224,7 +224,8 @@ Review of the first cut
        figure fails when either switch never turns on in its window. The lower level found a
        0.07 ns overlap on forced entry with the coil driven, mended in the high-side hold.
        ``make crossings`` runs each block's shortest bench at ss -20 C 3.0 V with low passives,
-       ff 85 C 3.0 V, ff -20 C 4.2 V and ff 85 C 4.2 V with high passives.
+       ff 85 C 3.0 V, ff -20 C 4.2 V and ff 85 C 4.2 V with high passives. At ff -20 C 4.2 V
+       the mode sequences overlap for 2.22 ns, which is listed under ``crossing_modes``.
      - Rows ``modes_overlap``, ``release_overlap``, ``wake_overlap``, ``transmit_dead_time``,
        ``driver_dead_min``; ``doc/crossings.rst``.
    * - C8
