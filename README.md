@@ -49,7 +49,7 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit a3cc3e6, copied unchanged. Every figure is from the
+2026-12-21 on a clean clone of commit 0c3a406, copied unchanged. Every figure is from the
 schematic: the whole-circuit benches run the active diode's schematic with the drawn wiring of its
 switch ports, because on the extraction its comparator turns off about 5 ns later than the budget
 allows (see Layout below). The model is not built. A row reads "not measured" where a run it needs
@@ -110,8 +110,8 @@ failed, here the 5 mA receive run at ff_hot, which lands 10.1% below its target.
 
 At 50 mA the receiver gives 92.5 to 95.0% with 0.10 to 1.36% reverse charge at every corner, and at
 5 mA 72.4 to 83.4%. The rows that are not met, with their best figures and reasons, are listed in
-`signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off. The sign-off run took 167
-CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction
+`signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off, and that run ended SIGNOFF
+OPEN. The sign-off run took 157 CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction
 and switch-resistance row in `signoff/active_diode.toml`.
 
 ## Use
