@@ -14,7 +14,7 @@ BENCHES := tx wake eoc pd bias startup coldstart release adiode driver modes
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx $(BENCHES) crossings records layout pex picture model charge-curve test check
+.PHONY: rx $(BENCHES) crossings records extracted layout pex picture model charge-curve test check
 
 # BENCHES
 # rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
@@ -50,6 +50,15 @@ records:
 	python3 -m belcoil.crossings --records $(CONFIG) signoff/belcoil.limits.toml build/records/records.toml
 	signoff sim build/records/records.toml modestep --corner tt -j 1
 	signoff sim build/records/records.toml parked --corner ss_hot --at parked=0,1 -j 2
+
+# EXTRACTED ACTIVE DIODE
+# The receive and active-diode rows on the drawn active diode's extraction, at
+# the sign-off corners, once, outside CI. doc/crossings.rst records the result.
+extracted: pex
+	mkdir -p build/extracted_runs
+	python3 -m belcoil.crossings --extracted $(CONFIG) signoff/belcoil.limits.toml build/extracted_runs/extracted.toml
+	@signoff run build/extracted_runs/extracted.toml -j $(JOBS) > build/extracted_runs/run.log 2>&1; \
+	status=$$?; cat build/extracted_runs/run.log; exit $$status
 
 # LAYOUT
 layout: build/layout/active_diode.gds

@@ -3,6 +3,7 @@
 .include $ROOT/cells/power_bridge.spice
 .include $ROOT/cells/bias_reference.spice
 .include $ROOT/cells/active_diode.spice
+.include $ROOT/cells/active_diode_wiring.spice
 
 .param icharge=0.05
 .param fsw=6.78e6
@@ -28,9 +29,7 @@ RGNX gnx 0 1k
 RPH ph 0 1k
 RSEL sel 0 1k
 RFORCE force 0 1k
-* drawn wiring of the switch ports, from the extraction; the schematic has none
-CWAC ac 0 1.4p
-CWGN gn 0 0.7p
+XWIRE ac gn 0 active_diode_wiring
 
 * BRIDGE
 * The PMOS are held off. Their body diodes take AC up to the battery when

@@ -20,12 +20,9 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
-* VREF has been present for longer than the validity filter's delay, so the filter
-* and the validity logic start settled, with EOC low, and the run sees the VREF trip,
-* not the coarse one. Without these the operating point at ff_hot failed gmin stepping
-* and started on the coarse trip.
-.ic v(xdut.xeoc.filt)={vdd} v(xdut.xeoc.valid)={vdd} v(xdut.xeoc.validd)={vdd} v(xdut.xeoc.dly)={vdd}
-.ic v(eoc)=0
+* STARTING STATE
+.param vstart={vdd}
+.include $ROOT/benches/start_eoc.spice
 
 * UNDRIVEN COIL
 RCOIL ac1 c1 0.35

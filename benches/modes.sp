@@ -2,6 +2,7 @@ Belcoil mode control sequences through the shorted state, with the drivers and b
 
 .include $ROOT/cells/power_bridge.spice
 .include $ROOT/cells/active_diode.spice
+.include $ROOT/cells/active_diode_wiring.spice
 
 * BATTERY
 * ramps from 0 V with the host unpowered, then holds
@@ -45,11 +46,8 @@ XAD1 AC1 GN1 GN2 PH1N TX FORCE ENC IB1 VBAT 0 active_diode
 XAD2 AC2 GN2 GN1 PH2N TX FORCE ENC IB2 VBAT 0 active_diode
 XPP AC1 AC2 GP1 GP2 VBAT power_pmos
 
-* drawn wiring of the switch ports, from the active diode's extraction
-CWAC1 AC1 0 1.4p
-CWAC2 AC2 0 1.4p
-CWGN1 GN1 0 0.7p
-CWGN2 GN2 0 0.7p
+XWIRE1 AC1 GN1 0 active_diode_wiring
+XWIRE2 AC2 GN2 0 active_diode_wiring
 
 * estimated wire load of the control lines to both legs
 CWF FORCE 0 0.1p

@@ -29,9 +29,7 @@ VFREQ freq 0 {fdrive}
 
 * STARTING STATE
 * receive at 50 mA, as the rx bench starts
-.ic v(xdut.gn1)={vdd} v(xdut.gn2)=0 v(xdut.xmode.seen)={vdd} v(xdut.xmode.seenb)=0
-.ic v(xdut.xeoc.filt)={vdd} v(xdut.xeoc.valid)={vdd} v(xdut.xeoc.validd)={vdd} v(xdut.xeoc.dly)={vdd}
-.ic v(eoc)=0
+.include $ROOT/benches/start_receive.spice
 
 .options klu
 .tran 1n 3u 0 1n

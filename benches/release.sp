@@ -22,26 +22,13 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
-* VREF has been present for longer than the validity filter's delay, so the filter
-* and the validity logic start settled, with EOC low, and the run sees the VREF trip,
-* not the coarse one. Without these the operating point at ff_hot failed gmin stepping
-* and started on the coarse trip.
-.ic v(xdut.xeoc.filt)=4.00 v(xdut.xeoc.valid)=4.00 v(xdut.xeoc.validd)=4.00 v(xdut.xeoc.dly)=4.00
-.ic v(eoc)=0
-
 VFREQ freq 0 {fdrive}
 
 * the battery starts at 4.00 V, whatever the corner's
 .param vstart=4.00
 
 * STARTING STATE
-* The coil current starts at its peak out of AC1, through MN1 and the PMOS
-* of the other leg, with the comparators enabled. The mode control's release
-* latch is set to match. Without these the operating point fails gmin and
-* source stepping and falls back to a transient one, which leaves the latches
-* in arbitrary states. The comparators' own latches are inside the drawn cell,
-* whose extracted nets carry other names, and settle in the first cycle.
-.ic v(xdut.gn1)=4.00 v(xdut.gn2)=0 v(xdut.xmode.seen)=4.00 v(xdut.xmode.seenb)=0
+.include $ROOT/benches/start_receive.spice
 
 .options klu
 .tran 1n 6u 0 1n

@@ -21,13 +21,6 @@ CREF vref 0 10p
 XDUT vbat_pin 0 ac1 ac2 mode pd clk vref eoc belcoil
 CEOC eoc 0 0.1p
 
-* VREF has been present for longer than the validity filter's delay, so the filter
-* and the validity logic start settled, with EOC low, and the run sees the VREF trip,
-* not the coarse one. Without these the operating point at ff_hot failed gmin stepping
-* and started on the coarse trip.
-.ic v(xdut.xeoc.filt)={vdd} v(xdut.xeoc.valid)={vdd} v(xdut.xeoc.validd)={vdd} v(xdut.xeoc.dly)={vdd}
-.ic v(eoc)=0
-
 * AMPLITUDE LOOP
 * The bench regulates the primary amplitude on the charge current, as a
 * transmitter's power control would, and freezes it before the measured
@@ -50,13 +43,7 @@ VSTOP stop 0 PWL(0 0 {tfreeze+10/fdrive} 0 {tfreeze+10/fdrive+0.1n} 1)
 VFROZEN frozen 0 {tfreeze}
 
 * STARTING STATE
-* The coil current starts at its peak out of AC1, through MN1 and the PMOS
-* of the other leg, with the comparators enabled. The mode control's release
-* latch is set to match. Without these the operating point fails gmin and
-* source stepping and falls back to a transient one, which leaves the latches
-* in arbitrary states. The comparators' own latches are inside the drawn cell,
-* whose extracted nets carry other names, and settle in the first cycle.
-.ic v(xdut.gn1)={vdd} v(xdut.gn2)=0 v(xdut.xmode.seen)={vdd} v(xdut.xmode.seenb)=0
+.include $ROOT/benches/start_receive.spice
 
 .options klu
 .tran 1n 3.9u 0 1n

@@ -1,6 +1,7 @@
 * BELCOIL TOP
 .include power_bridge.spice
 .include active_diode.spice
+.include active_diode_wiring.spice
 .include gate_driver.spice
 .include eoc_comparator.spice
 .include bias_reference.spice
@@ -23,6 +24,8 @@ XPMOS AC1 AC2 GP1 GP2 VBAT power_pmos
 * LOW SIDE
 XDIODE1 AC1 GN1 GN2 PH1N TX FORCE ENC IBC1 VBAT GND active_diode
 XDIODE2 AC2 GN2 GN1 PH2N TX FORCE ENC IBC2 VBAT GND active_diode
+XWIRE1 AC1 GN1 GND active_diode_wiring
+XWIRE2 AC2 GN2 GND active_diode_wiring
 
 * ESTIMATED WIRE LOAD
 * control lines to both legs; the bias lines carry theirs in bias_reference
@@ -33,10 +36,4 @@ CWT TX GND 0.1p
 * gate sense from each leg across to the other active diode
 CWGX1 GN2 GND 50f
 CWGX2 GN1 GND 50f
-* Drawn wiring of each active diode's switch ports, from its extraction. The
-* whole circuit runs the active diode's schematic, which has none.
-CWAC1 AC1 GND 1.4p
-CWAC2 AC2 GND 1.4p
-CWGN1 GN1 GND 0.7p
-CWGN2 GN2 GND 0.7p
 .ends belcoil

@@ -822,21 +822,22 @@ set passive_order [concat $passive_order $top_nets]
 # TRUNKS
 # Each trunk lies near the middle of its net's columns, at the nearest free
 # place: trunks closer than the pitch must not share a channel.
+proc trunk_free {taken x low high pitch} {
+    foreach other $taken {
+        lassign $other ox olow ohigh
+        if {abs($ox - $x) < $pitch && !($ohigh < $low || $high < $olow)} {
+            return 0
+        }
+    }
+    return 1
+}
+
 set taken [list [list $ac_x 0 0] [list $gnd_x 0 0]]
 set trunk_x [dict create]
 set candidate [expr {$passive_x + 0.5}]
 foreach net $passive_order {
     set low [tcl::mathfunc::min {*}[lmap item [dict get $reach $net] {lindex $item 0}]]
-    while {1} {
-        set free 1
-        foreach other $taken {
-            lassign $other ox olow ohigh
-            if {abs($ox - $candidate) < $track_pitch && !($ohigh < $low || $cap_channel < $olow)} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {break}
+    while {![trunk_free $taken $candidate $low $cap_channel $track_pitch]} {
         set candidate [expr {$candidate + 0.5}]
     }
     dict set trunk_x $net $candidate
@@ -860,15 +861,7 @@ foreach item [lsort -decreasing -command {apply {{a b} {
     for {set k 0} {1} {incr k} {
         set candidate [expr {$x + ($k % 2 == 0 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
         if {$candidate < $left} {continue}
-        set free 1
-        foreach other $taken {
-            lassign $other ox olow ohigh
-            if {abs($ox - $candidate) < $track_pitch && !($ohigh < $low || $high < $olow)} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {break}
+        if {[trunk_free $taken $candidate $low $high $track_pitch]} {break}
     }
     dict set trunk_x $net $candidate
     lappend taken [list $candidate $low $high]

@@ -57,3 +57,45 @@ def test_record_config_has_sign_off_corners_and_no_rows():
     assert [corner["name"] for corner in config["corner"]] == ["tt"]
     assert {bench["name"] for bench in config["bench"]} == {"modestep", "parked"}
     assert "spec" not in config
+
+
+EXTRACTED_PROJECT = dict(PROJECT, cell=PROJECT["cell"] + [
+    {"name": "active_diode_wiring", "schematic": "cells/active_diode_wiring.spice"},
+    {"name": "bias_reference", "schematic": "cells/bias_reference.spice"}])
+EXTRACTED_LIMITS = dict(LIMITS, corner=[{"name": "tt", "process": "tt", "vdd": 3.7, "temp": 25},
+                                        {"name": "ss_cold", "process": "ss", "vdd": 3.0, "temp": -20}])
+
+
+def test_extracted_config_swaps_only_the_active_diode_and_its_wiring():
+    config = tomllib.loads(crossings.extracted_config(EXTRACTED_PROJECT, EXTRACTED_LIMITS, "build/x/none.spice"))
+    cells = {cell["name"]: cell for cell in config["cell"]}
+    assert cells["active_diode"]["extracted"] == "build/pex/active_diode.spice"
+    assert cells["active_diode"]["layout"] == "build/layout/active_diode.gds"
+    assert cells["active_diode_wiring"]["schematic"] == "build/x/none.spice"
+    assert cells["bias_reference"] == {"name": "bias_reference", "schematic": "cells/bias_reference.spice"}
+    assert [corner["name"] for corner in config["corner"]] == ["tt", "ss_cold"]
+    assert {bench["name"] for bench in config["bench"]} == {"rx", "adiode"}
+
+
+def test_extracted_config_keeps_rows_as_signed_off():
+    config = tomllib.loads(crossings.extracted_config(EXTRACTED_PROJECT, EXTRACTED_LIMITS, "none.spice"))
+    rows = {row["name"]: row for row in config["spec"]}
+    assert set(rows) == {"receive_efficiency", "adiode_late"}
+    assert rows["adiode_late"]["corners"] == ["ss_hot"]
+
+
+def test_extracted_config_without_wiring_cell_fails():
+    with pytest.raises(ValueError, match="active_diode_wiring"):
+        crossings.extracted_config(PROJECT, EXTRACTED_LIMITS, "none.spice")
+
+
+def test_extracted_run_writes_the_empty_wiring(tmp_path):
+    project = tmp_path / "project.toml"
+    limits = tmp_path / "limits.toml"
+    project.write_text('[[cell]]\nname = "active_diode"\nschematic = "a.spice"\n'
+                       '[[cell]]\nname = "active_diode_wiring"\nschematic = "w.spice"\n'
+                       '[[bench]]\nname = "rx"\ndeck = "rx.sp"\n[[bench]]\nname = "adiode"\ndeck = "adiode.sp"\n')
+    limits.write_text('kind = "analog"\nkit = "sky130"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.7\ntemp = 25\n')
+    assert crossings.main([str(project), str(limits), str(tmp_path / "out.toml"), "--extracted"]) == 0
+    wiring = (tmp_path / "active_diode_no_wiring.spice").read_text()
+    assert ".subckt active_diode_wiring AC GN GND" in wiring and "C" not in wiring.split("\n", 2)[2].split(".ends")[0]
