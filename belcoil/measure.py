@@ -110,6 +110,21 @@ def returned_pct(time, current, start, stop):
     return 100 * returned / delivered
 
 
+def pmos_return_pct(time, battery, pmos_drains, start, stop):
+    """Charge returned from the battery through the PMOS channels, as a share of the net charge
+    delivered. pmos_drains is each power PMOS's drain current, positive from its AC node into
+    VBAT, so its negative part is reverse current through the channel."""
+    grid, into_battery = uniform(time, battery, start, stop, STEP)
+    delivered = float(np.trapezoid(into_battery, grid))
+    if delivered <= 0:
+        raise MeasurementError("no net charge delivered to the battery")
+    returned = 0.0
+    for drain in pmos_drains:
+        samples = uniform(time, drain, start, stop, STEP)[1]
+        returned += float(np.trapezoid(np.clip(-samples, 0, None), grid))
+    return 100 * returned / delivered
+
+
 def pulse_counts(time, gate, level, windows):
     """Rising crossings of the gate through level (a number or a waveform) in each window."""
     rises = crossings(time, gate - level, 0.0, "rise")

@@ -32,7 +32,8 @@ EOC_HIGH = 1.0
 
 def receiver(folder):
     table = read_table(os.path.join(folder, "rx.dat"),
-                       ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq"])
+                       ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq",
+                        "pmos1", "pmos2"])
     time = table["time"]
     start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
     target = table["target"][0]
@@ -55,6 +56,8 @@ def receiver(folder):
     except MeasurementError as error:
         print(f"note: no reverse charge: {error}", file=sys.stderr)
     figures["battery_reverse_pct"] = measure.returned_pct(time, table["iout"], start, stop)
+    figures["pmos_return_pct"] = measure.pmos_return_pct(time, table["iout"], [table["pmos1"], table["pmos2"]],
+                                                         start, stop)
 
     level = average(time, table["vbat"], start, stop) / 2
     counts = (measure.pulse_counts(time, table["gate1"], level, windows1)

@@ -54,6 +54,7 @@ set wr_singlescale
 set wr_vecnames
 
 save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
+save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 stop when v(stop) > 0.5
 run
 let tfrozen = v(frozen)[0]
@@ -75,6 +76,9 @@ let target = v(target)
 let freq = v(freq)
 let sense = v(chargesense)
 let trim = v(drivetrim)
-wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim
+* power PMOS drain currents, positive from the AC node into VBAT
+let pmos1 = @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pmos2 = @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim pmos1 pmos2
 .endc
 .end

@@ -62,7 +62,7 @@ XS ramp LATE VBAT GND gd_schmitt
 XO LATE INB OUT VBAT GND gd_nor2 wp=2 wn=1                $ minimum logic
 .ends gd_delay_rise
 
-* One third of a pin pull-down: eight 20 um devices in series, gates at VBAT
+* One quarter of a pin pull-down: eight 20 um devices in series, gates at VBAT
 .subckt gd_pulldown TOP BOTTOM VBAT GND
 XN0 TOP VBAT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, longest binned length
 XN1 s1 VBAT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XN0
@@ -229,14 +229,16 @@ CWSP2 GP2 GND 50f
 .subckt mode_control MODE PD EOC BIASOK GN1 GN2 RX TX FORCE HOLD ENC VBAT GND
 
 * pin pull-downs
-* Each pin is pulled down through 480 um of minimum-width channel with its gates at
-* VBAT: 0.32 uA at 4.2 V and 85 C, ff, and 0.1 uA at 3.0 V, ss, with no bias.
+* Each pin is pulled down through 640 um of minimum-width channel with its gates at
+* VBAT, with no bias. Three sections passed 0.51 uA a pin at 4.2 V and -20 C, ff.
 XLM1 MODE m1 VBAT GND gd_pulldown
 XLM2 m1 m2 VBAT GND gd_pulldown
-XLM3 m2 GND VBAT GND gd_pulldown
+XLM3 m2 m3 VBAT GND gd_pulldown
+XLM4 m3 GND VBAT GND gd_pulldown
 XLP1 PD p1 VBAT GND gd_pulldown
 XLP2 p1 p2 VBAT GND gd_pulldown
-XLP3 p2 GND VBAT GND gd_pulldown
+XLP3 p2 p3 VBAT GND gd_pulldown
+XLP4 p3 GND VBAT GND gd_pulldown
 
 * pin inputs
 XSM MODE MODEB VBAT GND gd_schmitt

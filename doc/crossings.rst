@@ -1,8 +1,8 @@
 Runs outside CI
 ===============
 
-Two make targets run benches that CI leaves out, once, and their results are recorded here with
-the commit they ran on. Both write a configuration of their own into ``build/`` with
+Three make targets run benches that CI leaves out, once, and their results are recorded here with
+the commit they ran on. Each writes a configuration of their own into ``build/`` with
 ``belcoil/crossings.py``, from ``signoff/belcoil.toml`` and the locked limits, so they simulate
 the same cells as the sign-off run.
 
@@ -84,11 +84,16 @@ Twenty of the 25 rows are met at all four crossings. The others:
      - 0 ns
      - 2.22 ns at ff_cold_4v2
      - A PMOS and the NMOS of its leg overlap in the mode sequences at the fast cold crossing.
-       Not mended yet, and listed in ``signoff/pending``.
+       Mended: the case is the exit from the shorted state, where both AC nodes float about
+       0.3 V below GND after the NMOS gates fall, both turn-on filters fill while the comparators
+       are disabled, and both legs fire on enable, each PMOS gate following the other leg's AC
+       node down. The filter is now held empty while disabled. 0 ns at ff_cold_4v2 (modes,
+       commit after e53d14f), kept as row ``modes_overlap_fast_cold``.
    * - modes_pulldown
      - 1 uA
      - 1.03 uA at ff_cold_4v2
-     - The pin pull-downs' long channels pass 3% more than the budget. Listed.
+     - The pin pull-downs' long channels passed 3% more than the budget. Mended with a fourth
+       section a pin: 0.77 uA at ff_cold_4v2, kept as row ``modes_pulldown_fast_cold``.
    * - adiode_current
      - 80 uA
      - 97.0 uA at ff_hot_high_rc
@@ -106,3 +111,113 @@ Twenty of the 25 rows are met at all four crossings. The others:
 The worst met figures include a turn-off delay of 5.99 ns and a lateness of 2.41 ns at
 ss_cold_low_rc (adiode, 50 mA), a shortest driver dead time of 1.24 ns at ff_cold_4v2 and a coarse
 trip of 3.807 to 3.818 V.
+
+Extracted active diode
+----------------------
+
+``make extracted`` draws and extracts the active diode (``make pex``, capacitance only, parallel
+fingers merged) and runs the rx and adiode benches with that extraction in place of the active
+diode's schematic, at the four sign-off corners, with every row that reads those two benches as
+the sign-off states it, mismatch samples included. The extraction carries its own port wiring, so
+the schematic runs' ``active_diode_wiring`` is emptied there. Every other cell is simulated from its
+schematic. Every figure below is from the run of commit e53d14f (rx and adiode, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 16 18
+
+   * - rx
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - Efficiency, 3.7 V, 50 mA
+     - 91.76%
+     - 89.88%
+     - 89.56%
+     - 92.91%
+     - at least 80%
+   * - Reverse charge, 3.7 V, 50 mA
+     - 4.21%
+     - 6.10%
+     - 5.67%
+     - 2.64%
+     - at most 3%
+   * - Charge current, corner battery, 50 mA
+     - 48.90 mA
+     - 47.04 mA
+     - 56.48 mA
+     - 50.16 mA
+     - 47.5 to 52.5 mA
+   * - Reverse charge there
+     - 4.21%
+     - 7.38%
+     - 8.52%
+     - 2.48%
+     - at most 3%
+   * - Charge current, corner battery, 5 mA
+     - 5.97 mA
+     - 4.35 mA
+     - 11.11 mA
+     - 5.38 mA
+     - 4.75 to 5.25 mA
+   * - Half cycles without one pulse, 5 mA
+     - 0
+     - 7
+     - 12
+     - 0
+     - 0
+
+The efficiency rows hold on the extraction at every corner, 2.0 to 5.0 points below the
+schematic (94.1 to 95.0% in the CI run of 0c3a406).
+Every other receive row fails: the turn-off comes 4 to 5 ns later than on the schematic, so each
+NMOS carries reverse current for that long, and the amplitude loop, tuned on the schematic, lands
+outside its 5% at ss_cold and ss_hot at 50 mA and at every corner at 5 mA. A run outside its 5%
+prints its figures, but the rows take none of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 16 18
+
+   * - adiode, 50 mA
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - Turn-off delay
+     - 9.89 ns
+     - 11.87 ns
+     - 11.55 ns
+     - 7.93 ns
+     - at most 7 ns (slow corners)
+   * - Lateness
+     - 6.43 ns
+     - 8.65 ns
+     - 8.21 ns
+     - 4.70 ns
+     - at most 6 ns
+   * - Reverse charge
+     - 4.46%
+     - 6.35%
+     - 5.84%
+     - 2.96%
+     - at most 2%
+   * - Offset
+     - 12.19 mV
+     - 9.42 mV
+     - 13.75 mV
+     - 13.92 mV
+     - at least 4 mV
+   * - Supply current
+     - 74.2 uA
+     - 51.7 uA
+     - 69.8 uA
+     - 129.1 uA
+     - at most 80 uA
+
+Under 30 mismatch samples the offset's mean less three sigma is 8.06 mV at tt (at least 4 mV) and
+the lateness's mean plus three sigma 8.26 ns (at most 6 ns). The run's verdict was SIGNOFF FAIL,
+as expected while the extraction misses its turn-off; ``signoff/pending`` lists it under
+``extracted_receiver``, and ``doc/failures.rst`` records the four layouts tried.

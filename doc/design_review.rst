@@ -86,7 +86,17 @@ First review
      - medium
      - Counted separately from the active diodes' reverse charge and bounded by the efficiency
        rows.
-     - rx prints ``battery_reverse_pct`` at 5 and 50 mA.
+     - rx prints ``battery_reverse_pct`` and ``pmos_return_pct`` (reverse current through the two
+       PMOS channels, against the net charge delivered) at 5 and 50 mA; no row reads them. The
+       PMOS return is 0 at tt at both currents (rx, schematic), so the charge that flows back out
+       of the battery (1.2% at 50 mA, 17% at 5 mA) is the macro's own draw, mostly NMOS gate
+       charge taken in spikes of about 40 mA at each turn-on. One run with a zero-volt source in
+       each block's supply, in a copy of the top netlist, split that draw at tt (rx, schematic,
+       not kept): at 50 mA the two active diodes take 0.36 mA each and the rest of the macro
+       45 uA, 1.5% of the charge; at 5 mA 0.38 mA each and 45 uA, 16% of the charge, which is
+       most of the gap between the 77% measured there and 100%. rx does not print the gate and
+       bias shares itself: ngspice gives only the drain current of the kit's MOS devices, not
+       their source or body currents, and the macro has no supply probes of its own.
    * - DR10
      - The CPU budget had no margin.
      - medium
@@ -225,9 +235,10 @@ Review of the first cut
        0.07 ns overlap on forced entry with the coil driven, mended in the high-side hold.
        ``make crossings`` runs each block's shortest bench at ss -20 C 3.0 V with low passives,
        ff 85 C 3.0 V, ff -20 C 4.2 V and ff 85 C 4.2 V with high passives. At ff -20 C 4.2 V
-       the mode sequences overlap for 2.22 ns, which is listed under ``crossing_modes``.
-     - Rows ``modes_overlap``, ``release_overlap``, ``wake_overlap``, ``transmit_dead_time``,
-       ``driver_dead_min``; ``doc/crossings.rst``.
+       the mode sequences overlapped for 2.22 ns on leaving the shorted state; the comparator's
+       turn-on filter is now held empty while disabled, and the case is a row.
+     - Rows ``modes_overlap``, ``modes_overlap_fast_cold``, ``release_overlap``,
+       ``wake_overlap``, ``transmit_dead_time``, ``driver_dead_min``; ``doc/crossings.rst``.
    * - C8
      - pd's PD pull-up sits ahead of the ammeter, and modes presets its figures to passing
        values.

@@ -255,6 +255,21 @@ ff_hot). With the overlap read at a PMOS on level of 0.65 V that counted as 0.07
 high-side hold pull-up went from 600 to 1000 um with its buffer scaled, and the dip no longer
 reaches the on level (release at tt and ff_hot, modes at ff_hot).
 
+**Both legs fired on enable after the shorted state.** At ff, 4.2 V and -20 C the mode sequences
+showed 2.22 ns of a PMOS and the NMOS of its leg both on (modes, ``make crossings``). When FORCE
+falls at the end of the shorted state, the falling NMOS gates pull both AC nodes about 0.3 V below
+GND through their gate-drain overlap, and with the coil at rest and the leakage low in the cold
+they recover only to -0.06 V in the 70 ns before HOLD falls. Each comparator read that as body-diode
+conduction and filled its turn-on filter while disabled, so both fired at once when ENC rose; each
+PMOS gate then followed the other leg's AC node down to 2.5 V until the mode control raised HOLD
+again. XMNRE now holds the filter's ramp empty while the comparator is disabled, so a comparator
+needs 9 ns of conduction after it is enabled: 0 ns of overlap at that crossing (modes), with the
+drawn active diode's DRC and LVS passing with the added device.
+
+**Pin pull-downs over budget at fast cold.** The three sections of 160 um of channel a pin passed
+1.03 uA for the two pins at ff, 4.2 V and -20 C against 1 uA (modes, ``make crossings``). A fourth
+section a pin gives 0.77 uA there (modes).
+
 Bias reference and end-of-charge comparator
 -------------------------------------------
 
@@ -435,4 +450,7 @@ been tried (the first drawing at 17.6 ns of turn-off delay at tt, the redraw in 
 16.5 ns at ss_cold, the turn-off path placed first at 15.5 ns, and the shared drain strips, short
 tracks and resized second stage at 11.9 ns), and each is recorded above. Until the routing keeps Z
 and RB within their own devices' columns, the whole-circuit benches run the active diode's
-schematic with the drawn port wiring added, and the extracted receiver is listed as unmet.
+schematic with the drawn port wiring added, and the extracted receiver is listed as unmet. On the
+fourth layout, at every sign-off corner, the efficiency holds (89.6 to 92.9% at 3.7 V and 50 mA)
+and the reverse charge does not (2.6 to 6.1%), and the amplitude loop lands outside its 5% at
+ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/crossings.rst``).

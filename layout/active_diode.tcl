@@ -17,6 +17,7 @@ set subcircuits {
         XMNBR  n 1    0.5  1  CHARGE  BODYB   GND
         XMPBR  p 2    0.5  1  CHARGE  BODYB   VBAT
         XMNRR  n 2    0.5  1  RAMP    BODYB   GND
+        XMNRE  n 2    0.5  1  RAMP    ENB     GND
         XMNOK  n 1    0.5  1  ONOKB   RAMP    GND
         XMPOK  p 1    0.5  1  ONOKB   RAMP    VBAT
         XMNOB  n 1    0.5  1  OUTB    OUT     GND

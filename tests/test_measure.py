@@ -248,3 +248,49 @@ def test_overlap_needs_both_switches_to_turn_on():
         measure.overlap_time(time, gate_n, np.full_like(time, 3.7), vbat, 0, 100e-9)
     with pytest.raises(MeasurementError, match="NMOS"):
         measure.overlap_time(time, np.zeros_like(time), np.zeros_like(time), vbat, 0, 100e-9)
+
+
+def receive_currents(reverse=0.02):
+    """Two PMOS drains, each forward for a half cycle less 10 ns of reverse current at its end,
+    and a supply draw of 0.2 mA."""
+    time = np.linspace(0, 4 * PERIOD, 400001)
+    phase = time % PERIOD
+    half = PERIOD / 2
+    first = np.where(phase < half - 10e-9, 0.08, np.where(phase < half, -reverse, 0.0))
+    second = np.where((phase >= half) & (phase < PERIOD - 10e-9), 0.08,
+                      np.where(phase >= PERIOD - 10e-9, -reverse, 0.0))
+    return time, first + second - 0.2e-3, [first, second]
+
+
+def expected_return_pct(reverse):
+    returned = 2 * reverse * 10e-9
+    delivered = 2 * 0.08 * (PERIOD / 2 - 10e-9) - returned - 0.2e-3 * PERIOD
+    return 100 * returned / delivered
+
+
+def test_pmos_return_known_answer():
+    time, battery, drains = receive_currents()
+    share = measure.pmos_return_pct(time, battery, drains, 0, 4 * PERIOD)
+    assert share == pytest.approx(expected_return_pct(0.02), rel=0.01)
+
+
+def test_pmos_return_follows_the_reverse_current_of_either_leg():
+    time, battery, drains = receive_currents(reverse=0.04)
+    assert measure.pmos_return_pct(time, battery, drains, 0, 4 * PERIOD) == pytest.approx(
+        expected_return_pct(0.04), rel=0.01)
+    # one leg forward only: half the returned charge, in either order
+    forward = np.clip(drains[0], 0, None)
+    for pair in ([forward, drains[1]], [drains[1], forward]):
+        battery = pair[0] + pair[1] - 0.2e-3
+        returned = 0.04 * 10e-9
+        delivered = 2 * 0.08 * (PERIOD / 2 - 10e-9) - returned - 0.2e-3 * PERIOD
+        assert measure.pmos_return_pct(time, battery, pair, 0, 4 * PERIOD) == pytest.approx(
+            100 * returned / delivered, rel=0.01)
+
+
+def test_pmos_return_fails_without_delivery():
+    time, battery, drains = receive_currents()
+    with pytest.raises(MeasurementError):
+        measure.pmos_return_pct(time, -battery, drains, 0, 4 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.pmos_return_pct(time, battery, drains, 0, 5 * PERIOD)

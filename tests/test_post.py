@@ -21,9 +21,12 @@ def write_receiver(folder, charge, target, lateness=4e-9, cycles=12):
     phase = time % PERIOD
     gate1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 + lateness), 3.7, 0.0)
     gate2 = np.where((phase > PERIOD / 2 + 1e-9) | (phase < lateness), 3.7, 0.0)
+    # each PMOS carries its half cycle, and the macro draws 0.1 mA more
+    pmos1 = np.clip(icoil, 0, None) + 0.05e-3
+    pmos2 = np.clip(-icoil, 0, None) + 0.05e-3
     columns = [time, pin, pout, icoil, iout, gate1, gate2, vbat,
-               np.full_like(time, target), np.full_like(time, FREQUENCY)]
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq"
+               np.full_like(time, target), np.full_like(time, FREQUENCY), pmos1, pmos2]
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq pmos1 pmos2"
     np.savetxt(folder / "rx.dat", np.column_stack(columns), header=names, comments="")
 
 
@@ -35,6 +38,21 @@ def test_receiver_figures(tmp_path):
     assert figures["reverse_pct"] == pytest.approx(100 * (OMEGA * 4e-9 / 2) ** 2, rel=0.05)
     assert figures["pulse_faults"] == 0
     assert figures["half_cycles"] >= 16
+
+
+def test_receiver_pmos_return(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05)
+    figures = post.receiver(str(tmp_path))
+    assert figures["pmos_return_pct"] == 0
+
+
+def test_receiver_without_pmos_currents_fails(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq pmos1"
+    np.savetxt(tmp_path / "rx.dat", table[:, :-1], header=names, comments="")
+    with pytest.raises(post.MeasurementError, match="pmos2"):
+        post.receiver(str(tmp_path))
 
 
 def test_receiver_charge_off_target_fails(tmp_path):
