@@ -88,7 +88,7 @@ Twenty of the 25 rows are met at all four crossings. The others:
        0.3 V below GND after the NMOS gates fall, both turn-on filters fill while the comparators
        are disabled, and both legs fire on enable, each PMOS gate following the other leg's AC
        node down. The filter is now held empty while disabled. 0 ns at ff_cold_4v2 (modes,
-       commit after e53d14f), kept as row ``modes_overlap_fast_cold``.
+       commit 6eaace5), kept as row ``modes_overlap_fast_cold``.
    * - modes_pulldown
      - 1 uA
      - 1.03 uA at ff_cold_4v2

@@ -84,6 +84,10 @@ peak current through about 1 Ohm instead of from an operating point. Forcing the
 and the PMOS gates as well fought the circuit at the operating point and drew 100 mA from the
 battery, so only latch nodes are given. Gmin stepping now converges, and the ff_hot runs, which
 alternated between active rectification and the minimum on-time, land at 48.9 and 49.0 mA.
+The run at ss_hot and 5 mA still fell back in the CI run of 0c3a406. On commit 6eaace5, which holds
+the turn-on filters empty while disabled and adds a pull-down section a pin, its operating point
+converges by gmin stepping too (rx, ss_hot, 3.0 V, 5 mA, stopped at 5 ns). Which change did it was
+not run apart.
 
 **Light-load half cycles split by ringing.** At 5 mA the coil current rings through zero several
 times a half cycle while both switches are off, so windows taken from its zero crossings numbered

@@ -134,10 +134,12 @@ the measurement package, draws the layout, and then runs `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls.
 
-Two targets run outside CI and are recorded in `doc/crossings.rst`: `make crossings` runs each
+Three targets run outside CI and are recorded in `doc/crossings.rst`: `make crossings` runs each
 block's shortest bench at crossings of process, temperature, supply and passives that the sign-off
-corners leave out, and `make records` runs a MODE step of the whole circuit with the coil driven
-and the shorted state under a Belcoil transmitting at 4.2 V. `make model` and `make charge-curve`
+corners leave out, `make records` runs a MODE step of the whole circuit with the coil driven
+and the shorted state under a Belcoil transmitting at 4.2 V, and `make extracted` runs the rx and
+adiode rows at every sign-off corner with the drawn active diode's extraction in place of its
+schematic. `make model` and `make charge-curve`
 stop with a message until those parts are built.
 
 ## Layout
@@ -166,11 +168,14 @@ holds no wire resistance, so that row does not count the straps. `make pex` merg
 keeps the speed of the schematic.
 
 The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's schematic, with
-the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN) added at the level above. On the
-extraction the comparator's own nets carry 14 to 94 fF of wiring, and its turn-off delay at 50 mA
-reads 11.9 ns at ss_cold and 11.6 ns at ss_hot against the 7 ns budget (6.7 and 6.5 ns on the
-schematic), so the extracted receiver misses the reverse-charge rows. `doc/layout.rst` gives the
-figures and `signoff/pending` lists the part.
+the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN, `cells/active_diode_wiring.spice`)
+beside each active diode. On the extraction the comparator's own nets carry 14 to 94 fF of wiring,
+and its turn-off delay at 50 mA reads 11.9 ns at ss_cold and 11.5 ns at ss_hot against the 7 ns
+budget (6.7 and 6.6 ns on the schematic). `make extracted` on commit e53d14f gave 89.6 to 92.9%
+receive efficiency at 3.7 V and 50 mA, which meets its row, but 2.6 to 6.1% reverse charge, and the
+amplitude loop landed outside its 5% at ss_cold and ss_hot at 50 mA and at every corner at 5 mA,
+so the extracted receiver misses the reverse-charge, pulse and charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures and
+`signoff/pending` lists the part.
 
 ## Required tools
 
