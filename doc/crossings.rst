@@ -59,7 +59,7 @@ Crossing runs
 ``make crossings`` runs each block's shortest bench (adiode, driver, modes, eoc, eocref and
 startup) at four crossings that the sign-off corners leave out, with every row that reads those
 benches and no mismatch samples. The active diode is simulated from its schematic, as in the
-sign-off run. Every figure below is from the run of commit 43478f3.
+sign-off run. It ran twice: on commit 43478f3, and on commit 6eaace5 after the two mends below.
 
 ==================  =======  ====  ======  ===========
 Corner              Process  VBAT  Temp    Passives
@@ -70,7 +70,8 @@ ff_cold_4v2         ff       4.2   -20 C   low
 ff_hot_high_rc      ff       4.2   85 C    high
 ==================  =======  ====  ======  ===========
 
-Twenty of the 25 rows are met at all four crossings. The others:
+On commit 6eaace5, 25 of the 27 rows are met at all four crossings. The rows that missed in either
+run:
 
 .. list-table::
    :header-rows: 1
@@ -82,35 +83,36 @@ Twenty of the 25 rows are met at all four crossings. The others:
      - Disposition
    * - modes_overlap
      - 0 ns
-     - 2.22 ns at ff_cold_4v2
-     - A PMOS and the NMOS of its leg overlap in the mode sequences at the fast cold crossing.
-       Mended: the case is the exit from the shorted state, where both AC nodes float about
+     - 2.22 ns at ff_cold_4v2 (43478f3)
+     - A PMOS and the NMOS of its leg overlapped in the mode sequences at the fast cold
+       crossing. The case is the exit from the shorted state, where both AC nodes float about
        0.3 V below GND after the NMOS gates fall, both turn-on filters fill while the comparators
        are disabled, and both legs fire on enable, each PMOS gate following the other leg's AC
-       node down. The filter is now held empty while disabled. 0 ns at ff_cold_4v2 (modes,
-       commit 6eaace5), kept as row ``modes_overlap_fast_cold``.
+       node down. The filter is now held empty while disabled: 0 ns at every crossing on
+       6eaace5, kept as row ``modes_overlap_fast_cold``.
    * - modes_pulldown
      - 1 uA
-     - 1.03 uA at ff_cold_4v2
-     - The pin pull-downs' long channels passed 3% more than the budget. Mended with a fourth
-       section a pin: 0.77 uA at ff_cold_4v2, kept as row ``modes_pulldown_fast_cold``.
+     - 1.03 uA at ff_cold_4v2 (43478f3)
+     - The pin pull-downs' long channels passed 3% more than the budget. With a fourth section
+       a pin, 0.77 uA at ff_cold_4v2 on 6eaace5, kept as row ``modes_pulldown_fast_cold``.
    * - adiode_current
      - 80 uA
-     - 97.0 uA at ff_hot_high_rc
+     - 97.0 uA at ff_hot_high_rc (both runs)
      - The same miss as at ff_hot (127.8 uA), listed.
    * - eoc_current
      - 25 uA
-     - 27.2 uA at ff_hot_3v0
+     - 27.2 uA at ff_hot_3v0 (both runs)
      - The row is stated at tt, where the cell draws 21.3 uA; printed here for the record.
    * - eoc_trip
      - 4.14 to 4.26 V
-     - not measured
+     - not measured (43478f3)
      - The generator dropped the row's reason, which says why the eoc deck does not take
-       {vdd}, so signoff refused the row. The reason is now kept; the row was not rerun.
+       {vdd}, so signoff refused the row. With the reason kept, 4.198 to 4.200 V on 6eaace5.
 
-The worst met figures include a turn-off delay of 5.99 ns and a lateness of 2.41 ns at
+The worst met figures on 6eaace5 include a turn-off delay of 5.99 ns and a lateness of 2.41 ns at
 ss_cold_low_rc (adiode, 50 mA), a shortest driver dead time of 1.24 ns at ff_cold_4v2 and a coarse
-trip of 3.807 to 3.818 V.
+trip of 3.807 to 3.818 V. The two fast cold rows keep their -20 C there, so at every crossing they
+repeat the modes rows at -20 C.
 
 Extracted active diode
 ----------------------
