@@ -6,10 +6,13 @@
 * IB sits one VSG below VBAT. Every PMOS current source below is built from
 * the same 2 um by 2 um unit, so the ratios hold across the model bins.
 XMPIB IB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 5 uA reference diode, two 2.5 uA units
-* With over 3 V across it the kit's PMOS nearly doubles its current at ff,
-* so a wide series device takes the voltage and leaves XMPVG near 0.3 V.
+* The kit's 2 um by 2 um PMOS bin models strong impact ionization, which
+* adds its own current to the drain above about 2.5 V across the device
+* (0.8 times the channel current at 3.2 V, ff_hot). The series device takes
+* that voltage, so XMPVG sits near 0.3 V, and it is drawn in the 2 um by
+* 1 um bin, which models almost none.
 XMPVG VGM IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, so VG recovers from the AC kick
-XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ self-cascode of XMPVG
+XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ self-cascode of XMPVG, 2/1 fingers
 XMN0 VG VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two fingers of the input devices, 12.5 uA per branch
 XMPVC VC IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA into the cascode bias
 XMNVC VC VC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, holds the cascode sources near 0.3 V
@@ -72,7 +75,9 @@ XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * The ramp is held empty while the comparator is disabled: AC floats below
 * GND after the shorted state, and a ramp filled then let both legs fire at
 * once on enable, each PMOS following the other leg's AC node down.
-XMPBD BODY IB BE VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units, 10 uA, lifts BODY and its wiring within a few ns
+* XMPBD holds about 4 V while BODY is low, so it is drawn in 1 um fingers,
+* whose bin models no impact ionization either.
+XMPBD BODY IB BE VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ six 1/2 fingers, about 10 uA, lifts BODY and its wiring within a few ns
 XMPBE BE GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the pull-up while the gate is on
 XMNBD BODY RB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on RB, trips near its threshold
 XMPBB BODYB BODY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

@@ -10,7 +10,7 @@
 set subcircuits {
     adiode_comparator {AC GN GNX EN FORCE IB OUT VBAT GND} {
         XMNBD  n 1    0.5  1  BODY    RB      GND
-        XMPBD  p 8    2    4  BODY    IB      BE
+        XMPBD  p 6    2    6  BODY    IB      BE
         XMPBE  p 2    0.5  1  BE      GNS     VBAT
         XMNBB  n 1    0.5  1  BODYB   BODY    GND
         XMPBB  p 1    0.5  1  BODYB   BODY    VBAT
@@ -56,7 +56,7 @@ set subcircuits {
         XMN1B  n 40   1.25 5  CB      VG      AC
         XMPIB  p 4    2    2  IB      IB      VBAT
         XMPVG  p 4    2    2  VGM     IB      VBAT
-        XMPVG2 p 16   2    8  VG      IB      VGM
+        XMPVG2 p 8    1    4  VG      IB      VGM
         XMN0   n 16   1.25 2  VG      VG      GND
         XMPVC  p 2    4    1  VC      IB      VBAT
         XMNVC  n 1    4    1  VC      VC      GND
