@@ -14,7 +14,9 @@ under a Belcoil transmitting at 4.2 V. The MODE step starts in receive at 50 mA 
 state), raises MODE at 0.8 us with CLK running and lowers it at 2.0 us, and the link's primary keeps
 driving throughout. The shorted-state runs drive the primary from a 4.2 V square-wave bridge through
 the 1.7 Ohm of its switches, with the link starting at rest, and measure the last 10 of 6 us. Every
-figure below is from the run of commit 2ba4db9, with the drawn active diode's extraction.
+figure below is from the run of commit 6eaace5, with the active diode's schematic and its drawn port
+wiring. The run of commit 2ba4db9, on the drawn active diode's extraction, gave the same figures
+within 1% but for the battery's peak (760 mA).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,7 @@ figure below is from the run of commit 2ba4db9, with the drawn active diode's ex
    * -
      -
      - battery_peak_ma
-     - 760 mA, drawn from the battery in transmit against the driven coil
+     - 786 mA, drawn from the battery in transmit against the driven coil
    * - Parked, PD high
      - ss_hot
      - nmos_rms_ma
@@ -51,7 +53,7 @@ figure below is from the run of commit 2ba4db9, with the drawn active diode's ex
 
 The shorted secondary carries the 0.7 A peak that the plan states for this field, and the NMOS
 straps are drawn for it (``doc/layout.rst``). The battery neither charges nor discharges
-measurably in the shorted state (0.03 mA parked, 0.26 mA out of the battery tripped).
+measurably in the shorted state (0.03 mA parked, 0.19 mA out of the battery tripped).
 
 Crossing runs
 -------------

@@ -213,6 +213,22 @@ a 30-sample mismatch run of the static ramp at tt, 29 samples idled at 32 to 42 
 100 uA, with its other states at 64 to 66 uA (adiode, tt, schematic). The cause of that sample's
 idle current is not found yet. This is still open and listed.
 
+**Static current raised by impact ionization.** The kit's 2 um by 2 um g5v0d10v5 PMOS bin models a
+substrate current that rises steeply above about 2.5 V across the device and reaches 2.2 times the
+channel current at 4 V (ff, 85 C). The 1/2, 2/1 and 2/0.5 bins model almost none. The BODY pull-up
+XMPBD held about 4 V and drew 31 uA of it idle, and the VG self-cascode XMPVG2 held 3.2 V and added
+4 uA to the gate bias, which the input pair copied 2.5 times (adiode, ff_hot, schematic, with a
+per-device current breakdown). This is also what the note on the gate bias doubled at ff_hot
+above saw. The pull-up is now drawn in 1/2 fingers and the self-cascode in 2/1 fingers. ff_hot now
+reads 54.6 uA idle and 95.9 uA with the switch on, against 99.1 and 127.8 uA, 3.7 to 4.2 V adds 2%
+against 18 to 25%, and the turn-off delay is 6.67 ns at ss_cold and 6.50 ns at ss_hot (adiode,
+schematic, every corner, both currents; the 30-sample rows at tt and ff_hot; the drawn cell's DRC
+and LVS pass). The rest of the miss is the reference's 1.4 times its tt current at ff_hot.
+
+**Tail boost traded against the turn-off delay.** On top of that, cutting the tail boost XMPTB from
+9 to 6 units saved 9.3 uA at ff_hot (86.6 uA) and cost 0.12 ns at ss_cold (6.79 ns). At 4 units
+ff_hot read 80.2 uA and ss_cold 7.13 ns against 7 ns (adiode, schematic). The boost is unchanged.
+
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
 AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
 a cycle with battery current spikes of -200 mA (rx, tt). With the amplitude loop the 5 mA runs
