@@ -9,10 +9,13 @@ XMPIB IB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 
 * The kit's 2 um by 2 um PMOS bin models strong impact ionization, which
 * adds its own current to the drain above about 2.5 V across the device
 * (0.8 times the channel current at 3.2 V, ff_hot). The series device takes
-* that voltage, so XMPVG sits near 0.3 V, and it is drawn in the 2 um by
-* 1 um bin, which models almost none.
+* that voltage, so XMPVG sits near 0.3 V. Its extra current raises the input
+* pair's bias at ff_hot by about 1.7 times, and the receiver needs it there:
+* with the series device in the 2 um by 1 um bin, which models almost none,
+* the switch let go at the end of the minimum on-time in half the cycles at
+* ff_hot and 4.2 V.
 XMPVG VGM IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, so VG recovers from the AC kick
-XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ self-cascode of XMPVG, 2/1 fingers
+XMPVG2 VG IB VGM VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ self-cascode of XMPVG
 XMN0 VG VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two fingers of the input devices, 12.5 uA per branch
 XMPVC VC IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA into the cascode bias
 XMNVC VC VC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, holds the cascode sources near 0.3 V

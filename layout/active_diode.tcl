@@ -56,7 +56,7 @@ set subcircuits {
         XMN1B  n 40   1.25 5  CB      VG      AC
         XMPIB  p 4    2    2  IB      IB      VBAT
         XMPVG  p 4    2    2  VGM     IB      VBAT
-        XMPVG2 p 8    1    4  VG      IB      VGM
+        XMPVG2 p 16   2    8  VG      IB      VGM
         XMN0   n 16   1.25 2  VG      VG      GND
         XMPVC  p 2    4    1  VC      IB      VBAT
         XMNVC  n 1    4    1  VC      VC      GND
