@@ -18,12 +18,17 @@ XMN2A PB NB DEG GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58
 XMN2B PB NB DEG GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN2C PB NB DEG GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN2D PB NB DEG GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 23 kOhm sets 2.4 uA a branch
-XRC DEG GND GND sky130_fd_pr__res_high_po w=1.41 l=100
+* 25 kOhm sets 2.3 uA a branch. HV n-diffusion in place of high_po: its +1.4e-3/K and
+* 10% process spread keep the PTAT current within 0.83 to 1.20 times its tt value.
+XRC DEG GND GND sky130_fd_pr__res_generic_nd__hv w=1 l=225
 
 * off state, gates at their rails, minimum size as they carry no current
 XOFP PB EN VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFN NB ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds DEG at GND while disabled, 2/0.5 for a few kOhm against XRC. Without it the falling
+* NB drags DEG 0.15 V below GND through the XMN2 gates, and the transient stops in the 11v0
+* junction model of XRC there.
+XOFD DEG ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
 * F is held high while disabled, so the injection starts at the enable edge. Minimum size.
@@ -54,10 +59,10 @@ XRDS DB EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * plus the drop on XRS.
 XSP E PB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSN E TAP SRC GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 95 kOhm, 0.24 V at tt. This PTAT drop cancels the falling VGS, so the trip holds over
-* temperature.
-XRS1 SRC HY GND sky130_fd_pr__res_high_po w=0.69 l=180
-XRS2 HY GND GND sky130_fd_pr__res_high_po w=0.69 l=20
+* 103 kOhm, 0.24 V at tt. The same diffusion as XRC at 4.1 times its length, so this PTAT
+* drop cancels the falling VGS and the trip holds over temperature.
+XRS1 SRC HY GND sky130_fd_pr__res_generic_nd__hv w=1 l=825
+XRS2 HY GND GND sky130_fd_pr__res_generic_nd__hv w=1 l=96
 * shorts a tenth of the drop while BIASOK is high, about 0.15 V of hysteresis at VBAT
 XHS HY BIASOK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
