@@ -219,15 +219,32 @@ channel current at 4 V (ff, 85 C). The 1/2, 2/1 and 2/0.5 bins model almost none
 XMPBD held about 4 V and drew 31 uA of it idle, and the VG self-cascode XMPVG2 held 3.2 V and added
 4 uA to the gate bias, which the input pair copied 2.5 times (adiode, ff_hot, schematic, with a
 per-device current breakdown). This is also what the note on the gate bias doubled at ff_hot
-above saw. The pull-up is now drawn in 1/2 fingers and the self-cascode in 2/1 fingers. ff_hot now
-reads 54.6 uA idle and 95.9 uA with the switch on, against 99.1 and 127.8 uA, 3.7 to 4.2 V adds 2%
-against 18 to 25%, and the turn-off delay is 6.67 ns at ss_cold and 6.50 ns at ss_hot (adiode,
-schematic, every corner, both currents; the 30-sample rows at tt and ff_hot; the drawn cell's DRC
-and LVS pass). The rest of the miss is the reference's 1.4 times its tt current at ff_hot.
+above saw. With both devices moved to the other bins, ff_hot read 54.6 uA idle and 95.9 uA with the
+switch on, against 99.1 and 127.8 uA, and every adiode row held (adiode, schematic, every corner).
 
-**Tail boost traded against the turn-off delay.** On top of that, cutting the tail boost XMPTB from
-9 to 6 units saved 9.3 uA at ff_hot (86.6 uA) and cost 0.12 ns at ss_cold (6.79 ns). At 4 units
-ff_hot read 80.2 uA and ss_cold 7.13 ns against 7 ns (adiode, schematic). The boost is unchanged.
+**First-stage bias cut broke the receiver at ff_hot.** With XMPVG2 in 2/1 fingers the receive run
+at ff_hot, 4.2 V and 50 mA landed 44.8 mA, 10.4% low, because the switch let go at the end of the
+minimum on-time in about half the cycles (gate pulses of 15 to 16 ns alternating with 55 ns, rx,
+schematic). With the lower input-pair current the offset there rose from 14.2 to 18.8 mV (adiode),
+against a switch drop of about 30 mV at the end of the minimum on-time; whether the offset or the
+slower first stage let go was not run apart. With XMPVG2 back in 2/2
+fingers and XMPBD kept in 1/2 fingers the run landed 49.8 mA at 95.1% (rx, ff_hot, 4.2 V). The
+one-leg adiode bench did not show this. XMPBD's change alone cuts the idle current at ff_hot from
+99.1 to 67.5 uA and leaves the switch-on current at 127.7 uA.
+
+**Tail boost traded against the turn-off delay.** With both devices moved, cutting the tail boost
+XMPTB from 9 to 6 units saved 9.3 uA at ff_hot (86.6 uA) and cost 0.12 ns at ss_cold (6.79 ns). At
+4 units ff_hot read 80.2 uA and ss_cold 7.13 ns against 7 ns (adiode, schematic). The boost is
+unchanged.
+
+**Reference spread narrowed.** Across the high_po core resistor the reference gave 0.74 to 1.40
+times its tt current over the corners (3.63 uA at ss_cold to 6.89 uA at ff_hot, startup), and the
+comparator followed it. XRC is now HV n-diffusion (25 kOhm), whose +1.4e-3/K and 10% process spread
+give 0.83 to 1.20 times (3.77 to 5.47 uA), and the BIASOK trip resistors use the same diffusion so
+that its temperature compensation still tracks XRC. With it the comparator draws 103.5 uA at ff_hot
+with the switch on, 68.0 uA at tt, and the turn-off delay is 6.69 ns at ss_cold and 6.66 ns at
+ss_hot (adiode, schematic). The row is still missed by 23.5 uA at ff_hot and stays listed, with
+these three attempts recorded.
 
 **Receive at 5 mA unstable.** At 5 mA the offset is larger than the switch drop at the peak, the
 AC nodes commute slowly on about 27 pF each, and the whole receiver gave several short gate pulses
@@ -292,6 +309,13 @@ section a pin gives 0.77 uA there (modes).
 
 Bias reference and end-of-charge comparator
 -------------------------------------------
+
+**HV diffusion resistor stopped the start-up bench.** With XRC as HV n-diffusion, every startup run
+ended with "timestep too small" at NB, 8.8 ns after EN fell (startup, tt). XOFN pulls NB down, and
+the XMN2 gates drag DEG about 0.15 V below GND, where the resistor's 11v0 junction model stops the
+transient. The same junction alone on a 1 kOhm ramp stops at about 0.15 V of forward bias, while
+the 05v5 junction of the plain n-diffusion resistor passes. XOFD (2/0.5, gate ENB) now holds DEG
+at GND while disabled, so DEG dips only 23 to 32 mV (startup, tt, ss_cold and ff_hot).
 
 **Reference current over budget.** The first sizing drew 20 uA of its own at tt. A 23 kOhm core
 resistor and a 1.4 MOhm detector divider brought it to 10.9 uA.
