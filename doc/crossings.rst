@@ -100,7 +100,7 @@ run:
    * - adiode_current
      - 80 uA
      - 97.0 uA at ff_hot_high_rc (both runs)
-     - The same miss as at ff_hot (127.8 uA), listed.
+     - The same miss as at ff_hot (127.8 uA on 6eaace5), listed.
    * - eoc_current
      - 25 uA
      - 27.2 uA at ff_hot_3v0 (both runs)
@@ -124,7 +124,8 @@ fingers merged) and runs the rx and adiode benches with that extraction in place
 diode's schematic, at the four sign-off corners, with every row that reads those two benches as
 the sign-off states it, mismatch samples included. The extraction carries its own port wiring, so
 the schematic runs' ``active_diode_wiring`` is emptied there. Every other cell is simulated from its
-schematic. Every figure below is from the run of commit e53d14f (rx and adiode, extracted).
+schematic. Every figure below is from the run of commit 38ebb40 (rx and adiode, extracted), with
+the comparator and bias reference that CI signs off on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -137,48 +138,49 @@ schematic. Every figure below is from the run of commit e53d14f (rx and adiode, 
      - ff_hot
      - Limit
    * - Efficiency, 3.7 V, 50 mA
-     - 91.76%
-     - 89.88%
-     - 89.56%
-     - 92.91%
+     - 91.55%
+     - 89.69%
+     - 89.25%
+     - 92.40%
      - at least 80%
    * - Reverse charge, 3.7 V, 50 mA
-     - 4.21%
-     - 6.10%
-     - 5.67%
-     - 2.64%
+     - 4.24%
+     - 5.63%
+     - 5.26%
+     - 2.99%
      - at most 3%
    * - Charge current, corner battery, 50 mA
-     - 48.90 mA
-     - 47.04 mA
-     - 56.48 mA
-     - 50.16 mA
+     - 48.89 mA
+     - 47.11 mA
+     - 27.12 mA
+     - 48.06 mA
      - 47.5 to 52.5 mA
    * - Reverse charge there
-     - 4.21%
-     - 7.38%
-     - 8.52%
-     - 2.48%
+     - 4.24%
+     - 7.08%
+     - 84.2%
+     - 14.4%
      - at most 3%
    * - Charge current, corner battery, 5 mA
-     - 5.97 mA
-     - 4.35 mA
-     - 11.11 mA
-     - 5.38 mA
+     - 3.36 mA
+     - 4.72 mA
+     - 9.64 mA
+     - 3.78 mA
      - 4.75 to 5.25 mA
    * - Half cycles without one pulse, 5 mA
-     - 0
+     - 9
      - 7
-     - 12
-     - 0
+     - 11
+     - 5
      - 0
 
-The efficiency rows hold on the extraction at every corner, 2.0 to 5.0 points below the
-schematic (94.1 to 95.0% in the CI run of 0c3a406).
-Every other receive row fails: the turn-off comes 4 to 5 ns later than on the schematic, so each
-NMOS carries reverse current for that long, and the amplitude loop, tuned on the schematic, lands
-outside its 5% at ss_cold and ss_hot at 50 mA and at every corner at 5 mA. A run outside its 5%
-prints its figures, but the rows take none of them.
+The efficiency rows hold on the extraction at every corner, 2.5 to 5.2 points below the schematic
+(94.1 to 95.0% on the same commit, rx, schematic). Every other receive row fails: the turn-off
+comes 3.8 to 5.4 ns later than on the schematic (adiode), so each NMOS carries reverse current for that long,
+and at 3.0 V and ss_hot the receiver breaks down to 27 mA with 84% reverse charge and three half
+cycles without one pulse. The amplitude loop, tuned on the schematic, lands outside its 5% at
+ss_cold and ss_hot at 50 mA and at every corner at 5 mA. A run outside its 5% prints its figures,
+but the rows take none of them.
 
 .. list-table::
    :header-rows: 1
@@ -191,37 +193,44 @@ prints its figures, but the rows take none of them.
      - ff_hot
      - Limit
    * - Turn-off delay
-     - 9.89 ns
-     - 11.87 ns
-     - 11.55 ns
-     - 7.93 ns
+     - 9.51 ns
+     - 11.12 ns
+     - 11.26 ns
+     - 10.22 ns
      - at most 7 ns (slow corners)
    * - Lateness
-     - 6.43 ns
-     - 8.65 ns
-     - 8.21 ns
-     - 4.70 ns
+     - 6.08 ns
+     - 7.84 ns
+     - 7.92 ns
+     - 7.24 ns
      - at most 6 ns
    * - Reverse charge
-     - 4.46%
-     - 6.35%
-     - 5.84%
-     - 2.96%
+     - 4.09%
+     - 5.46%
+     - 5.50%
+     - 5.71%
      - at most 2%
    * - Offset
-     - 12.19 mV
-     - 9.42 mV
-     - 13.75 mV
-     - 13.92 mV
+     - 12.11 mV
+     - 9.59 mV
+     - 13.78 mV
+     - 12.87 mV
      - at least 4 mV
    * - Supply current
-     - 74.2 uA
-     - 51.7 uA
-     - 69.8 uA
-     - 129.1 uA
+     - 68.8 uA
+     - 53.2 uA
+     - 65.5 uA
+     - 105.7 uA
      - at most 80 uA
 
-Under 30 mismatch samples the offset's mean less three sigma is 8.06 mV at tt (at least 4 mV) and
-the lateness's mean plus three sigma 8.26 ns (at most 6 ns). The run's verdict was SIGNOFF FAIL,
-as expected while the extraction misses its turn-off; ``signoff/pending`` lists it under
-``extracted_receiver``, and ``doc/failures.rst`` records the four layouts tried.
+Under 30 mismatch samples the offset's mean less three sigma is 7.14 mV at tt (at least 4 mV) and
+the lateness's mean plus three sigma 16.4 ns at ff_hot (at most 6 ns). The run's verdict was
+SIGNOFF FAIL, as expected while the extraction misses its turn-off; ``signoff/pending`` lists it
+under ``extracted_receiver``, and ``doc/failures.rst`` records the four layouts tried.
+
+An earlier run, on commit e53d14f with the comparator before its turn-on filter reset and the
+bias reference before its diffusion resistor, gave 89.6 to 92.9% efficiency and 2.6 to 6.1% reverse
+charge at 3.7 V and 50 mA, and a turn-off delay of 9.89, 11.87, 11.55 and 7.93 ns at tt, ss_cold,
+ss_hot and ff_hot. The later design turns off 2.3 ns later at ff_hot on the extraction; which of
+its three changes (the filter reset, the BODY pull-up's bin and the reference) moved it was not run
+apart.

@@ -497,4 +497,7 @@ and RB within their own devices' columns, the whole-circuit benches run the acti
 schematic with the drawn port wiring added, and the extracted receiver is listed as unmet. On the
 fourth layout, at every sign-off corner, the efficiency holds (89.6 to 92.9% at 3.7 V and 50 mA)
 and the reverse charge does not (2.6 to 6.1%), and the amplitude loop lands outside its 5% at
-ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/crossings.rst``).
+ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/crossings.rst``). With
+the comparator and reference of commit 38ebb40 the efficiency still holds (89.3 to 92.4%), the
+reverse charge is 3.0 to 5.6%, and at ss_hot and 3.0 V the receiver breaks down to 27 mA with 84%
+reverse charge (rx, extracted).

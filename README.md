@@ -170,11 +170,12 @@ keeps the speed of the schematic.
 The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's schematic, with
 the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN, `cells/active_diode_wiring.spice`)
 beside each active diode. On the extraction the comparator's own nets carry 14 to 94 fF of wiring,
-and its turn-off delay at 50 mA reads 11.9 ns at ss_cold and 11.5 ns at ss_hot against the 7 ns
-budget (6.7 and 6.6 ns on the schematic). `make extracted` on commit e53d14f gave 89.6 to 92.9%
-receive efficiency at 3.7 V and 50 mA, which meets its row, but 2.6 to 6.1% reverse charge, and the
-amplitude loop landed outside its 5% at ss_cold and ss_hot at 50 mA and at every corner at 5 mA,
-so the extracted receiver misses the reverse-charge, pulse and charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures and
+and its turn-off delay at 50 mA reads 11.1 ns at ss_cold and 11.3 ns at ss_hot against the 7 ns
+budget (6.7 ns on the schematic). `make extracted` on commit 38ebb40 gave 89.3 to 92.4% receive
+efficiency at 3.7 V and 50 mA, which meets its row, but 3.0 to 5.6% reverse charge, a breakdown to
+27 mA at ss_hot and 3.0 V, and charge currents outside the bench's 5% at ss_cold and ss_hot at
+50 mA and at every corner at 5 mA, so the extracted receiver misses the reverse-charge, pulse and
+charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures and
 `signoff/pending` lists the part.
 
 ## Required tools
