@@ -49,70 +49,72 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit 0c3a406, copied unchanged. Every figure is from the
+2026-12-21 on a clean clone of commit 65578d2, copied unchanged. Every figure is from the
 schematic: the whole-circuit benches run the active diode's schematic with the drawn wiring of its
-switch ports, because on the extraction its comparator turns off about 5 ns later than the budget
-allows (see Layout below). The model is not built. A row reads "not measured" where a run it needs
-failed, here the 5 mA receive run at ff_hot, which lands 10.1% below its target.
+switch ports, because on the extraction its comparator turns off about 4 to 5 ns later than the
+budget allows (see Layout below). The model is not built. A row reads "not measured" where a run it
+needs failed, here the 5 mA receive run at ff_hot, which lands 15.5% below its target.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.093 | % | ss_hot vdd=3.7 | 94.093 | 95.014 | met on the schematic |
-| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 95.014 | % | tt vdd=3.7 | 95.014 | 95.014 | met on the schematic |
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.053 | % | ss_hot vdd=3.7 | 94.053 | 95.018 | met on the schematic |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 95.018 | % | tt vdd=3.7 | 95.018 | 95.018 | met on the schematic |
 | Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
 | Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
-| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 95.014 | % | tt vdd=3.7 | 95.014 | 95.014 | met on the schematic (stretch) |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 95.018 | % | tt vdd=3.7 | 95.018 | 95.018 | met on the schematic (stretch) |
 | Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.116 | % | ff_hot vdd=4.2 | 95.116 | 95.777 | met on the schematic |
-| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.564 | % | tt vdd=4.2 | 95.564 | 95.564 | met on the schematic |
-| Active rectification after PD release, 3.0 V battery | at most 10 | 0.88353 | us | ss_hot vdd=3.0 | 0.87775 | 0.88353 | met on the schematic |
-| Current reference settled after a battery ramp from 0 V | at most 10 | 2.2937 | us | ff_hot | 1.3108 | 2.2937 | met on the schematic |
-| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8755 | V | ss_cold | 2.8025 | 2.8755 | met on the schematic |
-| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.49727 | uA | ff_hot temp=85 vdd=4.2 | 0.28128 | 0.49727 | met on the schematic |
-| End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2233 | V | ss_hot, 3sigma of 30 samples | 4.1792 | 4.2233 | met on the schematic |
-| Battery current in receive mode, no coil input, no switching | at most 250 | 133.13 | uA | tt | 133.13 | 133.13 | met on the schematic |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.132 | % | ss_hot vdd=4.2 | 95.132 | 95.772 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.563 | % | tt vdd=4.2 | 95.563 | 95.563 | met on the schematic |
+| Active rectification after PD release, 3.0 V battery | at most 10 | 1.0285 | us | ss_cold vdd=3.0 | 0.87805 | 1.0285 | met on the schematic |
+| Current reference settled after a battery ramp from 0 V | at most 10 | 2.315 | us | ff_hot | 1.304 | 2.315 | met on the schematic |
+| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8768 | V | tt | 2.8048 | 2.8768 | met on the schematic |
+| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.41581 | uA | ff_hot temp=85 vdd=4.2 | 0.21916 | 0.41581 | met on the schematic |
+| End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2218 | V | ss_hot, 3sigma of 30 samples | 4.1789 | 4.2218 | met on the schematic |
+| Battery current in receive mode, no coil input, no switching | at most 250 | 104.97 | uA | tt | 104.97 | 104.97 | met on the schematic |
 | Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 |  | points |  |  |  | not measured |
-| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.329 | mA | ss_hot icharge=0.05 | 49.329 | 49.757 | met on the schematic |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.371 | mA | ss_hot icharge=0.05 | 49.371 | 49.786 | met on the schematic |
 | Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
 | EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
 | Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, PD released at 0.5 us | at most 0 | 0 |  | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, through the end-of-charge trip and its release with the coil driven | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, after the end-of-charge release | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.9582 | V | ff_hot vrefin=0 | 3.9582 | 3.9582 | met on the schematic |
-| Rising trip on the coarse reference, VREF left open | at least 3.6, at most 4.1 | 3.8053 | V | ff_hot | 3.8053 | 3.821 | met on the schematic |
-| Rising trip on the coarse reference, VREF left open, mean and three sigma of mismatch | at least 3.6, at most 4.1 | 3.6691 | V | tt, 3sigma of 30 samples | 3.6691 | 3.9422 | met on the schematic |
+| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.962 | V | ff_hot vrefin=0 | 3.962 | 3.962 | met on the schematic |
+| Rising trip on the coarse reference, VREF left open | at least 3.6, at most 4.1 | 3.8069 | V | ff_hot | 3.8069 | 3.821 | met on the schematic |
+| Rising trip on the coarse reference, VREF left open, mean and three sigma of mismatch | at least 3.6, at most 4.1 | 3.721 | V | tt, 3sigma of 30 samples | 3.721 | 3.9183 | met on the schematic |
 | EOC at 4.10 V about 100 us after VREF, ramped from 0 V over 300 us, passes 1.1 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
 | EOC at 4.10 V about 90 us after a 1 us dip of VREF to 0 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
-| End-of-charge comparator with its divider and coarse reference, 4.10 V, against 15 uA and 10 uA | at most 25 | 21.33 | uA | tt | 21.33 | 21.33 | met on the schematic |
+| End-of-charge comparator with its divider and coarse reference, 4.10 V, against 15 uA and 10 uA | at most 25 | 20.574 | uA | tt | 20.574 | 20.574 | met on the schematic |
 | Gate pulses in the idle receive run, whose current excludes switching | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | -0.12979 | us | ss_cold | -0.34032 | -0.12979 | met on the schematic |
-| Reference output settled after EN rises | at most 3 | 0.30154 | us | ss_hot | 0.22428 | 0.30154 | met on the schematic |
-| Current of the bias reference itself | at most 20 | 10.925 | uA | tt | 10.925 | 10.925 | met on the schematic |
-| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.424 | ns | ss_cold vdd=4.2 | 1.424 | 1.7685 | met on the schematic |
-| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1530.3 | mA | tt rterm=0 vdd=4.2 | 1530.3 | 1530.3 | missed on the schematic |
-| Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57881 | Ohm | ss_hot icharge=0.05 | 0.4014 | 0.57881 | met on the schematic |
-| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2555 | ns | ss_cold icharge=0.05 | -34.321 | 3.2555 | met on the schematic |
-| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 6.726 | ns | ss_cold icharge=0.05 | 6.559 | 6.726 | met on the schematic |
-| Reverse charge of one active diode, against the 2% budget | at most 2 | 1.0127 | % | ss_cold icharge=0.05 | 0 | 1.0127 | met on the schematic |
+| Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | -0.12918 | us | ss_cold | -0.34371 | -0.12918 | met on the schematic |
+| Reference output settled after EN rises | at most 3 | 0.2983 | us | ss_hot | 0.27571 | 0.2983 | met on the schematic |
+| Current of the bias reference itself | at most 20 | 10.364 | uA | tt | 10.364 | 10.364 | met on the schematic |
+| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.4237 | ns | ss_cold vdd=4.2 | 1.4237 | 1.7693 | met on the schematic |
+| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1539.8 | mA | tt rterm=0 vdd=4.2 | 1539.8 | 1539.8 | missed on the schematic |
+| Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57882 | Ohm | ss_hot icharge=0.05 | 0.4014 | 0.57882 | met on the schematic |
+| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2055 | ns | ss_cold icharge=0.05 | -33.657 | 3.2055 | met on the schematic |
+| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 6.688 | ns | ss_cold icharge=0.05 | 6.663 | 6.688 | met on the schematic |
+| Reverse charge of one active diode, against the 2% budget | at most 2 | 0.99836 | % | ss_cold icharge=0.05 | 0 | 0.99836 | met on the schematic |
 | Half cycles without exactly one gate pulse, one active diode | at most 0 | 0 |  | tt icharge=0.005 | 0 | 0 | met on the schematic |
-| Reverse-current-control offset, against the 4 mV budget | at least 4 | 10.156 | mV | ss_cold icharge=0.05 | 10.156 | 14.66 | met on the schematic |
-| Comparator and driver current, against the 80 uA budget | at most 80 | 127.78 | uA | ff_hot icharge=0.05 | 47.785 | 127.78 | missed on the schematic |
-| Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 8.5373 | mV | tt, 3sigma of 30 samples | 8.5373 | 19.213 | met on the schematic |
-| Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 3.347 | ns | tt, 3sigma of 30 samples | -0.28946 | 3.347 | met on the schematic |
-| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.5044 | ns | ff_hot | 1.5044 | 2.5723 | met on the schematic |
-| Longest dead time, against the 6 ns budget | at most 6 | 3.5028 | ns | ss_hot | 2.114 | 3.5028 | met on the schematic |
-| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 22.884 | ns | ff_hot | 22.884 | 51.347 | met on the schematic |
-| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 71.575 | ns | ff_hot | 71.575 | 126.45 | met on the schematic |
+| Reverse-current-control offset, against the 4 mV budget | at least 4 | 10.191 | mV | ss_cold icharge=0.05 | 10.191 | 14.561 | met on the schematic |
+| Comparator and driver current, against the 80 uA budget | at most 80 | 103.48 | uA | ff_hot icharge=0.05 | 49.632 | 103.48 | missed on the schematic |
+| Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 6.6011 | mV | tt, 3sigma of 30 samples | 6.6011 | 18.806 | met on the schematic |
+| Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 4.0573 | ns | tt, 3sigma of 30 samples | 0.13408 | 4.0573 | met on the schematic |
+| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.4997 | ns | ff_hot | 1.4997 | 2.5722 | met on the schematic |
+| Longest dead time, against the 6 ns budget | at most 6 | 3.5029 | ns | ss_hot | 2.1135 | 3.5029 | met on the schematic |
+| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 27.739 | ns | ff_hot | 27.739 | 49.515 | met on the schematic |
+| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 70.13 | ns | ff_hot | 70.13 | 128.86 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.6488 | uA | ff_hot | 0.21886 | 0.6488 | met on the schematic |
-| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17522 | mA | tt | -0.23495 | -0.17522 | met on the schematic |
+| Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.48591 | uA | ff_hot | 0.16391 | 0.48591 | met on the schematic |
+| Time a PMOS and the NMOS of its leg are both on through the mode sequences, ff, 4.2 V, -20 C | at most 0 | 0 | ns | ff_hot temp=-20 | 0 | 0 | met on the schematic |
+| Pull-down current with MODE and PD held at VBAT, against 1 uA, ff, 4.2 V, -20 C | at most 1 | 0.7716 | uA | ff_hot temp=-20 | 0.7716 | 0.7716 | met on the schematic |
+| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17109 | mA | tt | -0.19674 | -0.17109 | met on the schematic |
 
-At 50 mA the receiver gives 92.5 to 95.0% with 0.10 to 1.36% reverse charge at every corner, and at
-5 mA 72.4 to 83.4%. The rows that are not met, with their best figures and reasons, are listed in
-`signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off, and that run ended SIGNOFF
-OPEN. The sign-off run took 157 CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction
-and switch-resistance row in `signoff/active_diode.toml`.
+At 50 mA the receiver gives 92.5 to 95.1% with 0.29 to 1.32% reverse charge at every corner, and at
+5 mA 72.7 to 83.4% (rx, schematic). The rows that are not met, with their best figures and reasons,
+are listed in `signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off, and that run
+ended SIGNOFF OPEN. The sign-off run took 165 CPU-minutes (`doc/bench_times.rst`). The drawn active
+diode passes its own DRC, LVS, extraction and switch-resistance row in `signoff/active_diode.toml`.
 
 ## Use
 
