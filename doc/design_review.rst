@@ -210,7 +210,7 @@ Review of the first cut
        through the link agreed within 0.1 points but cost 3.8 us of whole-circuit transient a
        run, about 40 CPU-minutes over its rows at 75 s of CPU a simulated microsecond, and was
        replaced. The other leg's driver and coupling switch are not in the bench. At 50 mA it
-       reads 0.43 to 1.01% reverse charge where rx reads 0.43 to 1.36% (CI run of 0c3a406), and
+       reads 0.13 to 1.01% reverse charge where rx reads 0.10 to 1.36% (CI run of 0c3a406), and
        it did not show the receiver letting go at the end of the minimum on-time at ff_hot and
        4.2 V when the input pair's bias was cut (``doc/failures.rst``).
      - adiode rows, and the 30-sample rows ``adiode_offset_spread`` and ``adiode_late_spread``
