@@ -40,6 +40,9 @@ NO_WIRING = """* Written by belcoil/crossings.py: the extraction carries the por
 # reason stays, because it also says why a deck does not use {vdd}
 DROPPED = {"corners", "samples", "statistic", "out_of_reach"}
 
+# A row that sets its own temperature or battery is a crossing already
+PINNED = {"temp", "vdd"}
+
 
 def value(item):
     if isinstance(item, bool):
@@ -69,8 +72,11 @@ def crossing_config(project, limits):
 
     rows = []
     for row in limits.get("spec", []) + project.get("spec", []):
-        if row["figure"].split(".")[0] in BENCHES and not row.get("stretch"):
-            rows.append({key: part for key, part in row.items() if key not in DROPPED})
+        if row["figure"].split(".")[0] not in BENCHES or row.get("stretch"):
+            continue
+        if PINNED & set(row.get("at", {})):
+            continue
+        rows.append({key: part for key, part in row.items() if key not in DROPPED})
     if not rows:
         raise ValueError("no row reads a crossing bench")
 

@@ -75,11 +75,8 @@ XMNAH ACHI ACLO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * there carries reverse current for the whole minimum on-time, and the
 * hard-off latch then leaves the real forward current to the body diode for
 * the rest of the half cycle. A 6 ns filter still let this through at ff_hot.
-* The ramp is held empty while the comparator is disabled: AC floats below
-* GND after the shorted state, and a ramp filled then let both legs fire at
-* once on enable, each PMOS following the other leg's AC node down.
 * XMPBD holds about 4 V while BODY is low, so it is drawn in 1 um fingers,
-* whose bin models no impact ionization either.
+* whose bin models almost no impact ionization.
 XMPBD BODY IB BE VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ six 1/2 fingers, about 10 uA, lifts BODY and its wiring within a few ns
 XMPBE BE GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the pull-up while the gate is on
 XMNBD BODY RB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on RB, trips near its threshold
@@ -90,6 +87,9 @@ XMNBR CHARGE BODYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 XRON CHARGE RAMP GND sky130_fd_pr__res_high_po_0p35 l=25 $ 23 kOhm
 XCON RAMP GND sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, about 9 ns to mid-rail with XRON
 XMNRR RAMP BODYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp within 1 ns once RB recovers
+* The ramp is held empty while the comparator is disabled: AC floats below
+* GND after the shorted state, and a ramp filled then let both legs fire at
+* once on enable, each PMOS following the other leg's AC node down.
 XMNRE RAMP ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the ramp empty while disabled
 XMPOK ONOKB RAMP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMNOK ONOKB RAMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

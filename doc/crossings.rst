@@ -2,7 +2,7 @@ Runs outside CI
 ===============
 
 Three make targets run benches that CI leaves out, once, and their results are recorded here with
-the commit they ran on. Each writes a configuration of their own into ``build/`` with
+the commit they ran on. Each writes a configuration of its own into ``build/`` with
 ``belcoil/crossings.py``, from ``signoff/belcoil.toml`` and the locked limits, so they simulate
 the same cells as the sign-off run.
 
@@ -113,8 +113,9 @@ run:
 
 The worst met figures on 6eaace5 include a turn-off delay of 5.99 ns and a lateness of 2.41 ns at
 ss_cold_low_rc (adiode, 50 mA), a shortest driver dead time of 1.24 ns at ff_cold_4v2 and a coarse
-trip of 3.807 to 3.818 V. The two fast cold rows keep their -20 C there, so at every crossing they
-repeat the modes rows at -20 C.
+trip of 3.807 to 3.818 V. In that run the two fast cold rows kept their -20 C and repeated
+the modes rows at -20 C at every crossing. They pin a crossing of their own, so the generator now
+leaves out every row that sets its temperature or battery.
 
 Extracted active diode
 ----------------------
@@ -175,8 +176,9 @@ the comparator and bias reference that CI signs off on the schematic.
      - 0
 
 The efficiency rows hold on the extraction at every corner, 2.5 to 5.2 points below the schematic
-(94.1 to 95.0% on the same commit, rx, schematic). Every other receive row fails: the turn-off
-comes 3.8 to 5.4 ns later than on the schematic (adiode), so each NMOS carries reverse current for that long,
+(94.1 to 95.0% in the CI run of 65578d2, which has the same circuits, rx, schematic). Every other receive row fails: the turn-off
+comes 3.8 to 5.4 ns later than on the schematic (adiode, schematic and extracted), so each NMOS
+carries reverse current for that long,
 and at 3.0 V and ss_hot the receiver breaks down to 27 mA with 84% reverse charge and three half
 cycles without one pulse. The amplitude loop, tuned on the schematic, lands outside its 5% at
 ss_cold and ss_hot at 50 mA and at every corner at 5 mA. A run outside its 5% prints its figures,

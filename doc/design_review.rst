@@ -88,8 +88,8 @@ First review
        rows.
      - rx prints ``battery_reverse_pct`` and ``pmos_return_pct`` (reverse current through the two
        PMOS channels, against the net charge delivered) at 5 and 50 mA; no row reads them. The
-       PMOS return is 0 at tt at both currents (rx, schematic), so the charge that flows back out
-       of the battery (1.2% at 50 mA, 17% at 5 mA) is the macro's own draw, mostly NMOS gate
+       PMOS return is 0 in every receive run (rx, schematic, CI run of 65578d2), so the charge
+       that flows back out of the battery (1.2% at 50 mA and 17% at 5 mA at tt, same run) is the macro's own draw, mostly NMOS gate
        charge taken in spikes of about 40 mA at each turn-on. One run with a zero-volt source in
        each block's supply, in a copy of the top netlist, split that draw at tt (rx, schematic,
        not kept): at 50 mA the two active diodes take 0.36 mA each and the rest of the macro
@@ -210,7 +210,7 @@ Review of the first cut
        through the link agreed within 0.1 points but cost 3.8 us of whole-circuit transient a
        run, about 40 CPU-minutes over its rows at 75 s of CPU a simulated microsecond, and was
        replaced. The other leg's driver and coupling switch are not in the bench. At 50 mA it
-       reads 0.13 to 1.01% reverse charge where rx reads 0.10 to 1.36% (CI run of 0c3a406), and
+       reads 0.13 to 1.01% reverse charge where rx reads 0.10 to 1.36% (both schematic, CI run of 0c3a406), and
        it did not show the receiver letting go at the end of the minimum on-time at ff_hot and
        4.2 V when the input pair's bias was cut (``doc/failures.rst``).
      - adiode rows, and the 30-sample rows ``adiode_offset_spread`` and ``adiode_late_spread``

@@ -86,7 +86,7 @@ battery, so only latch nodes are given. Gmin stepping now converges, and the ff_
 alternated between active rectification and the minimum on-time, land at 48.9 and 49.0 mA.
 The run at ss_hot and 5 mA still fell back in the CI run of 0c3a406. On commit 6eaace5, which holds
 the turn-on filters empty while disabled and adds a pull-down section a pin, its operating point
-converges by gmin stepping too (rx, ss_hot, 3.0 V, 5 mA, stopped at 5 ns). Which change did it was
+converges by gmin stepping too (rx, ss_hot, 3.0 V, 5 mA, schematic, stopped at 5 ns). Which change did it was
 not run apart.
 
 **Light-load half cycles split by ringing.** At 5 mA the coil current rings through zero several
@@ -215,7 +215,7 @@ idle current is not found yet. This is still open and listed.
 
 **Static current raised by impact ionization.** The kit's 2 um by 2 um g5v0d10v5 PMOS bin models a
 substrate current that rises steeply above about 2.5 V across the device and reaches 2.2 times the
-channel current at 4 V (ff, 85 C). The 1/2, 2/1 and 2/0.5 bins model almost none. The BODY pull-up
+channel current at 4 V (one device at ff and 85 C in a deck of its own, not kept). The 1/2, 2/1 and 2/0.5 bins model almost none. The BODY pull-up
 XMPBD held about 4 V and drew 31 uA of it idle, and the VG self-cascode XMPVG2 held 3.2 V and added
 4 uA to the gate bias, which the input pair copied 2.5 times (adiode, ff_hot, schematic, with a
 per-device current breakdown). This is also what the note on the gate bias doubled at ff_hot
@@ -225,10 +225,10 @@ switch on, against 99.1 and 127.8 uA, and every adiode row held (adiode, schemat
 **First-stage bias cut broke the receiver at ff_hot.** With XMPVG2 in 2/1 fingers the receive run
 at ff_hot, 4.2 V and 50 mA landed 44.8 mA, 10.4% low, because the switch let go at the end of the
 minimum on-time in about half the cycles (gate pulses of 15 to 16 ns alternating with 55 ns, rx,
-schematic). With the lower input-pair current the offset there rose from 14.2 to 18.8 mV (adiode),
+schematic). With the lower input-pair current the offset there rose from 14.2 to 18.8 mV (adiode, schematic),
 against a switch drop of about 30 mV at the end of the minimum on-time; whether the offset or the
 slower first stage let go was not run apart. With XMPVG2 back in 2/2
-fingers and XMPBD kept in 1/2 fingers the run landed 49.8 mA at 95.1% (rx, ff_hot, 4.2 V). The
+fingers and XMPBD kept in 1/2 fingers the run landed 49.8 mA at 95.1% (rx, ff_hot, 4.2 V, schematic). The
 one-leg adiode bench did not show this. XMPBD's change alone cuts the idle current at ff_hot from
 99.1 to 67.5 uA and leaves the switch-on current at 127.7 uA.
 
@@ -238,7 +238,7 @@ XMPTB from 9 to 6 units saved 9.3 uA at ff_hot (86.6 uA) and cost 0.12 ns at ss_
 unchanged.
 
 **Reference spread narrowed.** Across the high_po core resistor the reference gave 0.74 to 1.40
-times its tt current over the corners (3.63 uA at ss_cold to 6.89 uA at ff_hot, startup), and the
+times its tt current over the corners (3.63 uA at ss_cold to 6.89 uA at ff_hot, startup, schematic), and the
 comparator followed it. XRC is now HV n-diffusion (25 kOhm), whose +1.4e-3/K and 10% process spread
 give 0.83 to 1.20 times (3.77 to 5.47 uA), and the BIASOK trip resistors use the same diffusion so
 that its temperature compensation still tracks XRC. With it the comparator draws 103.5 uA at ff_hot
@@ -293,29 +293,29 @@ high-side hold pull-up went from 600 to 1000 um with its buffer scaled, and the 
 reaches the on level (release at tt and ff_hot, modes at ff_hot).
 
 **Both legs fired on enable after the shorted state.** At ff, 4.2 V and -20 C the mode sequences
-showed 2.22 ns of a PMOS and the NMOS of its leg both on (modes, ``make crossings``). When FORCE
+showed 2.22 ns of a PMOS and the NMOS of its leg both on (modes, schematic, ``make crossings``). When FORCE
 falls at the end of the shorted state, the falling NMOS gates pull both AC nodes about 0.3 V below
 GND through their gate-drain overlap, and with the coil at rest and the leakage low in the cold
 they recover only to -0.06 V in the 70 ns before HOLD falls. Each comparator read that as body-diode
 conduction and filled its turn-on filter while disabled, so both fired at once when ENC rose; each
 PMOS gate then followed the other leg's AC node down to 2.5 V until the mode control raised HOLD
 again. XMNRE now holds the filter's ramp empty while the comparator is disabled, so a comparator
-needs 9 ns of conduction after it is enabled: 0 ns of overlap at that crossing (modes), with the
+needs 9 ns of conduction after it is enabled: 0 ns of overlap at that crossing (modes, schematic), with the
 drawn active diode's DRC and LVS passing with the added device.
 
 **Pin pull-downs over budget at fast cold.** The three sections of 160 um of channel a pin passed
-1.03 uA for the two pins at ff, 4.2 V and -20 C against 1 uA (modes, ``make crossings``). A fourth
-section a pin gives 0.77 uA there (modes).
+1.03 uA for the two pins at ff, 4.2 V and -20 C against 1 uA (modes, schematic, ``make crossings``). A
+fourth section a pin gives 0.77 uA there (modes, schematic).
 
 Bias reference and end-of-charge comparator
 -------------------------------------------
 
 **HV diffusion resistor stopped the start-up bench.** With XRC as HV n-diffusion, every startup run
-ended with "timestep too small" at NB, 8.8 ns after EN fell (startup, tt). XOFN pulls NB down, and
+ended with "timestep too small" at NB, 8.8 ns after EN fell (startup, tt, schematic). XOFN pulls NB down, and
 the XMN2 gates drag DEG about 0.15 V below GND, where the resistor's 11v0 junction model stops the
-transient. The same junction alone on a 1 kOhm ramp stops at about 0.15 V of forward bias, while
+transient. The same junction alone on a 1 kOhm ramp, in a deck of its own that was not kept, stops at about 0.15 V of forward bias, while
 the 05v5 junction of the plain n-diffusion resistor passes. XOFD (2/0.5, gate ENB) now holds DEG
-at GND while disabled, so DEG dips only 23 to 32 mV (startup, tt, ss_cold and ff_hot).
+at GND while disabled, so DEG dips only 23 to 32 mV (startup, tt, ss_cold and ff_hot, schematic).
 
 **Reference current over budget.** The first sizing drew 20 uA of its own at tt. A 23 kOhm core
 resistor and a 1.4 MOhm detector divider brought it to 10.9 uA.

@@ -16,6 +16,8 @@ LIMITS = {
     "spec": [{"name": "eoc_trip", "figure": "eoc.trip_v", "min": 4.14, "max": 4.26, "samples": 30,
               "statistic": "3sigma"},
              {"name": "receive_efficiency", "figure": "rx.efficiency_pct", "min": 80},
+             {"name": "modes_overlap_fast_cold", "figure": "modes.overlap_ns", "max": 0, "at": {"temp": -20},
+              "corners": ["ff_hot"]},
              {"name": "receive_light_stretch", "figure": "eoc.trip_v", "min": 70, "stretch": True}],
 }
 
@@ -25,7 +27,7 @@ def test_config_holds_crossing_corners_and_block_rows():
     assert [corner["name"] for corner in config["corner"]] == [corner["name"] for corner in crossings.CORNERS]
     assert {bench["name"] for bench in config["bench"]} == set(crossings.BENCHES)
     rows = {row["name"]: row for row in config["spec"]}
-    # whole-circuit and stretch rows are left out, mismatch and corner keys dropped
+    # whole-circuit, stretch and temperature-pinned rows are left out, mismatch and corner keys dropped
     assert set(rows) == {"eoc_trip", "adiode_late"}
     assert "samples" not in rows["eoc_trip"] and "corners" not in rows["adiode_late"]
     assert rows["adiode_late"]["at"] == {"icharge": [0.005, 0.05]}

@@ -111,7 +111,7 @@ needs failed, here the 5 mA receive run at ff_hot, which lands 15.5% below its t
 | Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17109 | mA | tt | -0.19674 | -0.17109 | met on the schematic |
 
 At 50 mA the receiver gives 92.5 to 95.1% with 0.29 to 1.32% reverse charge at every corner, and at
-5 mA 72.7 to 83.4% (rx, schematic). The rows that are not met, with their best figures and reasons,
+5 mA 72.7 to 83.4% (rx, schematic, the same CI run). The rows that are not met, with their best figures and reasons,
 are listed in `signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off, and that run
 ended SIGNOFF OPEN. The sign-off run took 165 CPU-minutes (`doc/bench_times.rst`). The drawn active
 diode passes its own DRC, LVS, extraction and switch-resistance row in `signoff/active_diode.toml`.
@@ -173,7 +173,8 @@ The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's
 the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN, `cells/active_diode_wiring.spice`)
 beside each active diode. On the extraction the comparator's own nets carry 14 to 94 fF of wiring,
 and its turn-off delay at 50 mA reads 11.1 ns at ss_cold and 11.3 ns at ss_hot against the 7 ns
-budget (6.7 ns on the schematic). `make extracted` on commit 38ebb40 gave 89.3 to 92.4% receive
+budget (adiode, extracted, `make extracted` on commit 38ebb40; 6.7 ns on the schematic in the CI
+run of 65578d2). `make extracted` on commit 38ebb40 gave 89.3 to 92.4% receive
 efficiency at 3.7 V and 50 mA, which meets its row, but 3.0 to 5.6% reverse charge, a breakdown to
 27 mA at ss_hot and 3.0 V, and charge currents outside the bench's 5% at ss_cold and ss_hot at
 50 mA and at every corner at 5 mA, so the extracted receiver misses the reverse-charge, pulse and
