@@ -125,6 +125,19 @@ def pmos_return_pct(time, battery, pmos_drains, start, stop):
     return 100 * returned / delivered
 
 
+def conduction_losses(time, icoil, ac1, ac2, vbat, pmos1, pmos2, start, stop):
+    """Mean loss of the low side of both AC nodes and of both PMOS, in W. icoil leaves AC1 into the
+    coil and the PMOS currents run from their AC nodes into VBAT. The low side's current follows
+    from the other currents at its node: the NMOS with its body diode, the node's capacitance,
+    whose product with the node voltage averages to zero over whole cycles, and the coupling
+    switch into the other PMOS gate."""
+    nmos1 = -icoil - pmos1
+    nmos2 = icoil - pmos2
+    nmos = average(time, ac1 * nmos1 + ac2 * nmos2, start, stop)
+    pmos = average(time, (ac1 - vbat) * pmos1 + (ac2 - vbat) * pmos2, start, stop)
+    return nmos, pmos
+
+
 def pulse_counts(time, gate, level, windows):
     """Rising crossings of the gate through level (a number or a waveform) in each window."""
     rises = crossings(time, gate - level, 0.0, "rise")

@@ -30,10 +30,10 @@ SLOPE_SPAN = 1e-6
 EOC_HIGH = 1.0
 
 
-def receiver(folder):
-    table = read_table(os.path.join(folder, "rx.dat"),
+def receiver(folder, name="rx.dat"):
+    table = read_table(os.path.join(folder, name),
                        ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq",
-                        "pmos1", "pmos2"])
+                        "ac1", "ac2", "pmos1", "pmos2"])
     time = table["time"]
     start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
     target = table["target"][0]
@@ -58,6 +58,16 @@ def receiver(folder):
     figures["battery_reverse_pct"] = measure.returned_pct(time, table["iout"], start, stop)
     figures["pmos_return_pct"] = measure.pmos_return_pct(time, table["iout"], [table["pmos1"], table["pmos2"]],
                                                          start, stop)
+
+    # LOSS TERMS
+    # The input power leaves the AC nodes through the PMOS or through the low
+    # side (NMOS, node capacitance, coupling switches); what the PMOS bring to
+    # VBAT less the output is the macro's own draw (gate drive and bias).
+    lowside, pmos = measure.conduction_losses(time, icoil, table["ac1"], table["ac2"], table["vbat"],
+                                              table["pmos1"], table["pmos2"], start, stop)
+    total = average(time, table["pin"], start, stop) - average(time, table["pout"], start, stop)
+    figures.update({"lowside_mw": 1000 * lowside, "pmos_mw": 1000 * pmos,
+                    "supply_mw": 1000 * (total - lowside - pmos)})
 
     level = average(time, table["vbat"], start, stop) / 2
     counts = (measure.pulse_counts(time, table["gate1"], level, windows1)

@@ -53,8 +53,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
+save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 stop when v(stop) > 0.5
 run
 let tfrozen = v(frozen)[0]
@@ -76,9 +77,17 @@ let target = v(target)
 let freq = v(freq)
 let sense = v(chargesense)
 let trim = v(drivetrim)
-* power PMOS drain currents, positive from the AC node into VBAT
-let pmos1 = @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let pmos2 = @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim pmos1 pmos2
+let ac1 = v(ac1)
+let ac2 = v(ac2)
+
+* POWER SWITCH CURRENTS
+* The kit devices report the channel current's magnitude as id, so its sign
+* is taken from the drain-source voltage, and the drain junction adds ibd.
+* Positive from the AC node into VBAT.
+let above1 = 2*(v(ac1) gt v(vbat_pin)) - 1
+let above2 = 2*(v(ac2) gt v(vbat_pin)) - 1
+let pmos1 = above1*@m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let pmos2 = above2*@m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim ac1 ac2 pmos1 pmos2
 .endc
 .end

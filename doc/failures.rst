@@ -7,6 +7,14 @@ made. Figures are from schematic runs at the corner named.
 Link and benches
 ----------------
 
+**PMOS return read as zero.** The rx bench took each power PMOS's ``id`` as a signed drain
+current, but the kit's devices report the channel current's magnitude whichever way it flows,
+so the return through the cross-coupled PMOS never showed and ``pmos_return_pct`` read 0 in every
+run. A device with its drain below its source and one above it, at the same gate drive, gave the
+same positive ``id``. The bench now takes the sign from the drain-source voltage and adds the
+drain junction's ``ibd``. At tt the return is 1.8% of the net charge at 50 mA and 23.6% at 5 mA
+(rx, schematic), which the architecture estimated at 2.3% and 23%.
+
 **Primary drive started off its steady state.** The first link start put a DC source in series
 with each tank capacitor. At the operating point the capacitor and the source are one open branch,
 so the loop voltage, not the source, set the capacitor's voltage, and the primary current began at

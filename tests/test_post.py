@@ -9,6 +9,10 @@ FREQUENCY = 6.78e6
 PERIOD = 1 / FREQUENCY
 OMEGA = 2 * math.pi * FREQUENCY
 
+# switch resistances of the synthetic receiver
+NMOS_OHM = 0.5
+PMOS_OHM = 0.8
+
 
 def write_receiver(folder, charge, target, lateness=4e-9, cycles=12):
     time = np.linspace(0, cycles * PERIOD, cycles * 3000 + 1)
@@ -21,12 +25,15 @@ def write_receiver(folder, charge, target, lateness=4e-9, cycles=12):
     phase = time % PERIOD
     gate1 = np.where((phase > 1e-9) & (phase < PERIOD / 2 + lateness), 3.7, 0.0)
     gate2 = np.where((phase > PERIOD / 2 + 1e-9) | (phase < lateness), 3.7, 0.0)
-    # each PMOS carries its half cycle, and the macro draws 0.1 mA more
-    pmos1 = np.clip(icoil, 0, None) + 0.05e-3
-    pmos2 = np.clip(-icoil, 0, None) + 0.05e-3
+    # The coil current leaves AC1 through MN1 from GND and returns through MP2
+    # into VBAT in the first half cycle, and the other way in the second.
+    pmos1 = np.clip(-icoil, 0, None)
+    pmos2 = np.clip(icoil, 0, None)
+    ac1 = np.where(icoil > 0, -NMOS_OHM * icoil, vbat + PMOS_OHM * pmos1)
+    ac2 = np.where(icoil < 0, NMOS_OHM * icoil, vbat + PMOS_OHM * pmos2)
     columns = [time, pin, pout, icoil, iout, gate1, gate2, vbat,
-               np.full_like(time, target), np.full_like(time, FREQUENCY), pmos1, pmos2]
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq pmos1 pmos2"
+               np.full_like(time, target), np.full_like(time, FREQUENCY), ac1, ac2, pmos1, pmos2]
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq ac1 ac2 pmos1 pmos2"
     np.savetxt(folder / "rx.dat", np.column_stack(columns), header=names, comments="")
 
 
@@ -46,10 +53,34 @@ def test_receiver_pmos_return(tmp_path):
     assert figures["pmos_return_pct"] == 0
 
 
+def test_receiver_loss_terms(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05)
+    figures = post.receiver(str(tmp_path))
+    # each switch carries a half sine of pi/2 times 50 mA peak, so a leg's pair
+    # loses R Ipk^2 / 4 and both legs R Ipk^2 / 2; the input is 185 mW / 0.9
+    square = (math.pi / 2 * 0.05) ** 2 / 2
+    assert figures["lowside_mw"] == pytest.approx(1000 * NMOS_OHM * square, rel=0.01)
+    assert figures["pmos_mw"] == pytest.approx(1000 * PMOS_OHM * square, rel=0.01)
+    total = 185 / 0.9 - 185
+    assert figures["supply_mw"] == pytest.approx(total - 1000 * (NMOS_OHM + PMOS_OHM) * square, rel=0.01)
+
+
+def test_receiver_loss_terms_follow_the_legs(tmp_path):
+    # PMOS currents given to the wrong legs move the battery's power between the terms
+    write_receiver(tmp_path, 0.05, 0.05)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = open(tmp_path / "rx.dat").readline().strip()
+    table[:, [-2, -1]] = table[:, [-1, -2]]
+    np.savetxt(tmp_path / "rx.dat", table, header=names, comments="")
+    figures = post.receiver(str(tmp_path))
+    assert figures["lowside_mw"] > 100
+    assert figures["pmos_mw"] < -100
+
+
 def test_receiver_without_pmos_currents_fails(tmp_path):
     write_receiver(tmp_path, 0.05, 0.05)
     table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq pmos1"
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq ac1 ac2 pmos1"
     np.savetxt(tmp_path / "rx.dat", table[:, :-1], header=names, comments="")
     with pytest.raises(post.MeasurementError, match="pmos2"):
         post.receiver(str(tmp_path))
