@@ -38,19 +38,20 @@ RIB2 IB2 ib2_sink 470k
 XIB2 ib2_sink RX 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 
 * CONTROL AND DRIVERS
-XMC MODE PD EOC BIASOK GN1 GN2 RX TX FORCE HOLD ENC VBAT 0 mode_control
+XMC MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT 0 mode_control
 XNO CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT 0 nonoverlap
 XHS1 PH1P AC2 GP1 TX HOLD VBAT 0 highside_driver
 XHS2 PH2P AC1 GP2 TX HOLD VBAT 0 highside_driver
-XAD1 AC1 GN1 GN2 PH1N TX FORCE ENC IB1 VBAT 0 active_diode
-XAD2 AC2 GN2 GN1 PH2N TX FORCE ENC IB2 VBAT 0 active_diode
+XAD1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IB1 VBAT 0 active_diode
+XAD2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IB2 VBAT 0 active_diode
 XPP AC1 AC2 GP1 GP2 VBAT power_pmos
 
 XWIRE1 AC1 GN1 0 active_diode_wiring
 XWIRE2 AC2 GN2 0 active_diode_wiring
 
-* estimated wire load of the control lines to both legs
-CWF FORCE 0 0.1p
+* estimated wire load of the control lines to both legs, FORCE to one each
+CWF1 FORCE1 0 50f
+CWF2 FORCE2 0 50f
 CWH HOLD 0 0.1p
 CWE ENC 0 0.1p
 CWT TX 0 0.1p
@@ -62,7 +63,7 @@ CT t1 t2 1n
 RT t2 t3 0.35
 RTERM t3 AC2 40
 
-.save v(VBAT) v(HOLD) v(FORCE) v(TX) v(ENC) v(RX) v(GN1) v(GN2) v(GP1) v(GP2) i(VMODE) i(VPD)
+.save v(VBAT) v(HOLD) v(FORCE1) v(FORCE2) v(TX) v(ENC) v(RX) v(GN1) v(GN2) v(GP1) v(GP2) i(VMODE) i(VPD)
 
 .control
 set num_threads=1
@@ -70,40 +71,44 @@ tran 10n 3.6u
 
 let half = v(VBAT)[length(v(VBAT))-1]/2
 
+* The higher of the two FORCE lines rises with the earlier and falls with the
+* later, so its edges give the worst lead and the worst gap.
+let force = (v(FORCE1) + v(FORCE2) + abs(v(FORCE1) - v(FORCE2)))/2
+
 * BREAK BEFORE MAKE AT EACH ENTRY: HOLD rises, then FORCE
 let hold_eoc = -1
 let force_eoc = -2
 meas tran hold_eoc when v(HOLD)=$&half rise=1 from=0.7u to=1.0u
-meas tran force_eoc when v(FORCE)=$&half rise=1 from=0.7u to=1.0u
+meas tran force_eoc when force=$&half rise=1 from=0.7u to=1.0u
 let hold_up = -1
 let force_up = -2
 meas tran hold_up when v(HOLD)=$&half rise=1 from=2.3u to=2.6u
-meas tran force_up when v(FORCE)=$&half rise=1 from=2.3u to=2.6u
+meas tran force_up when force=$&half rise=1 from=2.3u to=2.6u
 let hold_down = -1
 let force_down = -2
 meas tran hold_down when v(HOLD)=$&half rise=1 from=3.05u to=3.3u
-meas tran force_down when v(FORCE)=$&half rise=1 from=3.05u to=3.3u
+meas tran force_down when force=$&half rise=1 from=3.05u to=3.3u
 let hold_park = -1
 let force_park = -2
 meas tran hold_park when v(HOLD)=$&half rise=1 from=1.3u to=1.6u
-meas tran force_park when v(FORCE)=$&half rise=1 from=1.3u to=1.6u
+meas tran force_park when force=$&half rise=1 from=1.3u to=1.6u
 
 * AT EACH EXIT: FORCE falls, then HOLD
 let free_eoc = -1
 let drop_eoc = -2
-meas tran free_eoc when v(FORCE)=$&half fall=1 from=1.0u to=1.4u
+meas tran free_eoc when force=$&half fall=1 from=1.0u to=1.4u
 meas tran drop_eoc when v(HOLD)=$&half fall=1 from=1.0u to=1.4u
 let free_up = -1
 let drop_up = -2
-meas tran free_up when v(FORCE)=$&half fall=1 from=2.5u to=3.05u
+meas tran free_up when force=$&half fall=1 from=2.5u to=3.05u
 meas tran drop_up when v(HOLD)=$&half fall=1 from=2.5u to=3.05u
 let free_down = -1
 let drop_down = -2
-meas tran free_down when v(FORCE)=$&half fall=1 from=3.1u to=3.6u
+meas tran free_down when force=$&half fall=1 from=3.1u to=3.6u
 meas tran drop_down when v(HOLD)=$&half fall=1 from=3.1u to=3.6u
 let free_park = -1
 let drop_park = -2
-meas tran free_park when v(FORCE)=$&half fall=1 from=1.8u to=2.3u
+meas tran free_park when force=$&half fall=1 from=1.8u to=2.3u
 meas tran drop_park when v(HOLD)=$&half fall=1 from=1.8u to=2.3u
 
 * ORDER OF THE MODE OUTPUTS AGAINST HOLD

@@ -13,7 +13,7 @@ XBIAS VBAT RX IBC1 IBC2 IBE BIASOK GND bias_reference
 XEOC VBAT VREF BIASOK IBE EOC GND eoc_comparator
 
 * CONTROL
-XMODE MODE PD EOC BIASOK GN1 GN2 RX TX FORCE HOLD ENC VBAT GND mode_control
+XMODE MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND mode_control
 XPHASE CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT GND nonoverlap
 
 * HIGH SIDE
@@ -22,14 +22,16 @@ XHIGH2 PH2P AC1 GP2 TX HOLD VBAT GND highside_driver
 XPMOS AC1 AC2 GP1 GP2 VBAT power_pmos
 
 * LOW SIDE
-XDIODE1 AC1 GN1 GN2 PH1N TX FORCE ENC IBC1 VBAT GND active_diode
-XDIODE2 AC2 GN2 GN1 PH2N TX FORCE ENC IBC2 VBAT GND active_diode
+XDIODE1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IBC1 VBAT GND active_diode
+XDIODE2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IBC2 VBAT GND active_diode
 XWIRE1 AC1 GN1 GND active_diode_wiring
 XWIRE2 AC2 GN2 GND active_diode_wiring
 
 * ESTIMATED WIRE LOAD
-* control lines to both legs; the bias lines carry theirs in bias_reference
-CWF FORCE GND 0.1p
+* control lines to both legs; the bias lines carry theirs in bias_reference,
+* and each leg's FORCE line runs to its own leg only
+CWF1 FORCE1 GND 50f
+CWF2 FORCE2 GND 50f
 CWH HOLD GND 0.1p
 CWE ENC GND 0.1p
 CWT TX GND 0.1p

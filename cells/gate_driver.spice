@@ -226,7 +226,7 @@ CWSP2 GP2 GND 50f
 
 * MODE CONTROL
 
-.subckt mode_control MODE PD EOC BIASOK GN1 GN2 RX TX FORCE HOLD ENC VBAT GND
+.subckt mode_control MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND
 
 * pin pull-downs
 * Each pin is pulled down through 640 um of minimum-width channel with its gates at
@@ -267,12 +267,31 @@ XH3 HOLDSEQB BOTHHIB HOLDI VBAT GND gd_nand2 wp=4 wn=4    $ fan-out 3
 XH4 HOLDI HOLDIB VBAT GND gd_inv wp=8 wn=4                $ fan-out 5
 XH5 HOLDIB HOLD VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2   $ two high-side drivers and the bus, 0.3 pF in 0.2 ns
 
-* FORCE: about 35 ns after HOLD is seen high
+* FORCE request: about 35 ns after HOLD is seen high
 XF1 SHORT HOLD FORCEPB VBAT GND gd_nand2                  $ minimum logic
 XF2 FORCEPB FORCEP VBAT GND gd_inv                        $ minimum logic
 XF3 FORCEP FORCEI VBAT GND gd_delay_rise rl=160 cw=11     $ 150 kOhm and 0.24 pF
-XF4 FORCEI FORCEIB VBAT GND gd_inv wp=8 wn=4              $ fan-out 5
-XF5 FORCEIB FORCE VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2 $ two low-side muxes, the latch and the bus
+
+* PMOS gate sensing
+* Each leg's NMOS is forced on only once its own PMOS gate is seen within about
+* 1.2 V of VBAT, and then stays forced until the request falls. A gate that
+* never rises keeps only its own leg off, so the other leg still shorts the coil.
+XS1 GP1 P1FAR VBAT GND gd_inv wp=8 wn=0.42 lenn=1         $ skewed, trips near VBAT - 1.2 V
+XS2 GP2 P2FAR VBAT GND gd_inv wp=8 wn=0.42 lenn=1         $ skewed, trips near VBAT - 1.2 V
+
+* FORCE1
+XF11 P1FAR F1N HELD1 VBAT GND gd_nand2                    $ minimum logic
+XF12 FORCEI HELD1 F1N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3
+XF13 F1N F1 VBAT GND gd_inv wp=4 wn=2                     $ fan-out 4
+XF14 F1 F1B VBAT GND gd_inv wp=12 wn=6                    $ fan-out 3
+XF15 F1B FORCE1 VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2   $ low-side mux, comparator resets and the line
+
+* FORCE2
+XF21 P2FAR F2N HELD2 VBAT GND gd_nand2                    $ minimum logic
+XF22 FORCEI HELD2 F2N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3
+XF23 F2N F2 VBAT GND gd_inv wp=4 wn=2                     $ fan-out 4
+XF24 F2 F2B VBAT GND gd_inv wp=12 wn=6                    $ fan-out 3
+XF25 F2B FORCE2 VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2   $ low-side mux, comparator resets and the line
 
 * NMOS gate sensing
 XG1 GN1 N1LOW VBAT GND gd_inv wp=1 wn=4                   $ skewed, trips near 1 V
@@ -284,7 +303,7 @@ XG6 N1HIGHB N2HIGHB BOTHHI VBAT GND gd_nor2               $ minimum logic
 XG7 BOTHHI BOTHHIB VBAT GND gd_inv                        $ minimum logic
 
 * release latch, cleared by the request or FORCE, set by both NMOS gates low
-XL1 SHORT FORCE CLEARB VBAT GND gd_nor2                   $ minimum logic
+XL1 SHORT FORCEI CLEARB VBAT GND gd_nor2                  $ minimum logic
 XL2 CLEARB CLEAR VBAT GND gd_inv                          $ minimum logic
 XL3 BOTHLOWB CLEAR SETI VBAT GND gd_nor2                  $ minimum logic
 XL4 SETI SEEN SEENB VBAT GND gd_nor2                      $ minimum logic
@@ -309,7 +328,9 @@ XX2 RX1 RX1B VBAT GND gd_inv wp=2 wn=1                    $ fan-out 4
 XX3 RX1B RX VBAT GND gd_inv wp=8 wn=4                     $ bias reference enable
 
 * ESTIMATED WIRE LOAD
-* NMOS gate sense lines from both legs
+* NMOS and PMOS gate sense lines from both legs
 CWG1 GN1 GND 50f
 CWG2 GN2 GND 50f
+CWP1 GP1 GND 50f
+CWP2 GP2 GND 50f
 .ends mode_control

@@ -88,15 +88,16 @@ First review
        rows.
      - rx prints ``battery_reverse_pct`` and ``pmos_return_pct`` (reverse current through the two
        PMOS channels, against the net charge delivered) at 5 and 50 mA; no row reads them. The
-       PMOS return is 0 in every receive run (rx, schematic, CI run of 65578d2), so the charge
-       that flows back out of the battery (1.2% at 50 mA and 17% at 5 mA at tt, same run) is the macro's own draw, mostly NMOS gate
-       charge taken in spikes of about 40 mA at each turn-on. One run with a zero-volt source in
-       each block's supply, in a copy of the top netlist, split that draw at tt (rx, schematic,
-       not kept): at 50 mA the two active diodes take 0.36 mA each and the rest of the macro
-       45 uA, 1.5% of the charge; at 5 mA 0.38 mA each and 45 uA, 16% of the charge, which is
-       most of the gap between the 77% measured there and 100%. rx does not print the gate and
-       bias shares itself: ngspice gives only the drain current of the kit's MOS devices, not
-       their source or body currents, and the macro has no supply probes of its own.
+       PMOS return is 1.8% at 50 mA and 23.6% at 5 mA at tt (rx, schematic, ``make curves``
+       sweep on the working tree of this change), as the plan's 2.3% and 23% estimated. Earlier
+       runs printed 0 for it, because the kit's MOS devices report the magnitude of the channel
+       current, and the figure took that as signed (``doc/failures.rst``). The charge that flows
+       back out of the battery at the pin (1.2% at 50 mA and 17% at 5 mA at tt, same runs) is the
+       net of the macro's own draw, mostly NMOS gate charge taken in spikes of about 40 mA at
+       each turn-on, and the PMOS return. One run with a zero-volt source in each block's supply,
+       in a copy of the top netlist, split the draw at tt (rx, schematic, not kept): at 50 mA the
+       two active diodes take 0.36 mA each and the rest of the macro 45 uA; at 5 mA 0.38 mA each
+       and 45 uA.
    * - DR10
      - The CPU budget had no margin.
      - medium
@@ -145,10 +146,11 @@ Second review
      - Entry to the shorted state with the coil driven rests on an unchecked HOLD-to-FORCE delay,
        because mode_control does not sense the PMOS gates.
      - high
-     - Holds for the plan. The delay is shown (``modes_hold_lead``), and the release bench runs
-       the entry through the trip with the coil driven (``release_overlap``,
-       ``tripped_charge``). Gating FORCE on the sensed PMOS gates is not built yet.
-     - release bench (tt, ff_hot), modes bench.
+     - Fixed. mode_control senses each PMOS gate with an inverter that trips near VBAT - 1.2 V,
+       and each leg's NMOS is forced on (FORCE1, FORCE2) only once its own PMOS gate is seen
+       there, after the 35 ns request delay; the leg then stays forced until the request falls.
+     - Rows ``modes_hold_lead`` (the earlier FORCE line against HOLD), ``modes_release_gap``
+       (the later one), ``modes_overlap``, ``release_overlap`` and ``tripped_charge``.
    * - R4
      - The active-diode offset is never simulated under mismatch, though the reverse charge
        depends on it.
@@ -283,5 +285,8 @@ Review of the first cut
    * - A5
      - FORCE gated on both PMOS gates can wait for ever.
      - medium
-     - Part of the plan not built yet.
-     - Listed under ``force_gated_by_pmos``.
+     - Fixed. Each NMOS waits for the PMOS gate of its own leg only.
+     - The stuck bench parks the macro with leg 1's PMOS gate held 2 V below VBAT and no
+       high-side driver on it: rows ``stuck_gate_leg_off`` (that leg's NMOS gate stays below
+       0.5 V) and ``stuck_gate_other_leg_parks`` (the other leg's NMOS gate within 0.5 V of
+       VBAT), at every corner.
