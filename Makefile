@@ -14,7 +14,7 @@ BENCHES := tx wake eoc pd bias startup coldstart release adiode driver modes
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx $(BENCHES) crossings records extracted layout pex picture model charge-curve test check
+.PHONY: rx $(BENCHES) crossings records extracted curves layout pex picture osdi model charge-curve test check
 
 # BENCHES
 # rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
@@ -82,10 +82,36 @@ build/pex/active_diode.spice: build/layout/active_diode.gds cells/active_diode.s
 picture: build/layout/active_diode.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/active_diode_layout.png
 
+# RECEIVER MODEL
+OSDI := build/model/belcoil.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/belcoil.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the model and the transistor receiver at one corner, 3.7 V and 50 mA
+model: $(OSDI)
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --at vdd=3.7; \
+	status=$$?; echo "make model: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # NOT BUILT YET
-model charge-curve:
+charge-curve:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
+
+# DATASHEET CURVES
+# Receive efficiency against charge current and transmit efficiency against
+# the termination at tt, and the wake-up waveform, once, outside CI. A point
+# whose run fails is printed as failed and left out of the plot, so the
+# sweeps' own verdicts do not stop the target.
+curves:
+	-signoff sim $(CONFIG) rx --corner tt --at vdd=3.7 --at icharge=0.005,0.01,0.02,0.035,0.05 -j $(JOBS)
+	-signoff sim $(CONFIG) tx --corner tt --at vdd=4.2 --at rterm=10,20,40,80,160 -j $(JOBS)
+	-signoff sim $(CONFIG) wake --corner tt --at vdd=3.0 -j 1
+	python3 -m belcoil.curves build/signoff doc
 
 # CHECKS
 test:
@@ -94,7 +120,7 @@ test:
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test layout
+check: test layout osdi
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status

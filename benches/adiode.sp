@@ -109,11 +109,18 @@ if (r3 < 0) or (r4 > 0)
   let faults = faults + 1
 end
 
+* TURN-ON DELAY
+* from AC falling through GND in the second forward pulse to the gate's rise
+let tacfall = -1
+meas tran tacfall when v(ac)=0 fall=1 from=990n to=1070n
+
 * LATENESS AND DELAY
 * lateness from the current's zero crossing to the gate below its on level,
 * delay from AC crossing the trip level to the same point
 let toff = -1
+let tgate = -1
 meas tran toff when v(gn)=$&vth fall=1 from=1010n to=1180n
+meas tran tgate when v(gn)=$&vhalf fall=1 from=1010n to=1180n
 let vx = vtrip
 let tx = -1
 if (toff > 0) and (vtrip < 0)
@@ -140,6 +147,10 @@ end
 if (ron > 0) and (ich > 0.02)
   echo "ron_ohm = $&ron"
 end
+if (tacfall > 0) and (r3 > tacfall)
+  let ton_ns = (r3 - tacfall)*1e9
+  echo "ton_ns = $&ton_ns"
+end
 if toff > 0
   let late_ns = (toff - tz)*1e9
   echo "late_ns = $&late_ns"
@@ -147,6 +158,10 @@ end
 if (tx > 0) and (ich > 0.02)
   let delay_ns = (toff - tx)*1e9
   echo "delay_ns = $&delay_ns"
+end
+if (tx > 0) and (tgate > tx) and (ich > 0.02)
+  let toff_ns = (tgate - tx)*1e9
+  echo "toff_ns = $&toff_ns"
 end
 if qrev >= 0
   let reverse_pct = 100*qrev/qhalf
@@ -164,6 +179,14 @@ end
 if iavg > 0
   let iavg_ua = iavg*1e6
   echo "iavg_ua = $&iavg_ua"
+end
+
+* SUPPLY CHARGE PER PULSE
+* The window of the second pulse holds one turn-on and one turn-off, so its
+* charge above the idle current is what a gate pulse takes from the battery.
+if (iavg > 0) and (iidle > 0)
+  let qpulse_pc = (iavg - iidle)*180e-9*1e12
+  echo "qpulse_pc = $&qpulse_pc"
 end
 .endc
 .end

@@ -79,8 +79,10 @@ First review
    * - DR8
      - The model left out 1.6 points of loss.
      - medium
-     - The model takes bias, gate charge and AC node capacitance from block runs.
-     - Not covered yet: the model is not built.
+     - The model takes bias, the supply charge of each gate pulse, the AC node and PMOS gate
+       capacitances and the coupling switch from block runs at the same corner.
+     - Row ``model_agreement`` (model bench at every corner, which prints the low-side, PMOS and
+       supply loss terms of the model and of the transistors).
    * - DR9
      - The cross-coupled PMOS return charge from the battery after each current reversal.
      - medium

@@ -509,3 +509,38 @@ ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/c
 the comparator and reference of commit 38ebb40 the efficiency still holds (89.3 to 92.4%), the
 reverse charge is 3.0 to 5.6%, and at ss_hot and 3.0 V the receiver breaks down to 27 mA with 84%
 reverse charge (rx, extracted).
+
+Receiver model
+--------------
+
+**Second gate pulse after each commutation.** After each commutation the coil current dips to
+about 11 mA, so a decision taken from the drain alone against -vos turned the model's NMOS off
+again right after its turn-on, and it fired twice a half cycle. The active-diode model now has a
+minimum on-time state and an arming state that re-arms only once the drain is back up at the
+battery, as the comparator's one-shot and hard-off latch do.
+
+**Gate stalled at half the battery.** The leg was disarmed by its own command, which raced the
+slow lag and held the gate near VBAT/2. It is now disarmed from the minimum on-time state.
+
+**Turn-off 3.1 ns against 5.7 ns.** After disarming, the command was held near 0.7 instead of 1,
+so the turn-off lag started part-way. A hold term now drives it to 1 while the drain stays below
+-vos.
+
+**Driver drew current at rest.** Complementary pull-up and pull-down conductances drew about
+30 pC of crowbar charge an edge, and a square-root hand-over then drew 0.17 mA at rest. The
+hand-over now has its offset removed, so the driver draws nothing at rest and the gate charge
+at each turn-on.
+
+**Trapezoidal ringing on the AC nodes.** The node's 0.4 Ohm and 27 pF settle far faster than the
+1 ns step, so the AC nodes swung by 10 mV at every step and moved every loss term. The model
+receiver runs with Gear integration.
+
+**Two operating points.** The latch states floated at DC and had two solutions, and in one of them
+leg 1 started off and the coil current ran to 3 A. The state nodes now carry 1 pF with a 1 ms
+leak toward the plain decision, and a hard-off term keyed to the gate voltage lets the deck's
+initial conditions on the gates pick one solution.
+
+**Supply draw a third low.** The first parameter bench took the NMOS gate charge from an ideal
+source (29 pC at tt), while a gate pulse of the whole active diode takes 44 pC from the battery
+with its driver and comparator. The model read 0.7 mW less supply draw than the transistors at tt.
+The charge is now taken from the adiode bench's supply over one pulse, less its idle current.

@@ -1,0 +1,3 @@
+.subckt leaf A B
+RLEAF A B 1k
+.ends leaf

@@ -1,0 +1,3 @@
+* LINK
+.include start.spice
+RLINK a b 1

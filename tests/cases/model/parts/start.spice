@@ -1,0 +1,1 @@
+.ic v(a)=0
