@@ -9,7 +9,7 @@ ICHARGE ?=
 JOBS ?= $(shell nproc)
 
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
-BENCHES := tx wake eoc pd bias startup coldstart release adiode driver modes
+BENCHES := tx txrx wake eoc pd bias startup coldstart release adiode driver modes stuck limit
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -97,10 +97,25 @@ model: $(OSDI)
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --at vdd=3.7; \
 	status=$$?; echo "make model: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# NOT BUILT YET
-charge-curve:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# CHARGE CURVE
+# The model receiver charging 0.47 mF from 1.0 V to 4.20 V, once, outside CI,
+# on the parameters of the block runs at tt. The record is fitted and compared
+# with belcoil/mccm.py, printed, and drawn in doc/charge_curve.png.
+CHARGE_RUN := build/charge_curve
+MODEL_PARAMETERS := build/signoff/belcoil.sim.model_parameters/spec/model_parameters/tt/model_parameters.spice
+
+charge-curve: $(OSDI)
+	signoff sim $(CONFIG) model_parameters --corner tt -j 1
+	@test -s $(MODEL_PARAMETERS) || { echo "make $@: no $(MODEL_PARAMETERS)" >&2; exit 1; }
+	mkdir -p $(CHARGE_RUN)
+	rm -f $(CHARGE_RUN)/charge_curve.dat
+	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PARAMETERS|$(abspath $(MODEL_PARAMETERS))|g' \
+		benches/charge_curve.sp > $(CHARGE_RUN)/charge_curve.sp
+	@start=$$(date +%s); \
+	(cd $(CHARGE_RUN) && ngspice -b charge_curve.sp > ngspice.log 2>&1); \
+	echo "make $@: ngspice $$(( $$(date +%s) - start )) s"; \
+	grep '^charge_curve:' $(CHARGE_RUN)/ngspice.log || { grep -i error $(CHARGE_RUN)/ngspice.log | head -5; exit 1; }
+	python3 -m belcoil.charge_curve $(CHARGE_RUN)/charge_curve.dat --plot doc/charge_curve.png
 
 # DATASHEET CURVES
 # Receive efficiency against charge current and transmit efficiency against

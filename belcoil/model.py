@@ -38,6 +38,12 @@ PARAMETERS = {
 }
 
 
+# Cycles over which the model and the transistors are compared, fewer than the receive
+# bench's 10 to keep the bench's CPU time down; both receivers use the same window.
+COMPARED_CYCLES = 4
+CYCLES = ".param cycles=10"
+
+
 class SimulationError(Exception):
     """A block or receiver run failed or printed no figure."""
 
@@ -160,6 +166,13 @@ def write_parameters(header, netlist, folder):
 
 
 # RECEIVERS
+def shortened(text, cycles=COMPARED_CYCLES):
+    """A receive deck measuring fewer cycles."""
+    if text.count(CYCLES) != 1:
+        raise SimulationError(f"the receive deck does not set '{CYCLES}' once")
+    return text.replace(CYCLES, f".param cycles={cycles}")
+
+
 def agreement(model_pct, transistor_pct):
     """Points between the model's receive efficiency and the transistors'."""
     return abs(model_pct - transistor_pct)
@@ -172,10 +185,10 @@ def compare(header, netlist, folder):
     model_folder = folder / "model_rx"
     model_folder.mkdir(parents=True, exist_ok=True)
     (model_folder / "model_parameters.spice").write_text("\n".join(parameter_lines(values)) + "\n")
-    simulate(render(ROOT / "benches/model_rx.sp", header, netlist, search=[model_folder]), model_folder)
+    simulate(shortened(render(ROOT / "benches/model_rx.sp", header, netlist, search=[model_folder])), model_folder)
     model = post.receiver(str(model_folder), "model_rx.dat")
 
-    simulate(render(ROOT / "benches/rx.sp", header, netlist), folder / "rx")
+    simulate(shortened(render(ROOT / "benches/rx.sp", header, netlist)), folder / "rx")
     transistors = post.receiver(str(folder / "rx"))
 
     for name in ("efficiency_pct", "charge_ma", "lowside_mw", "pmos_mw", "supply_mw"):

@@ -32,10 +32,13 @@ EOC_HIGH = 1.0
 
 def receiver(folder, name="rx.dat"):
     table = read_table(os.path.join(folder, name),
-                       ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq",
+                       ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq", "cycles",
                         "ac1", "ac2", "pmos1", "pmos2"])
     time = table["time"]
-    start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    cycles = table["cycles"][0]
+    if cycles != round(cycles) or not 1 <= cycles <= MEASURED_CYCLES:
+        raise MeasurementError(f"the run measures {cycles:g} cycles, not a whole number from 1 to {MEASURED_CYCLES}")
+    start, stop = last_cycles(time, table["freq"][0], int(cycles))
     target = table["target"][0]
 
     charge = measure.mean_current(time, table["iout"], start, stop)

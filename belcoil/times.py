@@ -9,7 +9,8 @@ def run_times(folder):
     """Minutes of each run, keyed by bench and point, from the run folders' file times.
 
     Each run is one ngspice process on one thread, so with no more jobs than
-    cores its wall time is its CPU time.
+    cores its wall time is its CPU time. A deck leaves run.log, a command bench
+    command.log, each beside the file of its command line.
     """
     spec = os.path.join(folder, "spec")
     if not os.path.isdir(spec):
@@ -20,9 +21,12 @@ def run_times(folder):
         if not os.path.isdir(path):
             continue
         for point in sorted(os.listdir(path)):
-            start = os.path.join(path, point, "run.log.cmd")
-            end = os.path.join(path, point, "run.log")
-            if not (os.path.exists(start) and os.path.exists(end)):
+            for log in ("run.log", "command.log"):
+                start = os.path.join(path, point, log + ".cmd")
+                end = os.path.join(path, point, log)
+                if os.path.exists(start) and os.path.exists(end):
+                    break
+            else:
                 continue
             seconds = os.path.getmtime(end) - os.path.getmtime(start)
             if seconds < 0:
@@ -33,22 +37,22 @@ def run_times(folder):
     return times
 
 
-RULE = "=========  ====  ========  ===================================  ======="
+RULE = "================  ====  ========  ===================================  ======="
 
 
 def table(times):
     lines = [RULE,
-             "Bench      Runs  Total     Slowest run                          Minutes",
+             "Bench             Runs  Total     Slowest run                          Minutes",
              RULE]
     total = 0.0
     for bench, points in sorted(times.items()):
         slowest = max(points, key=points.get)
         minutes = sum(points.values())
         total += minutes
-        lines.append(f"{bench:<9}  {len(points):>4}  {minutes:>8.1f}  {slowest:<35}  {points[slowest]:>7.1f}")
+        lines.append(f"{bench:<16}  {len(points):>4}  {minutes:>8.1f}  {slowest:<35}  {points[slowest]:>7.1f}")
     lines.append(RULE)
     runs = sum(len(points) for points in times.values())
-    lines.append(f"{'total':<9}  {runs:>4}  {total:>8.1f}")
+    lines.append(f"{'total':<16}  {runs:>4}  {total:>8.1f}")
     lines.append(RULE)
     return "\n".join(lines)
 

@@ -26,7 +26,9 @@ VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 
 * END OF RUN
-VSTOP stop 0 PWL(0 0 {tfreeze+10/fdrive} 0 {tfreeze+10/fdrive+0.1n} 1)
+.param cycles=10
+VCYCLES ncycles 0 {cycles}
+VSTOP stop 0 PWL(0 0 {tfreeze+cycles/fdrive} 0 {tfreeze+cycles/fdrive+0.1n} 1)
 
 * STARTING STATE
 * The link starts with the current leaving AC1, so MN1 is on. The gates pick
@@ -45,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(target) v(freq) v(drivetrim)
+save v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(target) v(freq) v(ncycles) v(drivetrim)
 save i(v.xdut.vn1) i(v.xdut.vn2) i(v.xdut.vp1) i(v.xdut.vp2)
 stop when v(stop) > 0.5
 run
@@ -63,12 +65,13 @@ let gate2 = v(xdut.gn2)
 let vbat = v(vbat)
 let target = v(target)
 let freq = v(freq)
+let cycles = v(ncycles)
 let ac1 = v(ac1)
 let ac2 = v(ac2)
 let nmos1 = i(v.xdut.vn1)
 let nmos2 = i(v.xdut.vn2)
 let pmos1 = i(v.xdut.vp1)
 let pmos2 = i(v.xdut.vp2)
-wrdata model_rx.dat pin pout icoil iout gate1 gate2 vbat target freq ac1 ac2 nmos1 nmos2 pmos1 pmos2
+wrdata model_rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 nmos1 nmos2 pmos1 pmos2
 .endc
 .end

@@ -3,6 +3,7 @@ Belcoil mode control sequences through the shorted state, with the drivers and b
 .include $ROOT/cells/power_bridge.spice
 .include $ROOT/cells/active_diode.spice
 .include $ROOT/cells/active_diode_wiring.spice
+.include $ROOT/cells/current_limit.spice
 
 * BATTERY
 * ramps from 0 V with the host unpowered, then holds
@@ -38,7 +39,7 @@ RIB2 IB2 ib2_sink 470k
 XIB2 ib2_sink RX 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 
 * CONTROL AND DRIVERS
-XMC MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT 0 mode_control
+XMC MODE PD EOC BIASOK TRIP GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT 0 mode_control
 XNO CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT 0 nonoverlap
 XHS1 PH1P AC2 GP1 TX HOLD VBAT 0 highside_driver
 XHS2 PH2P AC1 GP2 TX HOLD VBAT 0 highside_driver
@@ -48,6 +49,7 @@ XPP AC1 AC2 GP1 GP2 VBAT power_pmos
 
 XWIRE1 AC1 GN1 0 active_diode_wiring
 XWIRE2 AC2 GN2 0 active_diode_wiring
+XLIMIT AC1 AC2 GN1 GN2 PH1N PH2N TX TRIP VBAT 0 current_limit
 
 * estimated wire load of the control lines to both legs, FORCE to one each
 CWF1 FORCE1 0 50f

@@ -38,8 +38,10 @@ VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 
 * END OF RUN
-* 10 cycles after the loop is frozen
-VSTOP stop 0 PWL(0 0 {tfreeze+10/fdrive} 0 {tfreeze+10/fdrive+0.1n} 1)
+* the measured cycles after the loop is frozen, fewer where a bench sets them
+.param cycles=10
+VCYCLES ncycles 0 {cycles}
+VSTOP stop 0 PWL(0 0 {tfreeze+cycles/fdrive} 0 {tfreeze+cycles/fdrive+0.1n} 1)
 VFROZEN frozen 0 {tfreeze}
 
 * STARTING STATE
@@ -53,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(chargesense) v(drivetrim)
+save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(ncycles) v(chargesense) v(drivetrim)
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 stop when v(stop) > 0.5
@@ -75,6 +77,7 @@ let gate2 = v(xdut.gn2)
 let vbat = v(vbat)
 let target = v(target)
 let freq = v(freq)
+let cycles = v(ncycles)
 let sense = v(chargesense)
 let trim = v(drivetrim)
 let ac1 = v(ac1)
@@ -88,6 +91,6 @@ let above1 = 2*(v(ac1) gt v(vbat_pin)) - 1
 let above2 = 2*(v(ac2) gt v(vbat_pin)) - 1
 let pmos1 = above1*@m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 let pmos2 = above2*@m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq sense trim ac1 ac2 pmos1 pmos2
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles sense trim ac1 ac2 pmos1 pmos2
 .endc
 .end

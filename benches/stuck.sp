@@ -17,11 +17,12 @@ VPD pd_src 0 PWL(0 0 1.0u 0 1.002u {vdd})
 RPD pd_src PD 1k
 RCLK 0 CLK 1k
 
-* BIAS AND END OF CHARGE
-* BIASOK stands in for the reference, EOC stays low
+* BIAS, END OF CHARGE AND CURRENT LIMIT
+* BIASOK stands in for the reference, EOC and the limit's TRIP stay low
 VBOK bok_src 0 PWL(0 0 0.6u 0 0.602u {vdd})
 RBOK bok_src BIASOK 1k
 REOC 0 EOC 1k
+RTRIP 0 TRIP 1k
 RIB1 IB1 ib1_sink 470k
 XIB1 ib1_sink RX 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 RIB2 IB2 ib2_sink 470k
@@ -30,7 +31,7 @@ XIB2 ib2_sink RX 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 * CONTROL AND DRIVERS
 * Leg 1's high-side driver is missing and its PMOS gate is held 2 V below
 * VBAT, as a driver that never pulls the gate up would leave it.
-XMC MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT 0 mode_control
+XMC MODE PD EOC BIASOK TRIP GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT 0 mode_control
 XNO CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT 0 nonoverlap
 VSTUCK stuck VBAT -2
 RSTUCK stuck GP1 100

@@ -5,6 +5,7 @@
 .include gate_driver.spice
 .include eoc_comparator.spice
 .include bias_reference.spice
+.include current_limit.spice
 
 .subckt belcoil VBAT GND AC1 AC2 MODE PD CLK VREF EOC
 
@@ -13,7 +14,7 @@ XBIAS VBAT RX IBC1 IBC2 IBE BIASOK GND bias_reference
 XEOC VBAT VREF BIASOK IBE EOC GND eoc_comparator
 
 * CONTROL
-XMODE MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND mode_control
+XMODE MODE PD EOC BIASOK TRIP GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND mode_control
 XPHASE CLK TX GN1 GN2 GP1 GP2 PH1N PH2N PH1P PH2P VBAT GND nonoverlap
 
 * HIGH SIDE
@@ -26,6 +27,9 @@ XDIODE1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IBC1 VBAT GND active_diode
 XDIODE2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IBC2 VBAT GND active_diode
 XWIRE1 AC1 GN1 GND active_diode_wiring
 XWIRE2 AC2 GN2 GND active_diode_wiring
+
+* CURRENT LIMIT
+XLIMIT AC1 AC2 GN1 GN2 PH1N PH2N TX TRIP VBAT GND current_limit
 
 * ESTIMATED WIRE LOAD
 * control lines to both legs; the bias lines carry theirs in bias_reference,

@@ -226,7 +226,7 @@ CWSP2 GP2 GND 50f
 
 * MODE CONTROL
 
-.subckt mode_control MODE PD EOC BIASOK GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND
+.subckt mode_control MODE PD EOC BIASOK TRIP GN1 GN2 GP1 GP2 RX TX FORCE1 FORCE2 HOLD ENC VBAT GND
 
 * pin pull-downs
 * Each pin is pulled down through 640 um of minimum-width channel with its gates at
@@ -243,7 +243,7 @@ XLP4 p3 GND VBAT GND gd_pulldown
 * pin inputs
 XSM MODE MODEB VBAT GND gd_schmitt
 XSD PD PDB VBAT GND gd_schmitt
-XIM MODEB MODEI VBAT GND gd_inv wp=2 wn=1                 $ four gate inputs
+XIM MODEB MODEI VBAT GND gd_inv wp=2 wn=1                 $ five gate inputs
 XID PDB PDI VBAT GND gd_inv wp=2 wn=1                     $ one gate input
 
 * mode, late by the pass through the shorted state (about 150 ns)
@@ -253,11 +253,18 @@ XCM mramp GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14        $ 0.4 pF, 190 ns with 
 XSL mramp MODEL VBAT GND gd_schmitt
 XIL MODEL MODELB VBAT GND gd_inv wp=1 wn=1                $ minimum logic
 
-* shorted-state request: PD, EOC in receive, or a mode change in progress
+* current-limit latch, set by TRIP, held clear unless transmit is requested
+XK1 MODEI PDB TXREQB VBAT GND gd_nand2                    $ minimum logic
+XK2 TXREQB LIMITB LIMIT VBAT GND gd_nor2                  $ minimum logic
+XK3 TRIP LIMIT LIMITB VBAT GND gd_nor2                    $ minimum logic
+
+* shorted-state request: PD, EOC in receive, the current limit, or a mode change in progress
 XQ1 MODEI MODELB NEWTX VBAT GND gd_nand2                  $ minimum logic
 XQ2 MODEB MODEL NEWRX VBAT GND gd_nand2                   $ minimum logic
 XQ3 MODEB EOC FULLB VBAT GND gd_nand2                     $ minimum logic
-XQ4 NEWTX NEWRX FULLB PDB SHORT VBAT GND gd_nand4         $ minimum logic
+XQ6 FULLB LIMITB STOP VBAT GND gd_nand2                   $ minimum logic
+XQ7 STOP KEEP VBAT GND gd_inv                             $ minimum logic
+XQ4 NEWTX NEWRX KEEP PDB SHORT VBAT GND gd_nand4          $ minimum logic
 XQ5 SHORT SHORTB VBAT GND gd_inv wp=2 wn=1                $ two gate inputs
 
 * HOLD: at once on a request, released only by the latch below
@@ -280,15 +287,18 @@ XS1 GP1 P1FAR VBAT GND gd_inv wp=8 wn=0.42 lenn=1         $ skewed, trips near V
 XS2 GP2 P2FAR VBAT GND gd_inv wp=8 wn=0.42 lenn=1         $ skewed, trips near VBAT - 1.2 V
 
 * FORCE1
+* The request drives the NAND's device at GND. On the device at the output its rising
+* edge shared the output's charge with the stack's middle node, and the dip set the
+* latch with the PMOS gate still far from VBAT (stuck bench, tt).
 XF11 P1FAR F1N HELD1 VBAT GND gd_nand2                    $ minimum logic
-XF12 FORCEI HELD1 F1N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3
+XF12 HELD1 FORCEI F1N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3, the request on the device at GND
 XF13 F1N F1 VBAT GND gd_inv wp=4 wn=2                     $ fan-out 4
 XF14 F1 F1B VBAT GND gd_inv wp=12 wn=6                    $ fan-out 3
 XF15 F1B FORCE1 VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2   $ low-side mux, comparator resets and the line
 
 * FORCE2
 XF21 P2FAR F2N HELD2 VBAT GND gd_nand2                    $ minimum logic
-XF22 FORCEI HELD2 F2N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3
+XF22 HELD2 FORCEI F2N VBAT GND gd_nand2 wp=2 wn=2         $ fan-out 3, the request on the device at GND
 XF23 F2N F2 VBAT GND gd_inv wp=4 wn=2                     $ fan-out 4
 XF24 F2 F2B VBAT GND gd_inv wp=12 wn=6                    $ fan-out 3
 XF25 F2B FORCE2 VBAT GND gd_inv wp=40 wn=20 nfp=4 nfn=2   $ low-side mux, comparator resets and the line
@@ -328,9 +338,21 @@ XX2 RX1 RX1B VBAT GND gd_inv wp=2 wn=1                    $ fan-out 4
 XX3 RX1B RX VBAT GND gd_inv wp=8 wn=4                     $ bias reference enable
 
 * ESTIMATED WIRE LOAD
-* NMOS and PMOS gate sense lines from both legs
+* NMOS and PMOS gate sense lines from both legs, and the trip line from the current limit
 CWG1 GN1 GND 50f
 CWG2 GN2 GND 50f
 CWP1 GP1 GND 50f
 CWP2 GP2 GND 50f
+CWTRIP TRIP GND 50f
+* short local wires of the FORCE latches
+CWS1 P1FAR GND 5f
+CWS2 P2FAR GND 5f
+CWH1 HELD1 GND 5f
+CWH2 HELD2 GND 5f
+CWN1 F1N GND 5f
+CWN2 F2N GND 5f
+CWD1 F1 GND 5f
+CWD2 F2 GND 5f
+CWB1 F1B GND 5f
+CWB2 F2B GND 5f
 .ends mode_control

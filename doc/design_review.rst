@@ -141,9 +141,13 @@ Second review
    * - R2
      - Transmitting with no receiver present, the bare tank draws amperes through the bridge.
      - high
-     - Holds for the plan. A current limit in transmit is not built yet.
-     - Row ``transmit_unloaded_peak`` (tx with no termination, tt) measures the peak, and is
-       listed as unmet.
+     - Fixed in a first cut. ``current_limit`` compares each NMOS drain with a replica NMOS on
+       the same gate, blanked for about 10 ns after turn-on, and a latch in ``mode_control``
+       ends transmit through the shorted state until MODE or PD changes. The bare tank trips at
+       1.42 A and rings down to 0.37 A peak over the last 5 cycles (txopen, tt, 4.2 V).
+     - Rows ``transmit_unloaded_peak`` and ``transmit_limit_overlap`` (txopen, tt),
+       ``transmit_receiver_no_trip`` (txrx, tt) and the ``limit_*`` rows (limit bench, every
+       corner at 4.2 V).
    * - R3
      - Entry to the shorted state with the coil driven rests on an unchecked HOLD-to-FORCE delay,
        because mode_control does not sense the PMOS gates.
@@ -277,8 +281,12 @@ Review of the first cut
    * - A3
      - A fixed 1 A transmit limit stops battery-to-battery transfer.
      - high
-     - Part of the plan not built yet.
-     - Listed under ``transmit_current_limit``; ``transmit_unloaded_peak`` is listed unmet.
+     - Fixed in a first cut. The threshold is a replica of the power NMOS carrying VBAT less
+       the trip voltage over a poly resistor, so it follows Rn. At 4.2 V the first half cycle
+       that trips peaks at 1.40 to 1.47 A at every corner (limit bench), and a receiver at
+       k = 0.3 drawing 0.83 A peak does not trip (txrx, tt).
+     - Rows ``limit_trip``, ``limit_trip_floor``, ``limit_trip_typical`` and
+       ``transmit_receiver_no_trip``.
    * - A4
      - The CPU budget did not fit the long runs.
      - high

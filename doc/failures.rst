@@ -315,6 +315,25 @@ drawn active diode's DRC and LVS passing with the added device.
 1.03 uA for the two pins at ff, 4.2 V and -20 C against 1 uA (modes, schematic, ``make crossings``). A
 fourth section a pin gives 0.77 uA there (modes, schematic).
 
+Transmit current limit
+----------------------
+
+**Comparator output never reached the next stage.** The first comparator fed a plain inverter,
+but the top of OUTC's swing is the tail node, about 2.2 V at 4.2 V, near that inverter's
+threshold. The first tripping half cycle peaked at 1.66 A against a threshold of 1.40 A (limit,
+tt). OUTC now drives an inverter skewed to trip near 1 V, and the tail is switched by the phase
+at twice the current, so the first tripping half cycle peaks at 1.41 to 1.45 A (limit, tt).
+
+**Drain current injected while the switch was off.** The limit bench's current source ran before
+the first phase, drove the open drain to hundreds of volts, and the run stopped at 0.44 us with
+a timestep too small. The source is now held at zero until the phases start.
+
+**Timestep too small at the trip.** With no capacitance on the leg's internal logic nodes, the
+whole-circuit txopen run stopped at the trip (0.36 us, tt) on node PHB, and the limit bench at
+ss_hot and 3.0 V stalled at one time point. Wire loads of 1 to 5 fF on every internal net cured
+the txopen run. The limit bench at ss_hot and 3.0 V still stalls after the trip, with either
+integration method, and is not run.
+
 Bias reference and end-of-charge comparator
 -------------------------------------------
 
@@ -544,3 +563,43 @@ initial conditions on the gates pick one solution.
 source (29 pC at tt), while a gate pulse of the whole active diode takes 44 pC from the battery
 with its driver and comparator. The model read 0.7 mW less supply draw than the transistors at tt.
 The charge is now taken from the adiode bench's supply over one pulse, less its idle current.
+
+Charge curve
+------------
+
+**linearize filled past the stop.** ``linearize`` samples onto the grid of the ``.tran`` line up to
+its stop time, past the point where ``stop when`` ended the run, and extrapolated the last cycles
+to thousands of amperes (charge_curve, a 20 us trial). The deck now keeps only the whole cycles
+before the stop.
+
+**wrdata refused the cycle vectors.** wrdata writes every vector against its plot's scale, and the
+vectors of one sample per cycle no longer matched the linearized time. The deck copies them into a
+new plot whose scale is the end time of each cycle.
+
+**Cycle averages dated half a cycle late.** The first fit took each cycle's average at the end of
+its cycle, which moves b by a T/2 (1.8 uA at -24 A/s). The unit test on a synthetic record caught
+it, and the fit now takes each average at the middle of its cycle.
+
+**Closed form misses the charge curve.** Equations 12 and 13 hold one R_S in both tanks and an
+ideal source, and the published form gave b = 470.9 mA and a = -7.49 A/s against the fitted
+388.6 mA and -17.81 A/s (charge_curve, model at tt). Folding the bridge's 1.7 Ohm into R_S and
+beta gave 425.4 mA and -42.87 A/s. The record holds at 375 mA up to 1.6 V because the rectifier's
+efficiency climbs with its battery-driven gates, which no constant eta_RECT follows, so the miss is
+recorded in ``doc/charge_curve.rst`` and listed in ``signoff/pending``.
+
+Shorted-state entry
+-------------------
+
+**FORCE latch set with the PMOS gate held low.** Each leg's FORCE is latched once its PMOS gate is
+seen near VBAT. With leg 1's PMOS gate held 2 V below VBAT the latch still set at the park's entry
+and forced that leg's NMOS on (stuck, tt, 3.67 V on its gate). The request drove the NAND's device
+at the output, so its rising edge shared the output's charge with the stack's middle node, and the
+dip was enough to flip the latch. The request now drives the device at GND, and the leg stays off
+at every corner (below 1.1 uV on its gate, stuck).
+
+**Transmit trip stalled the simulator.** Once the FORCE lines were split per leg, the bare-tank
+transmit run stopped 2 ns after the current-limit trip with a timestep of 1e-21 s (txopen, tt),
+while 1.4 A of coil current moved into the body diodes. Taking back each part of the split alone
+did not clear it, nor did a 0.5 or 0.2 ns maximum step, Gear integration or a looser reltol. The
+host pins of the transmit benches had no capacitance at all. With 1 pF of pad and line on MODE, PD
+and CLK the run goes through, trips at 0.361 us and settles to 371 mA (txopen, tt).

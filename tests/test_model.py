@@ -88,3 +88,12 @@ def test_render_finds_the_run_folders_parameters(tmp_path):
     (run / "model_parameters.spice").write_text(".param rn=0.4\n")
     text = model.render(deck, "header.spice", CASES / "netlist.spice", CASES / "cells", search=[run])
     assert ".param rn=0.4" in text.splitlines()
+
+
+def test_shortened_sets_the_compared_cycles_once():
+    text = "* deck\n.param cycles=10\nVSTOP stop 0 PWL(0 0 {cycles/fdrive} 0)\n"
+    assert ".param cycles=4\n" in model.shortened(text)
+    with pytest.raises(model.SimulationError, match="cycles"):
+        model.shortened("* deck\n.param cycles=8\n")
+    with pytest.raises(model.SimulationError, match="once"):
+        model.shortened(text + text)

@@ -14,7 +14,7 @@ NMOS_OHM = 0.5
 PMOS_OHM = 0.8
 
 
-def write_receiver(folder, charge, target, lateness=4e-9, cycles=12):
+def write_receiver(folder, charge, target, lateness=4e-9, cycles=12, measured=10):
     time = np.linspace(0, cycles * PERIOD, cycles * 3000 + 1)
     peak = math.pi / 2 * charge
     icoil = peak * np.sin(OMEGA * time)
@@ -32,8 +32,9 @@ def write_receiver(folder, charge, target, lateness=4e-9, cycles=12):
     ac1 = np.where(icoil > 0, -NMOS_OHM * icoil, vbat + PMOS_OHM * pmos1)
     ac2 = np.where(icoil < 0, NMOS_OHM * icoil, vbat + PMOS_OHM * pmos2)
     columns = [time, pin, pout, icoil, iout, gate1, gate2, vbat,
-               np.full_like(time, target), np.full_like(time, FREQUENCY), ac1, ac2, pmos1, pmos2]
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq ac1 ac2 pmos1 pmos2"
+               np.full_like(time, target), np.full_like(time, FREQUENCY), np.full_like(time, measured),
+               ac1, ac2, pmos1, pmos2]
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 pmos1 pmos2"
     np.savetxt(folder / "rx.dat", np.column_stack(columns), header=names, comments="")
 
 
@@ -80,7 +81,7 @@ def test_receiver_loss_terms_follow_the_legs(tmp_path):
 def test_receiver_without_pmos_currents_fails(tmp_path):
     write_receiver(tmp_path, 0.05, 0.05)
     table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq ac1 ac2 pmos1"
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 pmos1"
     np.savetxt(tmp_path / "rx.dat", table[:, :-1], header=names, comments="")
     with pytest.raises(post.MeasurementError, match="pmos2"):
         post.receiver(str(tmp_path))
@@ -409,3 +410,28 @@ def test_modestep_without_a_step_fails(tmp_path):
     write_modestep(tmp_path, steps=0)
     with pytest.raises(post.MeasurementError, match="MODE"):
         post.modestep(str(tmp_path))
+
+
+def test_receiver_measures_the_cycles_the_run_names(tmp_path):
+    # the charge current steps up 4 cycles before the end, so 4 cycles read the new
+    # value and 10 cycles a mix of both
+    write_receiver(tmp_path, 0.05, 0.05, measured=4)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = open(tmp_path / "rx.dat").readline().strip()
+    time = table[:, 0]
+    late = time >= time[-1] - 4 * PERIOD
+    table[late, 4] *= 1.02
+    np.savetxt(tmp_path / "rx.dat", table, header=names, comments="")
+    assert post.receiver(str(tmp_path))["charge_ma"] == pytest.approx(51, rel=1e-3)
+    table[:, 10] = 10
+    np.savetxt(tmp_path / "rx.dat", table, header=names, comments="")
+    assert post.receiver(str(tmp_path))["charge_ma"] == pytest.approx(50.4, rel=1e-3)
+
+
+def test_receiver_with_a_garbled_cycle_count_fails(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05, measured=2.5)
+    with pytest.raises(post.MeasurementError, match="2.5 cycles"):
+        post.receiver(str(tmp_path))
+    write_receiver(tmp_path, 0.05, 0.05, measured=0)
+    with pytest.raises(post.MeasurementError, match="0 cycles"):
+        post.receiver(str(tmp_path))

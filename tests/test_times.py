@@ -5,13 +5,13 @@ import pytest
 from belcoil import times
 
 
-def make_run(root, bench, point, minutes):
+def make_run(root, bench, point, minutes, log="run.log"):
     folder = root / "spec" / bench / point
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("cmd")
-    (folder / "run.log").write_text("log")
-    os.utime(folder / "run.log.cmd", (1000, 1000))
-    os.utime(folder / "run.log", (1000 + 60 * minutes, 1000 + 60 * minutes))
+    (folder / f"{log}.cmd").write_text("cmd")
+    (folder / log).write_text("log")
+    os.utime(folder / f"{log}.cmd", (1000, 1000))
+    os.utime(folder / log, (1000 + 60 * minutes, 1000 + 60 * minutes))
 
 
 def test_bench_sums_and_slowest_run(tmp_path):
@@ -47,3 +47,17 @@ def test_missing_folder_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     assert times.main([str(tmp_path)]) == 1
+
+
+def test_command_benches_count_with_long_names(tmp_path):
+    make_run(tmp_path, "model_parameters", "ss_hot", 0.7, log="command.log")
+    make_run(tmp_path, "model", "tt_vdd_3.7", 5.5, log="command.log")
+    make_run(tmp_path, "rx", "tt_vdd_3.7", 5.0)
+    text = times.table(times.run_times(str(tmp_path)))
+    row = next(line for line in text.splitlines() if line.startswith("model_parameters"))
+    assert row.split() == ["model_parameters", "1", "0.7", "ss_hot", "0.7"]
+    total = next(line for line in text.splitlines() if line.startswith("total"))
+    assert total.split() == ["total", "3", "11.2"]
+    # every row fits the table's rules
+    widths = [len(part) for part in text.splitlines()[0].split()]
+    assert widths[0] >= len("model_parameters")

@@ -6,7 +6,9 @@ switches either rectifies the coil current into the battery or drives the coil a
 class-D stage, selected by MODE. In receive the two PMOS are cross-coupled and their gates are swung
 by the coil itself through coupling switches, while the two NMOS are active diodes. In transmit the
 same switches are driven from CLK through gate-sensed non-overlap phases. PD parks the macro, and an
-end-of-charge comparator shorts the coil through both NMOS once the battery reaches 4.20 V.
+end-of-charge comparator shorts the coil through both NMOS once the battery reaches 4.20 V. In
+transmit, a current limit compares each NMOS drain with a replica NMOS on the same gate, and above
+about 1.4 A it shorts the coil the same way until MODE or PD changes.
 
 The circuit is hand-written SPICE, one block a file in `cells/`, and every bench is a plain
 ngspice deck in `benches/`. The Python package `belcoil/` measures the benches' waveforms and
@@ -30,6 +32,7 @@ holds the link's phasor solution.
                +------------------+            +------------------+
    bias_reference --> IBC1 IBC2 IBE, BIASOK
    eoc_comparator (VBAT divider against VREF) --> EOC
+   current_limit (each NMOS drain against a replica, in transmit) --> TRIP --> mode_control
 ```
 
 ## Pins
@@ -128,8 +131,8 @@ Set up a Python environment once, then run the receiver at the typical corner an
 
 `make rx` runs one receive point, 50 mA into the corner's battery, prints its figures and says how
 long it took (about 5 minutes on one core). `make rx CORNER=ss_hot VBAT=3.0 TEMP=85 ICHARGE=0.005`
-runs another point, and `make tx`, `make wake`, `make eoc` and the other bench targets do the same
-for their benches. The receive bench starts the link at its steady state with the rectifier
+runs another point, and `make tx`, `make txrx`, `make limit`, `make wake`, `make eoc` and the other
+bench targets do the same for their benches. The receive bench starts the link at its steady state with the rectifier
 conducting, regulates the primary amplitude on the charge current as a transmitter's power control
 would, freezes it at 1.6 us and measures the next 10 cycles. `make check` runs the unit tests of
 the measurement package, draws the layout, and then runs `signoff run` on
@@ -141,8 +144,34 @@ block's shortest bench at crossings of process, temperature, supply and passives
 corners leave out, `make records` runs a MODE step of the whole circuit with the coil driven
 and the shorted state under a Belcoil transmitting at 4.2 V, and `make extracted` runs the rx and
 adiode rows at every sign-off corner with the drawn active diode's extraction in place of its
-schematic. `make model` and `make charge-curve`
-stop with a message until those parts are built.
+schematic.
+
+## Receiver model
+
+`model/belcoil.va` is the receiver in Verilog-A, compiled by OpenVAF (`make osdi`). Each switch
+conducts as a softplus of its gate drive, each active diode follows its comparator through a lag
+set by the measured turn-on and turn-off delays and offset, with a minimum on-time and a hard-off
+state as continuous nodes, and the model draws the measured bias current and gate-pulse charge and
+carries the AC node and PMOS gate capacitances and the coupling switch. It holds no events, timers
+or delays. `model/receiver.spice` wraps it as `belcoil_receiver AC1 AC2 VBAT GND`.
+
+The model's parameters come from block runs at the same corner, which `belcoil/model.py` makes
+through the sign-off netlist: `benches/model_switch.sp` (on-resistance at 78.5 mA and threshold of
+each power switch), `benches/model_node.sp` (AC node and PMOS gate capacitance, coupling switch),
+`benches/adiode.sp` (turn-on and turn-off delay, offset, charge a gate pulse draws) and
+`benches/bias.sp` (bias current). The `model` bench then runs the model receiver
+(`benches/model_rx.sp`) and the transistor receiver (`benches/rx.sp`) at 3.7 V and 50 mA over the
+same 4 cycles and prints both efficiencies, their low-side, PMOS and supply loss terms, and
+`error_pts`, which the row `model_agreement` holds at every corner. `make model CORNER=tt` runs it
+at one corner (about 5 minutes). The `model_parameters` bench prints the parameters alone, and its
+switch rows catch the planted power NMOS with a tenth of its fingers.
+
+`make charge-curve` drives the model receiver from a fixed class-D drive on a 4.2 V battery into
+0.47 mF from 1.0 V to 4.20 V, fits the cycle-averaged charge current with a line and compares its
+initial current and decay with the closed form of the maximum-current charging mode in
+`belcoil/mccm.py` (`doc/charge_curve.rst`; about 4 minutes on one core). `make curves` runs the
+receive efficiency against charge current and the transmit efficiency against termination at tt
+and the PD release waveform, and draws the datasheet's plots.
 
 ## Layout
 
@@ -183,7 +212,7 @@ charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures a
 
 ## Required tools
 
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, and OpenVAF for the receiver model.
 - Magic 8.3 and netgen for the layout and its LVS, and KLayout with its Python module for the
   DRC deck and the layout picture.
 - `signoff`, the project's sign-off command. It runs the benches at every corner of
@@ -191,10 +220,13 @@ charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures a
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
   pending list.
 - Python 3.11 or later with NumPy, and pytest for the unit tests. `.ci/run` installs both into a
-  venv under `build/`, because Debian's own Python refuses pip installs.
+  venv under `build/`, because Debian's own Python refuses pip installs. The plots of
+  `make curves` and `make charge-curve` also need matplotlib, which CI does not use.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its curves.
+- `doc/charge_curve.rst`: the charge-curve record against the closed form of the charging mode.
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `doc/bench_times.rst`: the CPU time of each bench.
