@@ -90,11 +90,12 @@ First review
        rows.
      - rx prints ``battery_reverse_pct`` and ``pmos_return_pct`` (reverse current through the two
        PMOS channels, against the net charge delivered) at 5 and 50 mA; no row reads them. The
-       PMOS return is 1.8% at 50 mA and 23.6% at 5 mA at tt (rx, schematic, ``make curves``
-       sweep on the working tree of this change), as the plan's 2.3% and 23% estimated. Earlier
+       PMOS return is 1.8% at 50 mA and 23.3% at 5 mA at tt, and 1.7 to 2.3% and 19.5 to 28.4%
+       over the corners (rx, schematic, CI run of 09b4323), as the plan's 2.3% and 23%
+       estimated. Earlier
        runs printed 0 for it, because the kit's MOS devices report the magnitude of the channel
        current, and the figure took that as signed (``doc/failures.rst``). The charge that flows
-       back out of the battery at the pin (1.2% at 50 mA and 17% at 5 mA at tt, same runs) is the
+       back out of the battery at the pin (1.3% at 50 mA and 17% at 5 mA at tt, same run) is the
        net of the macro's own draw, mostly NMOS gate charge taken in spikes of about 40 mA at
        each turn-on, and the PMOS return. One run with a zero-volt source in each block's supply,
        in a copy of the top netlist, split the draw at tt (rx, schematic, not kept): at 50 mA the

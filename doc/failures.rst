@@ -12,8 +12,8 @@ current, but the kit's devices report the channel current's magnitude whichever 
 so the return through the cross-coupled PMOS never showed and ``pmos_return_pct`` read 0 in every
 run. A device with its drain below its source and one above it, at the same gate drive, gave the
 same positive ``id``. The bench now takes the sign from the drain-source voltage and adds the
-drain junction's ``ibd``. At tt the return is 1.8% of the net charge at 50 mA and 23.6% at 5 mA
-(rx, schematic), which the architecture estimated at 2.3% and 23%.
+drain junction's ``ibd``. At tt the return is 1.8% of the net charge at 50 mA and 23.3% at 5 mA
+(rx, schematic, CI run of 09b4323), which the architecture estimated at 2.3% and 23%.
 
 **Primary drive started off its steady state.** The first link start put a DC source in series
 with each tank capacitor. At the operating point the capacitor and the source are one open branch,

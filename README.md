@@ -52,37 +52,38 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit 65578d2, copied unchanged. Every figure is from the
-schematic: the whole-circuit benches run the active diode's schematic with the drawn wiring of its
-switch ports, because on the extraction its comparator turns off about 4 to 5 ns later than the
-budget allows (see Layout below). The model is not built. A row reads "not measured" where a run it
-needs failed, here the 5 mA receive run at ff_hot, which lands 15.5% below its target.
+2026-12-21 on a clean clone of commit 09b4323, copied unchanged. Every figure is from the
+schematic, the model rows from the model bench, which compares the Verilog-A model with the
+transistors: the whole-circuit benches run the active diode's schematic with the drawn wiring of
+its switch ports, because on the extraction its comparator turns off about 4 to 5 ns later than
+the budget allows (see Layout below). A row reads "not measured" where a run it needs failed, here
+the 5 mA receive run at ff_hot, which lands 15.0% below its target.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.053 | % | ss_hot vdd=3.7 | 94.053 | 95.018 | met on the schematic |
-| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 95.018 | % | tt vdd=3.7 | 95.018 | 95.018 | met on the schematic |
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.018 | % | ss_hot vdd=3.7 | 94.018 | 94.972 | met on the schematic |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.972 | % | tt vdd=3.7 | 94.972 | 94.972 | met on the schematic |
 | Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
 | Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
-| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 95.018 | % | tt vdd=3.7 | 95.018 | 95.018 | met on the schematic (stretch) |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.972 | % | tt vdd=3.7 | 94.972 | 94.972 | met on the schematic (stretch) |
 | Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.132 | % | ss_hot vdd=4.2 | 95.132 | 95.772 | met on the schematic |
-| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.563 | % | tt vdd=4.2 | 95.563 | 95.563 | met on the schematic |
-| Active rectification after PD release, 3.0 V battery | at most 10 | 1.0285 | us | ss_cold vdd=3.0 | 0.87805 | 1.0285 | met on the schematic |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.109 | % | ss_hot vdd=4.2 | 95.109 | 95.75 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.537 | % | tt vdd=4.2 | 95.537 | 95.537 | met on the schematic |
+| Active rectification after PD release, 3.0 V battery | at most 10 | 1.0284 | us | ss_cold vdd=3.0 | 0.87801 | 1.0284 | met on the schematic |
 | Current reference settled after a battery ramp from 0 V | at most 10 | 2.315 | us | ff_hot | 1.304 | 2.315 | met on the schematic |
-| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8768 | V | tt | 2.8048 | 2.8768 | met on the schematic |
-| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.41581 | uA | ff_hot temp=85 vdd=4.2 | 0.21916 | 0.41581 | met on the schematic |
+| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8756 | V | tt | 2.8045 | 2.8756 | met on the schematic |
+| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.42076 | uA | ff_hot temp=85 vdd=4.2 | 0.22007 | 0.42076 | met on the schematic |
 | End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2218 | V | ss_hot, 3sigma of 30 samples | 4.1789 | 4.2218 | met on the schematic |
 | Battery current in receive mode, no coil input, no switching | at most 250 | 104.97 | uA | tt | 104.97 | 104.97 | met on the schematic |
-| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 |  | points |  |  |  | not measured |
-| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.371 | mA | ss_hot icharge=0.05 | 49.371 | 49.786 | met on the schematic |
+| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 | 0.65564 | points | ss_hot vdd=3.7 | 0.30214 | 0.65564 | met on the schematic |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.375 | mA | ss_hot icharge=0.05 | 49.375 | 49.777 | met on the schematic |
 | Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
 | EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
 | Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, PD released at 0.5 us | at most 0 | 0 |  | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, through the end-of-charge trip and its release with the coil driven | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, after the end-of-charge release | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.962 | V | ff_hot vrefin=0 | 3.962 | 3.962 | met on the schematic |
+| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.9616 | V | ff_hot vrefin=0 | 3.9616 | 3.9616 | met on the schematic |
 | Rising trip on the coarse reference, VREF left open | at least 3.6, at most 4.1 | 3.8069 | V | ff_hot | 3.8069 | 3.821 | met on the schematic |
 | Rising trip on the coarse reference, VREF left open, mean and three sigma of mismatch | at least 3.6, at most 4.1 | 3.721 | V | tt, 3sigma of 30 samples | 3.721 | 3.9183 | met on the schematic |
 | EOC at 4.10 V about 100 us after VREF, ramped from 0 V over 300 us, passes 1.1 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
@@ -92,8 +93,16 @@ needs failed, here the 5 mA receive run at ff_hot, which lands 15.5% below its t
 | Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | -0.12918 | us | ss_cold | -0.34371 | -0.12918 | met on the schematic |
 | Reference output settled after EN rises | at most 3 | 0.2983 | us | ss_hot | 0.27571 | 0.2983 | met on the schematic |
 | Current of the bias reference itself | at most 20 | 10.364 | uA | tt | 10.364 | 10.364 | met on the schematic |
-| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.4237 | ns | ss_cold vdd=4.2 | 1.4237 | 1.7693 | met on the schematic |
-| Peak coil current transmitting into the bare tank with no receiver | at most 1000 | 1539.8 | mA | tt rterm=0 vdd=4.2 | 1539.8 | 1539.8 | missed on the schematic |
+| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.437 | ns | ss_cold vdd=4.2 | 1.437 | 1.7786 | met on the schematic |
+| Peak coil current into the bare tank with no receiver, over the last 5 cycles, once the current limit has tripped | at most 1000 | 371.07 | mA | tt rterm=0 vdd=4.2 | 371.07 | 371.07 | met on the schematic |
+| Time a PMOS and the NMOS of its leg are both on, through the current-limit trip into the bare tank | at most 0 | 0 | ns | tt rterm=0 vdd=4.2 | 0 | 0 | met on the schematic |
+| Current-limit latch stays low transmitting to a receiver at k = 0.3, 400 mA into 3.7 V | at most 0.5 | 2.8603e-05 | V | tt vdd=4.2 | 2.8603e-05 | 2.8603e-05 | met on the schematic |
+| Peak of the first half cycle that trips the current limit, either leg, ramped at 52 mA a cycle, 4.2 V | at most 2000 | 1465.2 | mA | ff_hot vdd=4.2 | 1413.9 | 1465.2 | met on the schematic |
+| Peak of the first half cycle that trips the current limit, lower leg, above a receiver's 1.06 A at k = 0.25, 4.2 V | at least 1060 | 1395.5 | mA | ss_cold vdd=4.2 | 1395.5 | 1446.4 | met on the schematic |
+| Peak of the first half cycle that trips the current limit at the typical corner, 4.2 V | at least 1200, at most 1600 | 1445.3 | mA | tt vdd=4.2 | 1445.3 | 1445.3 | met on the schematic |
+| Time TRIP is high with 0.8 A through each switch | at most 0 | 0 | ns | tt vdd=4.2 | 0 | 0 | met on the schematic |
+| Current-limit supply current while transmitting, both legs switching | at most 20 | 16.519 | uA | ff_hot vdd=4.2 | 13.958 | 16.519 | met on the schematic |
+| Current-limit supply current while parked, with both NMOS forced on | at most 0.1 | 0.0016833 | uA | ff_hot vdd=4.2 | 0.00011283 | 0.0016833 | met on the schematic |
 | Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57882 | Ohm | ss_hot icharge=0.05 | 0.4014 | 0.57882 | met on the schematic |
 | Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2055 | ns | ss_cold icharge=0.05 | -33.657 | 3.2055 | met on the schematic |
 | Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 6.688 | ns | ss_cold icharge=0.05 | 6.663 | 6.688 | met on the schematic |
@@ -105,19 +114,36 @@ needs failed, here the 5 mA receive run at ff_hot, which lands 15.5% below its t
 | Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 4.0573 | ns | tt, 3sigma of 30 samples | 0.13408 | 4.0573 | met on the schematic |
 | Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.4997 | ns | ff_hot | 1.4997 | 2.5722 | met on the schematic |
 | Longest dead time, against the 6 ns budget | at most 6 | 3.5029 | ns | ss_hot | 2.1135 | 3.5029 | met on the schematic |
-| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 27.739 | ns | ff_hot | 27.739 | 49.515 | met on the schematic |
-| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 70.13 | ns | ff_hot | 70.13 | 128.86 | met on the schematic |
+| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 22.823 | ns | ff_hot | 22.823 | 48.218 | met on the schematic |
+| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 72.12 | ns | ff_hot | 72.12 | 126.06 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.48591 | uA | ff_hot | 0.16391 | 0.48591 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences, ff, 4.2 V, -20 C | at most 0 | 0 | ns | ff_hot temp=-20 | 0 | 0 | met on the schematic |
 | Pull-down current with MODE and PD held at VBAT, against 1 uA, ff, 4.2 V, -20 C | at most 1 | 0.7716 | uA | ff_hot temp=-20 | 0.7716 | 0.7716 | met on the schematic |
-| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17109 | mA | tt | -0.19674 | -0.17109 | met on the schematic |
+| NMOS gate of the leg whose PMOS gate is held 2 V below VBAT, parked | at most 0.5 | 1.1077e-06 | V | ff_hot | 4.0634e-08 | 1.1077e-06 | met on the schematic |
+| Drop below VBAT of the other leg's forced NMOS gate, parked with one PMOS gate held low | at most 0.5 | 0.00031074 | V | ff_hot | 1.1796e-05 | 0.00031074 | met on the schematic |
+| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.16891 | mA | tt | -0.21442 | -0.16891 | met on the schematic |
+| Power NMOS on-resistance of the receiver model at 78.5 mA, against the 0.7 Ohm budget | at most 0.7 | 0.57897 | Ohm | ss_hot | 0.57897 | 0.57897 | met on the schematic |
+| Power PMOS on-resistance of the receiver model at 78.5 mA, against the 1.0 Ohm budget | at most 1 | 0.76645 | Ohm | ss_hot | 0.76645 | 0.76645 | met on the schematic |
 
-At 50 mA the receiver gives 92.5 to 95.1% with 0.29 to 1.32% reverse charge at every corner, and at
-5 mA 72.7 to 83.4% (rx, schematic, the same CI run). The rows that are not met, with their best figures and reasons,
-are listed in `signoff/pending`, which CI prints; only `SIGNOFF PASS` is signed off, and that run
-ended SIGNOFF OPEN. The sign-off run took 165 CPU-minutes (`doc/bench_times.rst`). The drawn active
-diode passes its own DRC, LVS, extraction and switch-resistance row in `signoff/active_diode.toml`.
+The model agrees with the transistors within 0.30 to 0.66 points at 3.7 V and 50 mA (model bench,
+same CI run). Its loss terms read 0.3 to 1.0 mW low on the low side and 0.3 to 0.4 mW low on the
+supply draw against the transistors', and 0.1 mW high on the PMOS:
+
+| Corner | Model (%) | Transistors (%) | Low side, model / transistors (mW) | PMOS (mW) | Supply draw (mW) |
+|---|---|---|---|---|---|
+| tt | 95.28 | 94.98 | 4.59 / 4.93 | 2.09 / 2.00 | 2.45 / 2.77 |
+| ss_cold | 95.17 | 94.84 | 5.12 / 5.56 | 1.94 / 1.84 | 2.31 / 2.60 |
+| ss_hot | 94.68 | 94.03 | 5.41 / 6.45 | 2.54 / 2.44 | 2.42 / 2.80 |
+| ff_hot | 95.29 | 94.90 | 4.19 / 4.63 | 2.30 / 2.22 | 2.62 / 3.02 |
+
+The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
+which CI prints; only `SIGNOFF PASS` is signed off, and that run ended SIGNOFF OPEN with 57 of 62
+items passed and every planted fault caught. The sign-off run took 219 CPU-minutes
+(`doc/bench_times.rst`), over the 200 that a 2-core machine allows, which is listed too. The drawn
+active diode passes its own DRC, LVS, extraction and switch-resistance row in
+`signoff/active_diode.toml`. `doc/datasheet.rst` gathers the figures with their minimum, typical
+and maximum over the corners.
 
 ## Use
 
