@@ -39,9 +39,9 @@ PARAMETERS = {
 
 
 # Cycles over which the model and the transistors are compared, fewer than the receive
-# bench's 10 to keep the bench's CPU time down; both receivers use the same window.
-COMPARED_CYCLES = 4
-CYCLES = ".param cycles=10"
+# bench's to keep the bench's CPU time down; both receivers use the same window.
+COMPARED_CYCLES = 2
+CYCLES = re.compile(r"^\.param cycles=.*$", re.M)
 
 
 class SimulationError(Exception):
@@ -168,9 +168,9 @@ def write_parameters(header, netlist, folder):
 # RECEIVERS
 def shortened(text, cycles=COMPARED_CYCLES):
     """A receive deck measuring fewer cycles."""
-    if text.count(CYCLES) != 1:
-        raise SimulationError(f"the receive deck does not set '{CYCLES}' once")
-    return text.replace(CYCLES, f".param cycles={cycles}")
+    if len(CYCLES.findall(text)) != 1:
+        raise SimulationError("the receive deck does not set '.param cycles' once")
+    return CYCLES.sub(f".param cycles={cycles}", text)
 
 
 def agreement(model_pct, transistor_pct):

@@ -17,6 +17,9 @@ CHARGE_TOLERANCE = 0.05
 
 MEASURED_CYCLES = 10
 
+# Transmit cycles repeat once the loaded tank has settled, so fewer are measured
+TRANSMIT_CYCLES = 5
+
 # Idle current is averaged over the last 5 us of the run
 IDLE_WINDOW = 5e-6
 
@@ -90,7 +93,7 @@ def transmitter(folder):
     table = read_table(os.path.join(folder, "tx.dat"),
                        ["pbat", "ptank", "gn1", "gn2", "gp1", "gp2", "vbat", "freq"])
     time = table["time"]
-    start, stop = last_cycles(time, table["freq"][0], MEASURED_CYCLES)
+    start, stop = last_cycles(time, table["freq"][0], TRANSMIT_CYCLES)
     supplied = average(time, table["pbat"], start, stop)
     delivered = average(time, table["ptank"], start, stop)
     if supplied <= 0:

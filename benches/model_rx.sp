@@ -26,7 +26,7 @@ VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 
 * END OF RUN
-.param cycles=10
+.param cycles={icharge < 0.01 ? 10 : 6}
 VCYCLES ncycles 0 {cycles}
 VSTOP stop 0 PWL(0 0 {tfreeze+cycles/fdrive} 0 {tfreeze+cycles/fdrive+0.1n} 1)
 

@@ -31,7 +31,7 @@ VFREQ freq 0 {fdrive}
 .include $ROOT/benches/start_receive.spice
 
 .options klu
-.tran 1n 6u 0 1n
+.tran 1n 5.2u 0 1n
 
 .control
 set num_threads=1

@@ -38,8 +38,9 @@ VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
 
 * END OF RUN
-* the measured cycles after the loop is frozen, fewer where a bench sets them
-.param cycles=10
+* the measured cycles after the loop is frozen, 10 at light load, whose ringing
+* varies from cycle to cycle, and 6 at 50 mA, where the cycles repeat
+.param cycles={icharge < 0.01 ? 10 : 6}
 VCYCLES ncycles 0 {cycles}
 VSTOP stop 0 PWL(0 0 {tfreeze+cycles/fdrive} 0 {tfreeze+cycles/fdrive+0.1n} 1)
 VFROZEN frozen 0 {tfreeze}

@@ -40,12 +40,14 @@ VFREQ freq 0 6.78e6
 * clear at the start, as MODE's rise from receive would leave it
 .ic v(xdut.xmode.limit)=0
 
-* 0.75 us of settling, then 10 cycles. The loaded tank settles in about
+* 0.75 us of settling, then 5 cycles. The loaded tank settles in about
 * 30 ns and the battery current is taken behind the decoupling. A bare tank
-* (rterm = 0) reaches the current limit's trip near 0.5 us, and its shorted
-* coil then rings down with a time constant of about 1 us.
+* (rterm = 0) reaches the current limit's trip near 0.4 us, and its shorted
+* coil then rings down with a time constant of about 1 us, so that run goes
+* on to 2.2249 us.
+.param tstop={rterm > 1 ? 1.4874u : 2.2249u}
 .options klu
-.tran 1n 2.2249u 0 1n
+.tran 1n {tstop} 0 1n
 
 .control
 set num_threads=1

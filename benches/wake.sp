@@ -25,7 +25,7 @@ CEOC eoc 0 0.1p
 VFREQ freq 0 {fdrive}
 
 .options klu
-.tran 1n 4u 0 1n
+.tran 1n 3.3u 0 1n
 
 .control
 set num_threads=1

@@ -91,9 +91,11 @@ def test_render_finds_the_run_folders_parameters(tmp_path):
 
 
 def test_shortened_sets_the_compared_cycles_once():
-    text = "* deck\n.param cycles=10\nVSTOP stop 0 PWL(0 0 {cycles/fdrive} 0)\n"
-    assert ".param cycles=4\n" in model.shortened(text)
+    text = "* deck\n.param cycles={icharge < 0.01 ? 10 : 6}\nVSTOP stop 0 PWL(0 0 {cycles/fdrive} 0)\n"
+    shortened = model.shortened(text).splitlines()
+    assert shortened[1] == f".param cycles={model.COMPARED_CYCLES}"
+    assert shortened[2] == "VSTOP stop 0 PWL(0 0 {cycles/fdrive} 0)"
     with pytest.raises(model.SimulationError, match="cycles"):
-        model.shortened("* deck\n.param cycles=8\n")
+        model.shortened("* deck\n.param count=8\n")
     with pytest.raises(model.SimulationError, match="once"):
         model.shortened(text + text)
