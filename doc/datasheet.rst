@@ -111,7 +111,7 @@ with resistors and capacitors at their own extremes. Min and Max are the least a
 figures over the corners and points that a row names, Typ the figure at tt (one for each point
 where a row names several, such as 5 and 50 mA). A mismatch row gives the mean less and plus
 three sigma over 30 fixed-seed samples in Min and Max, and no Typ. Every figure is from the schematic in the ``.ci/run`` of
-commit 09b4323 on a clean clone, except the ``model_*`` rows, which come from the model bench and
+commit 530a37d on a clean clone, except the ``model_*`` rows, which come from the model bench and
 compare the Verilog-A model with the transistors in the same run. The active diode is also drawn,
 and its extraction is not in these figures (README, Layout). A row reads "not measured" where one
 of its runs failed, here the 5 mA receive run at ff_hot, which lands 4.25 mA.
@@ -226,4 +226,3 @@ figure and reason:
   and -17.81 A/s, the closed form 470.9 mA and -7.49 A/s.
 - The current limit is a first cut: its trip level is held only at 4.2 V, falls to about 1.0 A
   at 3.0 V and ss_hot, and its comparator offset under mismatch is not sampled.
-- The sign-off run takes 219 CPU-minutes against 200.

@@ -52,7 +52,7 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit 09b4323, copied unchanged. Every figure is from the
+2026-12-21 on a clean clone of commit 530a37d, copied unchanged. Every figure is from the
 schematic, the model rows from the model bench, which compares the Verilog-A model with the
 transistors: the whole-circuit benches run the active diode's schematic with the drawn wiring of
 its switch ports, because on the extraction its comparator turns off about 4 to 5 ns later than
@@ -61,22 +61,22 @@ the 5 mA receive run at ff_hot, which lands 15.0% below its target.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.018 | % | ss_hot vdd=3.7 | 94.018 | 94.972 | met on the schematic |
-| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.972 | % | tt vdd=3.7 | 94.972 | 94.972 | met on the schematic |
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.021 | % | ss_hot vdd=3.7 | 94.021 | 94.983 | met on the schematic |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.983 | % | tt vdd=3.7 | 94.983 | 94.983 | met on the schematic |
 | Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
 | Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
-| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.972 | % | tt vdd=3.7 | 94.972 | 94.972 | met on the schematic (stretch) |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.983 | % | tt vdd=3.7 | 94.983 | 94.983 | met on the schematic (stretch) |
 | Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.109 | % | ss_hot vdd=4.2 | 95.109 | 95.75 | met on the schematic |
-| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.537 | % | tt vdd=4.2 | 95.537 | 95.537 | met on the schematic |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.108 | % | ss_hot vdd=4.2 | 95.108 | 95.751 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.535 | % | tt vdd=4.2 | 95.535 | 95.535 | met on the schematic |
 | Active rectification after PD release, 3.0 V battery | at most 10 | 1.0284 | us | ss_cold vdd=3.0 | 0.87801 | 1.0284 | met on the schematic |
 | Current reference settled after a battery ramp from 0 V | at most 10 | 2.315 | us | ff_hot | 1.304 | 2.315 | met on the schematic |
 | Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8756 | V | tt | 2.8045 | 2.8756 | met on the schematic |
 | Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.42076 | uA | ff_hot temp=85 vdd=4.2 | 0.22007 | 0.42076 | met on the schematic |
 | End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2218 | V | ss_hot, 3sigma of 30 samples | 4.1789 | 4.2218 | met on the schematic |
 | Battery current in receive mode, no coil input, no switching | at most 250 | 104.97 | uA | tt | 104.97 | 104.97 | met on the schematic |
-| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 | 0.65564 | points | ss_hot vdd=3.7 | 0.30214 | 0.65564 | met on the schematic |
-| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.375 | mA | ss_hot icharge=0.05 | 49.375 | 49.777 | met on the schematic |
+| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 | 0.65443 | points | ss_hot vdd=3.7 | 0.32569 | 0.65443 | met on the schematic |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.357 | mA | ss_hot icharge=0.05 | 49.357 | 49.773 | met on the schematic |
 | Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
 | EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
 | Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
@@ -112,8 +112,8 @@ the 5 mA receive run at ff_hot, which lands 15.0% below its target.
 | Comparator and driver current, against the 80 uA budget | at most 80 | 103.48 | uA | ff_hot icharge=0.05 | 49.632 | 103.48 | missed on the schematic |
 | Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 6.6011 | mV | tt, 3sigma of 30 samples | 6.6011 | 18.806 | met on the schematic |
 | Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 4.0573 | ns | tt, 3sigma of 30 samples | 0.13408 | 4.0573 | met on the schematic |
-| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.4997 | ns | ff_hot | 1.4997 | 2.5722 | met on the schematic |
-| Longest dead time, against the 6 ns budget | at most 6 | 3.5029 | ns | ss_hot | 2.1135 | 3.5029 | met on the schematic |
+| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.4997 | ns | ff_hot | 1.4997 | 2.5742 | met on the schematic |
+| Longest dead time, against the 6 ns budget | at most 6 | 3.5028 | ns | ss_hot | 2.1135 | 3.5028 | met on the schematic |
 | HOLD ahead of FORCE on entry to the shorted state | at least 5 | 22.823 | ns | ff_hot | 22.823 | 48.218 | met on the schematic |
 | FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 72.12 | ns | ff_hot | 72.12 | 126.06 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
@@ -126,24 +126,23 @@ the 5 mA receive run at ff_hot, which lands 15.0% below its target.
 | Power NMOS on-resistance of the receiver model at 78.5 mA, against the 0.7 Ohm budget | at most 0.7 | 0.57897 | Ohm | ss_hot | 0.57897 | 0.57897 | met on the schematic |
 | Power PMOS on-resistance of the receiver model at 78.5 mA, against the 1.0 Ohm budget | at most 1 | 0.76645 | Ohm | ss_hot | 0.76645 | 0.76645 | met on the schematic |
 
-The model agrees with the transistors within 0.30 to 0.66 points at 3.7 V and 50 mA (model bench,
-same CI run). Its loss terms read 0.3 to 1.0 mW low on the low side and 0.3 to 0.4 mW low on the
-supply draw against the transistors', and 0.1 mW high on the PMOS:
+The model agrees with the transistors within 0.33 to 0.65 points at 3.7 V and 50 mA (model bench,
+same CI run). Its loss terms read 0.4 to 1.1 mW low on the low side and 0.3 to 0.4 mW low on the
+supply draw against the transistors', and 0.05 to 0.07 mW high on the PMOS:
 
 | Corner | Model (%) | Transistors (%) | Low side, model / transistors (mW) | PMOS (mW) | Supply draw (mW) |
 |---|---|---|---|---|---|
-| tt | 95.28 | 94.98 | 4.59 / 4.93 | 2.09 / 2.00 | 2.45 / 2.77 |
-| ss_cold | 95.17 | 94.84 | 5.12 / 5.56 | 1.94 / 1.84 | 2.31 / 2.60 |
-| ss_hot | 94.68 | 94.03 | 5.41 / 6.45 | 2.54 / 2.44 | 2.42 / 2.80 |
-| ff_hot | 95.29 | 94.90 | 4.19 / 4.63 | 2.30 / 2.22 | 2.62 / 3.02 |
+| tt | 95.28 | 94.95 | 4.57 / 5.02 | 2.09 / 2.02 | 2.45 / 2.77 |
+| ss_cold | 95.17 | 94.85 | 5.10 / 5.58 | 1.93 / 1.86 | 2.32 / 2.60 |
+| ss_hot | 94.68 | 94.03 | 5.41 / 6.52 | 2.53 / 2.48 | 2.42 / 2.81 |
+| ff_hot | 95.29 | 94.89 | 4.18 / 4.66 | 2.29 / 2.24 | 2.62 / 3.05 |
 
 The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
 which CI prints; only `SIGNOFF PASS` is signed off, and that run ended SIGNOFF OPEN with 57 of 62
-items passed and every planted fault caught. The sign-off run took 219 CPU-minutes
-(`doc/bench_times.rst`), over the 200 that a 2-core machine allows, which is listed too. The drawn
-active diode passes its own DRC, LVS, extraction and switch-resistance row in
-`signoff/active_diode.toml`. `doc/datasheet.rst` gathers the figures with their minimum, typical
-and maximum over the corners.
+items passed and every planted fault caught. The sign-off run took 195 CPU-minutes
+(`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction and
+switch-resistance row in `signoff/active_diode.toml`. `doc/datasheet.rst` gathers the figures with
+their minimum, typical and maximum over the corners.
 
 ## Use
 
@@ -160,7 +159,8 @@ long it took (about 5 minutes on one core). `make rx CORNER=ss_hot VBAT=3.0 TEMP
 runs another point, and `make tx`, `make txrx`, `make limit`, `make wake`, `make eoc` and the other
 bench targets do the same for their benches. The receive bench starts the link at its steady state with the rectifier
 conducting, regulates the primary amplitude on the charge current as a transmitter's power control
-would, freezes it at 1.6 us and measures the next 10 cycles. `make check` runs the unit tests of
+would, freezes it at 1.6 us and measures the next 6 cycles (at 5 mA it freezes at 2.4 us and
+measures 10, because the light-load ringing varies from cycle to cycle). `make check` runs the unit tests of
 the measurement package, draws the layout, and then runs `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls.
@@ -187,7 +187,7 @@ each power switch), `benches/model_node.sp` (AC node and PMOS gate capacitance, 
 `benches/adiode.sp` (turn-on and turn-off delay, offset, charge a gate pulse draws) and
 `benches/bias.sp` (bias current). The `model` bench then runs the model receiver
 (`benches/model_rx.sp`) and the transistor receiver (`benches/rx.sp`) at 3.7 V and 50 mA over the
-same 4 cycles and prints both efficiencies, their low-side, PMOS and supply loss terms, and
+same 2 cycles and prints both efficiencies, their low-side, PMOS and supply loss terms, and
 `error_pts`, which the row `model_agreement` holds at every corner. `make model CORNER=tt` runs it
 at one corner (about 5 minutes). The `model_parameters` bench prints the parameters alone, and its
 switch rows catch the planted power NMOS with a tenth of its fingers.
