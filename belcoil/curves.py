@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from belcoil.model import FIGURE
 from belcoil.waveform import MeasurementError, read_table
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 POINT = re.compile(r"([a-z]+)_([-0-9.e]+)")
 
 # plot size for the datasheet, 600 by 400 pixels

@@ -185,7 +185,8 @@ Application notes
 **VREF.** The host supplies VREF at 1.20 V within 1%, and the trip is then 4.20 V rising with about
 150 mV of hysteresis. VREF has a weak pull-down, so an open pin reads as missing. While VREF is
 missing, or until it has stayed above about 1.1 V for about 40 us, the trip uses a coarse reference
-on the kit's vertical PNP at about 3.8 V (3.6 to 4.1 V over the corners and mismatch), so a flat
+on the kit's vertical PNP at 3.81 to 3.82 V over the corners (eocref, schematic, CI run of commit
+530a37d, within the 3.6 to 4.1 V that corners and mismatch must hold), so a flat
 battery charges with the host off and never above 4.2 V. Every change of validity resets the trip
 and its hysteresis.
 
@@ -201,10 +202,12 @@ and the macro dissipates about 0.32 W, which the NMOS and their straps carry ind
 run of ``make records``, ss_hot, schematic, ``doc/crossings.rst``). A stronger field is outside
 the design.
 
-**Transmit.** Transmitting into a bare tank trips the current limit near 1.4 A, after which the
-shorted coil rings down. A Belcoil receiver at k = 0.3 draws about 0.83 A peak on the transmit
-side and does not trip it at 4.2 V. The trip level falls with the battery, to about 1.0 A at 3.0 V
-(ss_hot), which was not verified against a receiver.
+**Transmit.** Transmitting into a bare tank trips the current limit at 1.40 to 1.47 A at 4.2 V over
+the corners (limit bench), after which the shorted coil rings down to 371 mA peak (txopen, tt). A
+Belcoil receiver at k = 0.3 draws 0.83 A peak on the transmit side and does not trip it at 4.2 V
+(txrx, tt). These figures are from the schematic in the ``.ci/run`` of commit 530a37d. The trip
+level falls with the battery, to about 1.0 A at 3.0 V and ss_hot (limit bench, schematic, a run
+outside CI while the limit was designed), which was not checked against a receiver.
 
 Open items
 ----------

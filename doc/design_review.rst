@@ -145,7 +145,8 @@ Second review
      - Fixed in a first cut. ``current_limit`` compares each NMOS drain with a replica NMOS on
        the same gate, blanked for about 10 ns after turn-on, and a latch in ``mode_control``
        ends transmit through the shorted state until MODE or PD changes. The bare tank trips at
-       1.42 A and rings down to 0.37 A peak over the last 5 cycles (txopen, tt, 4.2 V).
+       1.42 A and rings down to 0.37 A peak over the last 5 cycles (txopen, tt, 4.2 V, schematic,
+       CI run of 530a37d).
      - Rows ``transmit_unloaded_peak`` and ``transmit_limit_overlap`` (txopen, tt),
        ``transmit_receiver_no_trip`` (txrx, tt) and the ``limit_*`` rows (limit bench, every
        corner at 4.2 V).
@@ -285,7 +286,8 @@ Review of the first cut
      - Fixed in a first cut. The threshold is a replica of the power NMOS carrying VBAT less
        the trip voltage over a poly resistor, so it follows Rn. At 4.2 V the first half cycle
        that trips peaks at 1.40 to 1.47 A at every corner (limit bench), and a receiver at
-       k = 0.3 drawing 0.83 A peak does not trip (txrx, tt).
+       k = 0.3 drawing 0.83 A peak does not trip (txrx, tt), both on the schematic in the CI run
+       of 530a37d.
      - Rows ``limit_trip``, ``limit_trip_floor``, ``limit_trip_typical`` and
        ``transmit_receiver_no_trip``.
    * - A4
