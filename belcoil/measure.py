@@ -100,6 +100,36 @@ def reverse_pct(time, forward_current, gate, threshold, windows):
     return worst
 
 
+def turn_off_lateness(time, forward_current, gate, threshold, windows):
+    """Latest fall of the gate below threshold after the forward current's next fall through
+    zero, over every gate pulse that rises in the windows. Negative when the gate falls first.
+
+    At light load the current comes in bursts, and the zero that counts is the end of the burst
+    in which the gate turned on. A gate that rises into reverse current is late from its rise.
+    """
+    rises = crossings(time, gate, threshold, "rise")
+    falls = crossings(time, gate, threshold, "fall")
+    zeros = crossings(time, forward_current, 0.0, "fall")
+    worst = None
+    for start, stop in windows:
+        for rise in rises[(rises >= start) & (rises < stop)]:
+            fall = falls[falls > rise]
+            if not len(fall):
+                raise MeasurementError(f"the gate that rose at {rise:g} s never falls")
+            # a gate that turns on into reverse current is late from its rise
+            if np.interp(rise, time, forward_current) <= 0:
+                zero = [rise]
+            else:
+                zero = zeros[zeros >= rise]
+            if not len(zero):
+                raise MeasurementError(f"the current never falls through zero after {rise:g} s")
+            lateness = fall[0] - zero[0]
+            worst = lateness if worst is None else max(worst, lateness)
+    if worst is None:
+        raise MeasurementError("no gate pulse in the windows")
+    return worst
+
+
 def returned_pct(time, current, start, stop):
     """Charge flowing back out of the battery as a share of the charge delivered."""
     grid, samples = uniform(time, current, start, stop, STEP)

@@ -35,8 +35,10 @@ XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.0
 
 * REVERSE-CURRENT OFFSET
 * Extra current into RB moves the trip below GND, so the switch opens
-* before the current reverses.
-XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, sets the offset near 10 mV
+* before the current reverses. The offset leads the zero by about the
+* comparator's delay on its drawn loads at the slow corners, so it errs
+* early elsewhere, which costs little.
+XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ three units, about 23 to 33 mV
 XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset switch
 
 * SECOND STAGE

@@ -51,7 +51,7 @@ set subcircuits {
         XMPDA  p 4    2    2  RA      RA      SA
         XMPDB  p 4    2    2  RB      RB      SB
         XMPSW  p 1    0.5  1  RB      RCCB    OS
-        XMPOS  p 2    2    1  OS      IB      VBAT
+        XMPOS  p 6    2    3  OS      IB      VBAT
         XMN1A  n 40   1.25 5  CA      VG      GND
         XMN1B  n 40   1.25 5  CB      VG      AC
         XMPIB  p 4    2    2  IB      IB      VBAT

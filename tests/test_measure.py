@@ -83,6 +83,63 @@ def test_reverse_charge_picks_worst_in_both_orders():
     assert measure.reverse_pct(time, current, gate, 0.7, [late, early]) == pytest.approx(worst, rel=0.03)
 
 
+def test_turn_off_lateness_known_answer():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = [(PERIOD * 0.75, PERIOD * 1.75), (PERIOD * 1.75, PERIOD * 2.75)]
+    late = measure.turn_off_lateness(time, current, late_gate(time, 3e-9), 0.7, windows)
+    assert late == pytest.approx(3e-9, abs=0.05e-9)
+    early = measure.turn_off_lateness(time, current, late_gate(time, -5e-9), 0.7, windows)
+    assert early == pytest.approx(-5e-9, abs=0.05e-9)
+
+
+def test_turn_off_lateness_follows_the_current_sign():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    windows = [(PERIOD * 0.75, PERIOD * 1.75)]
+    # the gate turns on 1 ns into reverse current
+    gate = np.where(((time % PERIOD) > 1e-9) & ((time % PERIOD) < PERIOD / 2), 3.7, 0.0)
+    late = measure.turn_off_lateness(time, -current, gate, 0.7, windows)
+    assert late == pytest.approx(PERIOD / 2 - 1e-9, abs=0.1e-9)
+
+
+def test_turn_off_lateness_picks_worst_in_both_orders():
+    time = grid(cycles=4, points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    phase = time % PERIOD
+    cycle = np.floor(time / PERIOD)
+    lateness = np.where(cycle == 1, 8e-9, -2e-9)
+    gate = np.where((phase > 0) & (phase < PERIOD / 2 + lateness), 3.7, 0.0)
+    first = (PERIOD * 0.75, PERIOD * 1.75)
+    second = (PERIOD * 1.75, PERIOD * 2.75)
+    assert measure.turn_off_lateness(time, current, gate, 0.7, [first, second]) == pytest.approx(8e-9, abs=0.05e-9)
+    assert measure.turn_off_lateness(time, current, gate, 0.7, [second, first]) == pytest.approx(8e-9, abs=0.05e-9)
+    assert measure.turn_off_lateness(time, current, gate, 0.7, [second]) == pytest.approx(-2e-9, abs=0.05e-9)
+
+
+def test_turn_off_lateness_ends_at_the_burst():
+    # two 25 ns lobes a half cycle, the gate on from 11 ns to 20 ns into the first
+    time = np.linspace(0, PERIOD, 200001)
+    phase = time % (PERIOD / 2)
+    current = np.where(phase < 50e-9, 0.02 * np.sin(2 * np.pi * phase / 50e-9), 0.0)
+    gate = np.where((phase > 11e-9) & (phase < 20e-9), 3.7, 0.0)
+    lead = -measure.turn_off_lateness(time, current, gate, 0.7, [(0, PERIOD)])
+    assert lead == pytest.approx(5e-9, abs=0.05e-9)
+
+
+def test_turn_off_lateness_needs_a_whole_pulse():
+    time = grid(points=20000)
+    current = 0.0785 * np.sin(OMEGA * time)
+    gate = late_gate(time, 3e-9)
+    with pytest.raises(MeasurementError, match="no gate pulse"):
+        measure.turn_off_lateness(time, current, np.zeros_like(time), 0.7, [(PERIOD * 0.75, PERIOD * 1.75)])
+    stuck = np.where(time > PERIOD * 1.1, 3.7, gate)
+    with pytest.raises(MeasurementError, match="never falls"):
+        measure.turn_off_lateness(time, current, stuck, 0.7, [(PERIOD * 0.75, PERIOD * 1.75)])
+    with pytest.raises(MeasurementError, match="zero"):
+        measure.turn_off_lateness(time, np.full_like(time, 0.05), gate, 0.7, [(PERIOD * 0.75, PERIOD * 1.75)])
+
+
 def test_reverse_charge_without_forward_fails():
     time = grid()
     with pytest.raises(MeasurementError, match="forward"):
