@@ -81,6 +81,17 @@ def receiver(folder, name="rx.dat"):
     figures["pulse_faults"] = measure.pulse_faults(counts)
     figures["half_cycles"] = len(counts)
 
+    # TURN-OFF TIMING
+    # The last half cycle of each leg is left out, because its pulse may
+    # outlast the run. At light load the zero is the end of the burst.
+    try:
+        late = max(measure.turn_off_lateness(time, icoil, table["gate1"], GATE_ON, windows1[:-1]),
+                   measure.turn_off_lateness(time, -icoil, table["gate2"], GATE_ON, windows2[:-1]))
+        figures["late_ns"] = 1e9 * late
+        figures["lead_ns"] = -1e9 * late
+    except MeasurementError as error:
+        print(f"note: no turn-off timing: {error}", file=sys.stderr)
+
     error = abs(charge - target) / target
     if error > CHARGE_TOLERANCE:
         show(figures)

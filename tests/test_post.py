@@ -48,6 +48,16 @@ def test_receiver_figures(tmp_path):
     assert figures["half_cycles"] >= 16
 
 
+def test_receiver_turn_off_timing(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05, lateness=3e-9)
+    figures = post.receiver(str(tmp_path))
+    assert figures["late_ns"] == pytest.approx(3, abs=0.05)
+    assert figures["lead_ns"] == pytest.approx(-3, abs=0.05)
+    write_receiver(tmp_path, 0.05, 0.05, lateness=1.5e-9)
+    figures = post.receiver(str(tmp_path))
+    assert figures["late_ns"] == pytest.approx(1.5, abs=0.05)
+
+
 def test_receiver_pmos_return(tmp_path):
     write_receiver(tmp_path, 0.05, 0.05)
     figures = post.receiver(str(tmp_path))
