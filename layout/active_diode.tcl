@@ -19,7 +19,7 @@ set subcircuits {
         XMPDB  p 4     2    2   RB      RB      SB
         XMPLA  p 24    2    12  SA      IB      VBAT
         XMPLB  p 24    2    12  SB      IB      VBAT
-        XMPOS  p 2     2    1   OS      IB      VBAT
+        XMPOS  p 6     2    3   OS      IB      VBAT
         XMPSW  p 1     0.5  1   RB      RCCB    OS
         XMPT   p 10    2    5   T       IB      VBAT
         XMPTB  p 18    2    9   TB      IB      VBAT
@@ -201,9 +201,9 @@ set bands {
     input XCMP p {
         @6 XMPOS XMPBB XMPBD XMPSW XMPDA+XMPDB XMPLA+XMPLB XMPBE
     } n {
-        @24 XMNBB XMNBD XMNCA+XMNCB XMN1A+XMN1B XMN0 XMNVC
+        @28.6 XMNBB XMNBD XMNCA+XMNCB XMN1A+XMN1B XMN0 XMNVC
     } {
-        OS 0  RCCB 0  GNS 0  BODYB 1  SB 1  SA 2  IB 3  BE 4  RA 5  AC 5  RB 6  VG 6
+        OS 0  RCCB 0  GNS 0  BODYB 1  SB 1  SA 2  BE 3  IB 4  RA 5  AC 5  RB 6  VG 6
         BODY 7  CB 7  CA 8  VC 9
     }
     logic XCMP n {
