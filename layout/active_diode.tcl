@@ -203,7 +203,7 @@ set bands {
     } n {
         @28.6 XMNBB XMNBD XMNCA+XMNCB XMN1A+XMN1B XMN0 XMNVC
     } {
-        OS 0  RCCB 0  GNS 0  BODYB 1  SB 1  SA 2  BE 3  IB 4  RA 5  AC 5  RB 6  VG 6
+        OS 0  RCCB 0  GNS 0  BODYB 1  SB 1  SA 2  IB 3  BE 4  RA 5  AC 5  RB 6  VG 6
         BODY 7  CB 7  CA 8  VC 9
     }
     logic XCMP n {
