@@ -827,8 +827,11 @@ via3 [dict get $trunk_x GND] [expr {$passive_y + 0.5}]
 # RISERS
 set drawn_risers {}
 foreach {net x} $risers {
-    set ys [dict get $riser_points [list $net $x]]
-    if {[llength $ys] < 2} {error "riser of $net at $x joins nothing"}
+    set ys [expr {[dict exists $riser_points [list $net $x]] ? [dict get $riser_points [list $net $x]] : {}}]
+    if {[llength $ys] < 2} {
+        puts "riser of $net at $x joins nothing and is left out"
+        continue
+    }
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     foreach {other other_x other_y0 other_y1} $drawn_risers {
