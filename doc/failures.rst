@@ -529,6 +529,26 @@ the comparator and reference of commit 38ebb40 the efficiency still holds (89.3 
 reverse charge is 3.0 to 5.6%, and at ss_hot and 3.0 V the receiver breaks down to 27 mA with 84%
 reverse charge (rx, extracted).
 
+**Columns from both rows at one place.** In the explicit redraw each band's two rows send their
+met2 columns into one channel, and a lower row's column and an upper row's column at nearly the
+same x short unless the lower one ends on the lower lane. The mux and the minimum on-time chain had
+pairs that had to be below each other both ways (PH and SEL, GNLATE and GNB). The mux's NMOS pair
+was swapped and the chain's NMOS row was started 2.75 um further right, which lines its inverters
+up with their PMOS. The script now stops and names the nets when two columns cross.
+
+**Gate drops without via enclosure.** The dummies' gates drop on met2 to their tap rail, and the
+drop ended at the centre of each via1, which left the via with 0.055 um of met2 on its open side
+(m2.5 in KLayout, met2.5 in Magic, 24 places). Each drop now runs 0.2 um past both vias.
+
+**One net's columns nearly meeting.** Where a lower and an upper column of the same net lay
+0.1 to 0.4 um apart, the gap between them failed met2 spacing (met2.2 at the GNS columns of the
+latches), and once bridged their two via2 were closer than the via2 spacing (via2.2 at RB). Such
+columns are now bridged on met2 at the lane and take one via2.
+
+**Short lanes under the met3 area.** A lane between two points less than 0.4 um apart, such as PH
+in the driver, was under the 0.24 um2 minimum area of met3 (m3.6). Every lane is now at least
+0.8 um long.
+
 Receiver model
 --------------
 
