@@ -1,50 +1,98 @@
 Active diode layout
 ===================
 
-The active diode is drawn by ``layout/active_diode.tcl`` in Magic from the kit's generators. Its
-device table follows ``cells/active_diode.spice`` device for device, and ``tests/test_layout_table.py``
-fails when the two differ, so a resized netlist is redrawn by editing the table and running
-``make layout``.
+The active diode is drawn by ``layout/active_diode.tcl`` in Magic from the kit's generators. Every
+device group is placed at coordinates written in the script, and every net is drawn as its own
+wire, so the drawing changes only where the script is edited. The device table follows
+``cells/active_diode.spice`` device for device, and ``tests/test_layout_table.py`` fails when the
+two differ. A new device takes its line in the table and its name in a row of the floorplan, and a
+new net takes a lane number in its band.
 
 Floorplan
 ---------
 
-The power NMOS sits at the bottom, with the low-side driver's rows above it and then the
-comparator's. Devices are placed in table order in bands, each an NMOS row with its PMOS row above.
-The table lists the turn-off path first. The comparator's first band holds the turn-on filter, the
-output gate, the decision stage, the second stage, the cascodes, the diode loads and the input pair,
-and the driver is listed from its output stage down to the mux, so the mux sits just below the
-comparator's output gate and the output stage next to the switch's gate rail. Every source, drain
-and gate rises on met2 into a met3 channel over its row. The turn-off path's nets (CA, CB, RA, RB,
-DA, T, Z, T1, OUT and BODY) take the lowest tracks of each channel, next to their devices, and the
-other nets the tracks above. A net that leaves its row takes a met4 trunk placed near the middle of
-its columns.
+The power NMOS sits at the bottom with its AC bus above it and its GND bus below it. Above the AC
+bus four bands stack upwards: the low-side driver, the comparator's output band, its input band
+and its logic band. The passives sit in one row over the logic band, and the GND and VBAT trunks
+run up the right edge on met4.
 
-The passives sit in one row above the last channel: the 0.8 pF MIM capacitor on the input bias
-(XCVG), the 0.58 pF turn-on filter capacitor (XCON) and the filter's 23 kOhm poly resistor (XRON,
-sky130_fd_pr__res_high_po_0p35 from the kit's generator, straight and in its own guard ring). Their
-trunks lie to the right of the row. A bottom plate reaches its trunk on met3 and a resistor end on
-met2. A top plate rises on met4 and runs right at its own level. The leftmost plate runs highest and
-its trunk lies furthest right, so that no plate run crosses another plate's riser or trunk.
+A band is a row whose gates face up, a channel and a row whose gates face down. Neighbouring bands
+share the tap rail between them, so the rows alternate PMOS, NMOS, NMOS, PMOS and so on, and each
+rail carries one supply. Source and drain strips on the row's supply drop on met1 to the rail, and
+the rail runs on met1 to its trunk.
+
+* The driver band holds the mux at the left, under the comparator's output gate, and the taper,
+  split pre-driver and output stage to its right. GN runs along the driver's channel to a met4
+  riser at the right edge, which also takes the switch's gate rail and reaches the gate sense.
+* The output band holds, from the left, the output gate, the decision stage, the Z hold switch,
+  the second stage and its tail, the minimum on-time chain and the gate sense. The second stage
+  lies under the first stage's loads, so RA and RB drop straight down on their risers.
+* The input band holds the body detector, the offset current and its switch, the diode loads and
+  the limiters in its PMOS row, and the cascodes, the input pair and the bias diodes in its NMOS
+  row. The cascodes lie over the diode loads.
+* The logic band holds the turn-on filter's logic at the left, under the filter's capacitor and
+  resistor, then the AC interlock and AC-commutated inverters, the clear and power-on reset gates,
+  the input bias diodes and the reset gate. The offset and hard-off latches and SETOFF sit at the
+  right, near the GNS riser.
+
+The passives row holds the 0.58 pF turn-on filter capacitor (XCON), its 23 kOhm poly resistor
+(XRON, in its own guard ring) and the 0.8 pF MIM capacitor on the input bias (XCVG). Each top plate
+and each resistor end meets a riser from its lanes, and the bottom plates lie on one met3 bar that
+runs to the GND trunk.
+
+Wiring
+------
+
+Every terminal that is not on its row's supply rises on met2 from one via at the channel end of
+its strip, or from its gate bar, to its net's met3 lane. A lane runs only between its outermost
+columns, risers and trunk. Lanes are numbered by hand in the floorplan, and two nets share a
+number only where their lanes leave met3 space between them. A net in several bands takes a met4
+riser at an x given in the floorplan, with a via3 on its lane in each band.
+
+The script stops with a message when a net has no lane, when two lanes on one number overlap,
+when a column from the lower row would cross a lane from the upper row, when two risers overlap
+and when a device is in no row or in two. A column from the lower row must end on a lower lane
+than a column from the upper row at the same place.
 
 The comparator's matched pairs (XMN1A/B, XMNCA/B, XMPDA/B, XMPLA/B, XMP2A/B and XMN2A/B) are
 interleaved in the order A B B A repeated, with a dummy finger at each end. A device with an even
 finger count is drawn in units of two fingers that share their drain strip, so its drain junction
-is the netlist's. The odd pairs (the five-finger input devices and the one-finger mirror XMN2A/B) are
-drawn one finger a unit. The dummies have every terminal on their body net and are dropped by LVS.
+is the netlist's. The odd pairs (the five-finger input devices and the one-finger mirror XMN2A/B)
+are drawn one finger a unit. The dummies have every terminal on their body net and are dropped by
+LVS.
+
+The Kelvin sense leaves the switch on one AC stripe (stripe 7, below the left end of the input
+pair), which rises on met4 past the AC bus. A via3 hands it to a met3 jog and a second via3 to the
+comparator's AC riser. The planted fault ``tests/faults/missing_via.patch`` removes the first
+via3, and LVS finds the comparator's AC input open.
+
+=====  =====  ==============================================
+Port   Layer  Label
+=====  =====  ==============================================
+AC     met5   bus above the switch
+GND    met5   bus below the switch
+GN     met2   gate rail at the right of the switch
+VBAT   met4   trunk at the right edge
+PH     met3   left end of its lane in the driver band
+SEL    met3   left end of its lane in the driver band
+FORCE  met3   left end of its lane in the driver band
+IB     met3   left end of its lane in the output band
+EN     met3   left end of its lane in the logic band
+GNX    met3   left end of its lane in the logic band
+=====  =====  ==============================================
 
 Power NMOS
 ----------
 
 The 4.9 mm switch is five subarrays of 98 fingers of 10 um, each in its own guard ring, whose
 left side is tied by metal to the subarray's ground band. Source and drain strips alternate, with
-sources at the ends. Each strip carries met1 and met2 with via1 along
-its whole length. Drain strips drop through via2 into a met3 band over the upper half of the
-subarray, and source strips into a band over the lower half. Fourteen stripes of met4 and met5,
-4 um wide and alternately AC and GND, cross all five subarrays, with via3 onto their own bands and
-via4 along their length. The AC stripes end in a met5 bus above the switch and the GND stripes in
-one below it, and the ports are labelled on these buses. The level above must connect along each
-bus.
+sources at the ends. Each strip carries met1 and met2 with via1 along its whole length. Drain
+strips drop through via2 into a met3 band over the upper half of the subarray, and source strips
+into a band over the lower half. Fourteen stripes of met4 and met5, 4 um wide and alternately GND
+and AC, cross all five subarrays, with via3 onto their own bands and via4 along their length. The
+AC stripes end in a met5 bus above the switch and the GND stripes in one below it, and the ports
+are labelled on these buses. The level above must connect along each bus. The gate bars run to a
+1 um met2 rail at the right, which rises past the AC bus to the GN riser.
 
 The straps are sized for the parked receiver under a strong field, 0.7 A peak and 0.5 A RMS,
 against the kit's RMS current limits at 90 C (met1 and met2 6.1 mA/um, met3 and met4 14.9 mA/um,
@@ -61,51 +109,68 @@ met4 and met5 stripe, 4 um      71 mA             149 mA          2.1
 via4 on one stripe, 80 cuts     71 mA             199 mA          2.8
 ==============================  ================  ==============  =======
 
-The extraction is capacitance only, so the switch resistance row (0.40 Ohm at tt, 0.58 Ohm at
-ss_hot) leaves out the straps.
+The extraction is capacitance only, so the switch resistance row (0.58 Ohm at ss_hot in the
+sign-off run) leaves out the straps.
 
 Wiring loads
 ------------
 
-The extraction adds about 3.9 pF of wiring, of which 1.4 pF lies between AC and GND in the
-switch's stripes and bands. The turn-off path's nets carry these loads (wiring and coupling, from
-the merged extraction):
+The extraction adds about 3.4 pF of wiring, of which 1.4 pF lies between AC and GND in the
+switch's stripes and bands. The comparator's and driver's nets carry these loads (wiring and
+coupling to every other net, from ``build/pex/active_diode.spice``, the merged extraction of the
+layout of commit 0d100f0).
 
 =====================  =======  =====================  =======
 Net                    fF       Net                    fF
 =====================  =======  =====================  =======
-CA, CB                 32, 37   OUT                    59
-RA, RB                 32, 49   DB                     37
-Z                      21       E                      34
-DA                     14       P                      93
-T                      23       N                      55
-T1                     17       BODY                   23
-RAMP                   94       CHARGE                 60
-SA, SB                 35, 38
+CA, CB                 23, 24   OUT                    21
+RA, RB                 12, 16   DB                     19
+Z                      9        E                      22
+DA                     5        P                      71
+T                      15       N                      39
+T1                     7        BODY                   9
+RAMP                   46       CHARGE                 11
+SA, SB                 26, 20   DLY                    5
+GNS                    36       GNLATE                 7
+MINON                  17
 =====================  =======  =====================  =======
 
-The pairs drawn in two-finger units have the netlist's drain junctions (XMNCB 2.32 um2). The
-five-finger input pair is still drawn one finger a unit, so CA and CB carry about 1.7 times the
-netlist's drain junction (XMN1B 11.6 um2 against 6.96). The limiters XMPLA/B, 97 um wide as a
-pair in two-finger units, do not fit in the band of the diode loads and sit two bands higher, with
-35 to 38 fF on SA and SB. These loads still hold the
-comparator above its budget (see ``doc/failures.rst``).
+Much of what is left lies in the devices' own strips, gate contacts and gate bars, and in lanes
+that must span an interleaved array:
 
-The adiode bench at 50 mA gives these figures with the schematic and the extraction (the deck
-that signoff writes, run at each corner on the layout of commit 4803438, and the same deck with the
-schematic active diode and no port wiring). The whole-circuit benches therefore run the schematic
-with the drawn port wiring added, and the extracted receiver is listed in ``signoff/pending``.
+* SA and SB each run the full 85 um of the interleaved limiters, and SA couples 12 fF to IB through
+  the limiters' gate bars and its lane beside IB.
+* CA and CB run the 45 um of the interleaved input pair, and each couples 4 to 7 fF to VG along
+  the input devices' 8 um strips.
+* P and N are the gates of the 40-finger and 20-finger output devices, whose gate bars and contacts
+  alone span 32 um and 16 um. P couples 31 fF to VBAT and 20 fF to GN.
+* The kit's MIM cell counts the fringe between its plates as wiring, 26 fF in a bare 17 um by
+  17 um capacitor, so RAMP (and VG, with 51 fF to GND) carries it.
+* GNS reaches the body detector's pull-up switch in the input band and the latches in the logic
+  band. About 9 fF of it lies in the field poly and gate contacts of the two long delay devices.
+
+The adiode bench at 50 mA gives these figures on the extraction and on the schematic (the deck
+that signoff writes from ``make extracted``'s configuration, run on the layout of commit 0d100f0
+with the comparator of main's commit 2efed59, and the same deck with the schematic active diode and
+no port wiring; nominal devices). The first drawing's figures, 11.9 ns of turn-off delay at
+ss_cold and 3 to 6% reverse charge, were taken with the one-unit offset and no longer apply.
 
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
                                   sch.       extr.      sch.      extr.     sch.      extr.
 ============  ========  ========  =========  =========  ========  ========  ========  ========
-delay_ns      5.48      9.89      6.69       11.87      6.52      11.55     4.33      7.93
-late_ns       1.86      6.43      3.22       8.65       2.96      8.21      1.02      4.70
-reverse_pct   0.44      4.46      1.01       6.35       0.88      5.84      0.13      2.96
-vos_mv        12.75     12.19     10.16      9.42       14.66     13.75     14.24     13.92
-idd_ua        73.24     74.18     51.05      51.70      68.86     69.80     127.77    129.05
+delay_ns      5.14      6.34      5.82       7.38       6.07      7.66      4.39      5.60
+late_ns       -2.42     -1.15     -2.19      -0.54      -1.98     -0.31     -1.84     -0.59
+reverse_pct   0         0         0          0          0         0         0         0
+vos_mv        26.69     26.46     23.47      23.23      33.22     32.88     26.87     26.69
+idd_ua        68.09     68.55     52.91      53.24      65.18     65.72     105.75    106.35
 pulse_faults  0         0         0          0          0         0         0         0
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 
-At 5 mA every corner gives no pulse fault, with the schematic and with the extraction.
+The drawn loads add 1.2 to 1.6 ns to the turn-off delay, which leaves ss_cold and ss_hot above
+the 7 ns row. The offset still leads the current's zero at every corner, so no reverse charge
+flows at 50 mA. With 30 mismatch samples on the extraction the offset stays above 19.3 mV at
+ss_cold and 28.9 mV at ss_hot at 3 sigma. At tt one sample did not turn the switch on in the
+measured half cycle (its drain fell to -0.83 V on the body diode and no turn-off was measured),
+which is still open. The supply current at ff_hot is above the 80 uA row on the schematic as well
+as on the extraction.

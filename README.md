@@ -207,10 +207,12 @@ a change of size is redrawn by editing the table and running `make layout`. The 
 subarrays of 98 fingers, each in its own guard ring, with source and drain straps on met1 to met5
 that carry the 0.7 A peak of a parked receiver under a strong field. The comparator's matched
 pairs (input devices, cascodes, loads, limiters and second stage) are interleaved between dummy
-fingers, two fingers a unit with a shared drain where a device has an even finger count. Every
-terminal rises on met2 into a met3 channel above its row, and nets that leave their row run on met4
-trunks at the right. AC and GND are labelled on the met5
-buses of the switch, the other ports on their trunks.
+fingers, two fingers a unit with a shared drain where a device has an even finger count. The
+driver and the comparator sit in four bands over the switch, each device group at coordinates
+written in the script. Every net has its own met3 lane in its band's channel, between its outermost
+devices, and nets that reach several bands take met4 risers at given places. AC and GND are
+labelled on the met5 buses of the switch, VBAT on its trunk, GN on the gate rail and the other
+ports on their lanes.
 
 | Target | Result |
 |---|---|
@@ -226,14 +228,14 @@ keeps the speed of the schematic.
 
 The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's schematic, with
 the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN, `cells/active_diode_wiring.spice`)
-beside each active diode. On the extraction the comparator's own nets carry 14 to 94 fF of wiring,
-and its turn-off delay at 50 mA reads 11.1 ns at ss_cold and 11.3 ns at ss_hot against the 7 ns
-budget (adiode, extracted, `make extracted` on commit 38ebb40; 6.7 ns on the schematic in the CI
-run of 65578d2). `make extracted` on commit 38ebb40 gave 89.3 to 92.4% receive
-efficiency at 3.7 V and 50 mA, which meets its row, but 3.0 to 5.6% reverse charge, a breakdown to
-27 mA at ss_hot and 3.0 V, and charge currents outside the bench's 5% at ss_cold and ss_hot at
-50 mA and at every corner at 5 mA, so the extracted receiver misses the reverse-charge, pulse and
-charge-current rows. `doc/crossings.rst` and `doc/layout.rst` give the figures and
+beside each active diode. On the extraction of the explicit drawing (commit 0d100f0) the
+comparator's turn-off nets carry 5 to 26 fF of wiring, and its turn-off delay at 50 mA reads 7.4 ns
+at ss_cold and 7.7 ns at ss_hot against the 7 ns budget (adiode, extracted, nominal devices; 5.8 and
+6.1 ns on the schematic). On the first drawing, `make extracted` on commit 38ebb40 gave 89.3 to
+92.4% receive efficiency at 3.7 V and 50 mA, which meets its row, but 3.0 to 5.6% reverse charge, a
+breakdown to 27 mA at ss_hot and 3.0 V, and charge currents outside the bench's 5% at ss_cold and
+ss_hot at 50 mA and at every corner at 5 mA, so the extracted receiver missed the reverse-charge,
+pulse and charge-current rows. The receive runs have not been repeated on the new drawing. `doc/crossings.rst` and `doc/layout.rst` give the figures and
 `signoff/pending` lists the part.
 
 ## Required tools
