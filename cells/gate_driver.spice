@@ -355,4 +355,11 @@ CWD1 F1 GND 5f
 CWD2 F2 GND 5f
 CWB1 F1B GND 5f
 CWB2 F2B GND 5f
+* release and limit latches
+* Unloaded, the release latch flipped within one 0.7 ns time step at a gate's
+* fall with no input, and the receiver parked for 80 ns (rx, ff_hot, 4.2 V).
+CWR1 SEEN GND 5f
+CWR2 SEENB GND 5f
+CWK1 LIMIT GND 5f
+CWK2 LIMITB GND 5f
 .ends mode_control
