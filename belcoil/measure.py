@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from belcoil.waveform import MeasurementError, average, crossings, uniform
+from belcoil.waveform import MeasurementError, average, crossings, integral, uniform
 
 # Grid for products of waveforms with gate windows
 STEP = 10e-12
@@ -20,6 +20,30 @@ def efficiency_pct(time, power_in, power_out, start, stop):
     delivered = average(time, power_out, start, stop)
     if supplied <= 0:
         raise MeasurementError(f"input power is {supplied:g} W, not positive")
+    return 100 * delivered / supplied
+
+
+def battery_charge(time, current, voltage, capacitance, start, stop):
+    """Mean current into a battery behind a decoupling capacitor, over a window.
+
+    current feeds both, so the capacitor's change of charge is taken out of it.
+    """
+    if not capacitance >= 0:
+        raise MeasurementError(f"decoupling capacitance is {capacitance:g} F, not zero or more")
+    first, last = np.interp([start, stop], time, voltage)
+    return (integral(time, current, start, stop) - capacitance * (last - first)) / (stop - start)
+
+
+def battery_efficiency_pct(time, power_in, power_out, voltage, capacitance, start, stop):
+    """Energy into a battery over the input energy, in percent, with the energy that the decoupling
+    capacitor stored in the window taken out of the output."""
+    if not capacitance >= 0:
+        raise MeasurementError(f"decoupling capacitance is {capacitance:g} F, not zero or more")
+    supplied = integral(time, power_in, start, stop)
+    if supplied <= 0:
+        raise MeasurementError(f"input energy is {supplied:g} J, not positive")
+    first, last = np.interp([start, stop], time, voltage)
+    delivered = integral(time, power_out, start, stop) - capacitance * (last ** 2 - first ** 2) / 2
     return 100 * delivered / supplied
 
 

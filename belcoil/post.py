@@ -36,7 +36,7 @@ EOC_HIGH = 1.0
 def receiver(folder, name="rx.dat"):
     table = read_table(os.path.join(folder, name),
                        ["pin", "pout", "icoil", "iout", "gate1", "gate2", "vbat", "target", "freq", "cycles",
-                        "ac1", "ac2", "pmos1", "pmos2"])
+                        "decouple", "ac1", "ac2", "pmos1", "pmos2"])
     time = table["time"]
     cycles = table["cycles"][0]
     if cycles != round(cycles) or not 1 <= cycles <= MEASURED_CYCLES:
@@ -44,9 +44,13 @@ def receiver(folder, name="rx.dat"):
     start, stop = last_cycles(time, table["freq"][0], int(cycles))
     target = table["target"][0]
 
-    charge = measure.mean_current(time, table["iout"], start, stop)
+    # The amplitude loop still regulates in the window, so the battery's charge
+    # and energy leave out what its decoupling capacitor took up meanwhile.
+    capacitance = table["decouple"][0]
+    charge = measure.battery_charge(time, table["iout"], table["vbat"], capacitance, start, stop)
     figures = {"charge_ma": 1000 * charge}
-    figures["efficiency_pct"] = measure.efficiency_pct(time, table["pin"], table["pout"], start, stop)
+    figures["efficiency_pct"] = measure.battery_efficiency_pct(time, table["pin"], table["pout"], table["vbat"],
+                                                               capacitance, start, stop)
 
     # MN1 conducts while the coil current leaves AC1, MN2 while it leaves AC2
     icoil = table["icoil"]

@@ -5,7 +5,8 @@
 * BATTERY
 VBATTERY battery 0 {vdd}
 RBATTERY battery vbat 50m
-CDECOUPLE vbat 0 1u
+.param cdecouple=1u
+CDECOUPLE vbat 0 {cdecouple}
 VOUT vbat_pin vbat 0
 
 * HOST PINS
@@ -36,6 +37,7 @@ BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})*(t
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
+VDECOUPLE decouple 0 {cdecouple}
 
 * END OF RUN
 * the measured cycles after the loop is frozen, 10 at light load, whose ringing
@@ -56,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(ncycles) v(chargesense) v(drivetrim)
+save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(ncycles) v(decouple) v(chargesense) v(drivetrim)
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 stop when v(stop) > 0.5
@@ -79,6 +81,7 @@ let vbat = v(vbat)
 let target = v(target)
 let freq = v(freq)
 let cycles = v(ncycles)
+let decouple = v(decouple)
 let sense = v(chargesense)
 let trim = v(drivetrim)
 let ac1 = v(ac1)
@@ -92,6 +95,6 @@ let above1 = 2*(v(ac1) gt v(vbat_pin)) - 1
 let above2 = 2*(v(ac2) gt v(vbat_pin)) - 1
 let pmos1 = above1*@m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 let pmos2 = above2*@m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles sense trim ac1 ac2 pmos1 pmos2
+wrdata rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles decouple sense trim ac1 ac2 pmos1 pmos2
 .endc
 .end

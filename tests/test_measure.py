@@ -1,10 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from belcoil import measure
-from belcoil.waveform import MeasurementError
+from belcoil.waveform import MeasurementError, read_table
 
 FREQUENCY = 6.78e6
 PERIOD = 1 / FREQUENCY
@@ -13,6 +14,50 @@ OMEGA = 2 * math.pi * FREQUENCY
 
 def grid(cycles=4, points=4000):
     return np.linspace(0, cycles * PERIOD, cycles * points + 1)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def battery_window():
+    return read_table(str(CASES / "battery_window.dat"), ["current", "voltage", "power_in", "power_out"])
+
+
+def test_battery_charge_leaves_out_the_capacitor():
+    # 5 nC delivered while 1 uF rises by 0.5 mV, so the battery takes 4.5 nC in 1 us
+    table = battery_window()
+    charge = measure.battery_charge(table["time"], table["current"], table["voltage"], 1e-6, 0, 1e-6)
+    assert charge == pytest.approx(4.5e-3, rel=1e-6)
+
+
+def test_battery_charge_without_capacitor_is_the_mean():
+    table = battery_window()
+    charge = measure.battery_charge(table["time"], table["current"], table["voltage"], 0.0, 0, 1e-6)
+    assert charge == pytest.approx(5e-3, rel=1e-6)
+
+
+def test_battery_efficiency_leaves_out_the_stored_energy():
+    # 18.50125 nJ out of 25 nJ, of which 1 uF took 1.850125 nJ from 3.7 to 3.7005 V
+    table = battery_window()
+    efficiency = measure.battery_efficiency_pct(table["time"], table["power_in"], table["power_out"],
+                                                table["voltage"], 1e-6, 0, 1e-6)
+    assert efficiency == pytest.approx(100 * 16.651125 / 25, rel=1e-6)
+
+
+def test_battery_figures_need_a_capacitance():
+    table = battery_window()
+    with pytest.raises(MeasurementError, match="capacitance"):
+        measure.battery_charge(table["time"], table["current"], table["voltage"], -1e-6, 0, 1e-6)
+    with pytest.raises(MeasurementError, match="capacitance"):
+        measure.battery_efficiency_pct(table["time"], table["power_in"], table["power_out"], table["voltage"],
+                                       float("nan"), 0, 1e-6)
+
+
+def test_battery_efficiency_needs_input_energy():
+    table = battery_window()
+    with pytest.raises(MeasurementError, match="input energy"):
+        measure.battery_efficiency_pct(table["time"], -table["power_in"], table["power_out"], table["voltage"],
+                                       1e-6, 0, 1e-6)
 
 
 def test_efficiency_known_answer():

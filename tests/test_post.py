@@ -14,12 +14,12 @@ NMOS_OHM = 0.5
 PMOS_OHM = 0.8
 
 
-def write_receiver(folder, charge, target, lateness=4e-9, cycles=12, measured=10):
+def write_receiver(folder, charge, target, lateness=4e-9, cycles=12, measured=10, decouple=1e-6, rise=0.0):
     time = np.linspace(0, cycles * PERIOD, cycles * 3000 + 1)
     peak = math.pi / 2 * charge
     icoil = peak * np.sin(OMEGA * time)
     iout = np.abs(icoil)
-    vbat = np.full_like(time, 3.7)
+    vbat = 3.7 + rise * time / time[-1]
     pout = vbat * iout
     pin = pout / 0.9
     phase = time % PERIOD
@@ -33,8 +33,8 @@ def write_receiver(folder, charge, target, lateness=4e-9, cycles=12, measured=10
     ac2 = np.where(icoil < 0, NMOS_OHM * icoil, vbat + PMOS_OHM * pmos2)
     columns = [time, pin, pout, icoil, iout, gate1, gate2, vbat,
                np.full_like(time, target), np.full_like(time, FREQUENCY), np.full_like(time, measured),
-               ac1, ac2, pmos1, pmos2]
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 pmos1 pmos2"
+               np.full_like(time, decouple), ac1, ac2, pmos1, pmos2]
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles decouple ac1 ac2 pmos1 pmos2"
     np.savetxt(folder / "rx.dat", np.column_stack(columns), header=names, comments="")
 
 
@@ -81,9 +81,28 @@ def test_receiver_loss_terms_follow_the_legs(tmp_path):
 def test_receiver_without_pmos_currents_fails(tmp_path):
     write_receiver(tmp_path, 0.05, 0.05)
     table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
-    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 pmos1"
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles decouple ac1 ac2 pmos1"
     np.savetxt(tmp_path / "rx.dat", table[:, :-1], header=names, comments="")
     with pytest.raises(post.MeasurementError, match="pmos2"):
+        post.receiver(str(tmp_path))
+
+
+def test_receiver_charge_leaves_out_the_decoupling_capacitor(tmp_path):
+    # 10 mV over the whole run is 8.33 mV in the 10 measured cycles, 8.33 nC in
+    # 1 uF against 73.7 nC delivered in them
+    write_receiver(tmp_path, 0.05, 0.045, decouple=1e-6, rise=0.01)
+    figures = post.receiver(str(tmp_path))
+    window = 10 * PERIOD
+    assert figures["charge_ma"] == pytest.approx(50 - 1000 * 1e-6 * 0.01 * 10 / 12 / window, rel=2e-3)
+    assert figures["charge_ma"] == pytest.approx(44.35, abs=0.1)
+
+
+def test_receiver_without_decoupling_column_fails(tmp_path):
+    write_receiver(tmp_path, 0.05, 0.05)
+    table = np.loadtxt(tmp_path / "rx.dat", skiprows=1)
+    names = "time pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 pmos1 pmos2"
+    np.savetxt(tmp_path / "rx.dat", np.delete(table, 11, axis=1), header=names, comments="")
+    with pytest.raises(post.MeasurementError, match="decouple"):
         post.receiver(str(tmp_path))
 
 
