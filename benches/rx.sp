@@ -24,15 +24,20 @@ CEOC eoc 0 0.1p
 
 * AMPLITUDE LOOP
 * The bench regulates the primary amplitude on the charge current, as a
-* transmitter's power control would, and freezes it before the measured
-* cycles. The charge current is filtered over about one cycle, and the
-* loop waits 0.3 us for the start's own transient to pass.
-.param loopgain=6e6 tfilter=150n tstart=0.3u
-.param tfreeze={icharge < 0.01 ? 2.4u : 1.6u}
+* transmitter's power control would, and keeps regulating through the measured
+* cycles. The charge current is filtered over about one cycle. The loop waits
+* for the start's own transient to pass, 0.3 us at 50 mA and 0.7 us at light
+* load, where the link's starting energy holds each switch on through its
+* whole current lobe for about 0.6 us. The light-load gain is three times
+* higher, because there the charge current moves only about 15% for 1% of
+* drive at ff_hot, and the loop would otherwise take about 3 us to settle.
+.param loopgain={icharge < 0.01 ? 1.8e7 : 6e6} tfilter=150n
+.param tstart={icharge < 0.01 ? 0.7u : 0.3u}
+.param tmeasure={icharge < 0.01 ? 2.4u : 1.6u}
 BSENSE 0 chargesense I = i(VOUT)
 RSENSE chargesense 0 1
 CSENSE chargesense 0 {tfilter}
-BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})*(time < {tfreeze})
+BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})
 
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
@@ -40,12 +45,12 @@ VFREQ freq 0 {fdrive}
 VDECOUPLE decouple 0 {cdecouple}
 
 * END OF RUN
-* the measured cycles after the loop is frozen, 10 at light load, whose ringing
-* varies from cycle to cycle, and 6 at 50 mA, where the cycles repeat
+* the measured cycles, 10 at light load, whose ringing varies from cycle to
+* cycle, and 6 at 50 mA, where the cycles repeat
 .param cycles={icharge < 0.01 ? 10 : 6}
 VCYCLES ncycles 0 {cycles}
-VSTOP stop 0 PWL(0 0 {tfreeze+cycles/fdrive} 0 {tfreeze+cycles/fdrive+0.1n} 1)
-VFROZEN frozen 0 {tfreeze}
+VSTOP stop 0 PWL(0 0 {tmeasure+cycles/fdrive} 0 {tmeasure+cycles/fdrive+0.1n} 1)
+VMEASURE measure 0 {tmeasure}
 
 * STARTING STATE
 .include $ROOT/benches/start_receive.spice
@@ -58,18 +63,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(frozen) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(ncycles) v(decouple) v(chargesense) v(drivetrim)
+save v(measure) v(stop) v(ac1) v(ac2) i(vi) v(vbat) v(vbat_pin) i(vout) v(xdut.gn1) v(xdut.gn2) v(eoc) v(target) v(freq) v(ncycles) v(decouple) v(chargesense) v(drivetrim)
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xpmos.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xpmos.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 stop when v(stop) > 0.5
 run
-let tfrozen = v(frozen)[0]
+let tmeasure = v(measure)[0]
 
 * FIGURES
 let trim_end = v(drivetrim)[length(v(drivetrim))-1]
 let drive = 1 + trim_end
 echo "drive = $&drive"
-meas tran eoc_max max v(eoc) from=$&tfrozen to=3.9u
+meas tran eoc_max max v(eoc) from=$&tmeasure to=3.9u
 echo "eoc_v = $&eoc_max"
 let pin = (v(ac2) - v(ac1)) * i(vi)
 let pout = v(vbat) * i(vout)

@@ -65,8 +65,8 @@ First review
      - The tuned-link formula gave the wrong drive (46 mA for 50 mA, and far off at 5 mA).
      - high
      - The drive comes from the exact phasor solution with the detuning, the link starts at its
-       steady state, the rx bench regulates the amplitude on the charge current and freezes it
-       before the measured cycles, and a run more than 5% from the target fails.
+       steady state, the rx bench regulates the amplitude on the charge current, also through
+       the measured cycles, and a run more than 5% from the target fails.
      - Rows ``charge_current_50ma`` and ``charge_current_5ma``; the rx post step fails a run
        beyond 5%.
    * - DR7
@@ -192,11 +192,11 @@ Review of the first cut
    * - C2
      - One drive correction lands 46.4 to 47.1 mA at 50 mA and far off at 5 mA.
      - high
-     - Fixed at 50 mA: the rx bench regulates the primary amplitude on the filtered charge
-       current from 0.3 us and freezes it at 1.6 us, and the link model was refitted for the
-       faster comparator. Holds at 5 mA, where the receiver has two light-load states with
-       charge currents about 30% apart at the same drive and the loop cannot settle between them
-       within the run.
+     - Fixed. The rx bench regulates the primary amplitude on the filtered charge current
+       through the measured cycles, from 0.3 us at 50 mA and from 0.7 us, past the start's
+       transient, with three times the gain at 5 mA, and the link model was refitted for the
+       faster comparator. The 5 mA runs land 4.99 to 5.11 mA at the four corners (rx,
+       schematic).
      - Rows ``charge_current_50ma`` and ``charge_current_5ma``; the rx post step fails a run
        beyond 5%, and its test holds a current below and within the target.
    * - C3

@@ -159,8 +159,10 @@ long it took (about 5 minutes on one core). `make rx CORNER=ss_hot VBAT=3.0 TEMP
 runs another point, and `make tx`, `make txrx`, `make limit`, `make wake`, `make eoc` and the other
 bench targets do the same for their benches. The receive bench starts the link at its steady state with the rectifier
 conducting, regulates the primary amplitude on the charge current as a transmitter's power control
-would, freezes it at 1.6 us and measures the next 6 cycles (at 5 mA it freezes at 2.4 us and
-measures 10, because the light-load ringing varies from cycle to cycle). `make check` runs the unit tests of
+would, and keeps regulating while it measures the 6 cycles from 1.6 us. At 5 mA the loop starts at
+0.7 us, once the start's own transient has passed, with three times the gain, and the bench
+measures 10 cycles from 2.4 us, because the light-load ringing varies from cycle to cycle. The
+charge and efficiency figures leave out what the 1 uF decoupling capacitor takes up in the window. `make check` runs the unit tests of
 the measurement package, draws the layout, and then runs `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls.
