@@ -30,7 +30,7 @@ CEOC eoc 0 0.1p
 * load, where the link's starting energy holds each switch on through its
 * whole current lobe for about 0.6 us. The light-load gain is three times
 * higher, because there the charge current moves only about 15% for 1% of
-* drive at ff_hot, and the loop would otherwise take about 3 us to settle.
+* drive at ff_hot, and the loop's time constant would otherwise be 2 to 3 us.
 .param loopgain={icharge < 0.01 ? 1.8e7 : 6e6} tfilter=150n
 .param tstart={icharge < 0.01 ? 0.7u : 0.3u}
 .param tmeasure={icharge < 0.01 ? 2.4u : 1.6u}
