@@ -108,6 +108,74 @@ open-loop runs at 1.000 and 1.008 of the drive gave 4.13 and 4.70 mA (rx, tt, sc
 rectifier model was refitted to 0.973 of the square wave's fundamental plus 3.55 Ohm, which moves
 the 5 mA drive by 1.15% and the 50 mA drive by 0.1%, and the loop now starts at 0.3 us.
 
+**Second light-load state was the start transient.** At 5 mA the receiver seemed to have two
+states with charge currents about 30% apart at the same drive, and the loop, frozen at 2.4 us,
+landed the ff_hot run at 4.25 mA. We held the drive at 0.993 with no loop at ff_hot, 4.2 V and
+5 mA (rx, schematic). For the first 0.6 us the energy of the link's starting state gives 12 to
+18 mA, and each switch is held through its whole current lobe (gate pulses of 30 to 32 ns, 86
+to 91%). As the transient decays, the drain drop at the end of the minimum on-time falls below
+the comparator's offset. The switch then lets go there and the body diode carries the rest of
+the lobe, so the current falls to 2.5 mA within a cycle. It recovers in about 1 us to 5.14 mA
+with 14 to 16 ns pulses and stays there to the end of the run. The same drive with a dip to
+0.965 from 0.4 to 1.2 us lands 5.12 mA, so we found one steady state at that drive. The earlier
+spread came from the loop:
+
+- It started at 0.3 us, inside the transient, and at ff_hot wound the drive down by 2.9%.
+- Back in the minimum on-time state, the charge current moves only about 15% for 1% of drive at
+  ff_hot, which gave the loop a time constant of 2 to 3 us, as long as the time left before the
+  freeze. The frozen drive, and the current measured with it, depended on where that recovery
+  stood.
+
+In the steady state the switch lets go near the crest of every lobe (23 to 25 mA at tt, with
+9 mV across it against an offset of 10 to 15 mV), and the body diode carries 45% of the low
+side's forward charge at tt, 58% at ff_hot and 24% at ss_hot. This stays, because the minimum
+on-time and the offset belong to the comparator, which is being reworked. The rx bench now
+starts the light-load loop at 0.7 us with three times the gain and keeps it regulating through
+the measured cycles. The window's mean then differs from the target by the drive's change over
+the window divided by the loop gain and the window's length, which was at most 0.13 mA in the
+four corner runs below. The charge current and the efficiency are taken at the battery, less
+what its 1 uF decoupling capacitor stores in the window (up to 0.4% of the charge in the frozen
+ff_hot run). The input power is taken at the coil terminals, so the link tank's stored energy
+is outside both figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Battery
+     - Charge current
+     - Efficiency
+     - Reverse charge
+     - Pulse faults
+   * - tt, 25 C
+     - 3.7 V
+     - 5.00 mA
+     - 77.7%
+     - 0.15%
+     - 0
+   * - ss_cold, -20 C
+     - 3.0 V
+     - 4.99 mA
+     - 83.5%
+     - 0.00%
+     - 0
+   * - ss_hot, 85 C
+     - 3.0 V
+     - 5.04 mA
+     - 81.5%
+     - 3.11%
+     - 0
+   * - ff_hot, 85 C
+     - 4.2 V
+     - 5.11 mA
+     - 75.3%
+     - 0.11%
+     - 0
+
+The table is from ``signoff sim`` at each corner with the deck of commit a5131ee (rx, schematic,
+5 mA). The reverse charge at ss_hot is still over its 3%, which is the minimum on-time outlasting
+the lobe, and is listed.
+
 **End-of-charge run started inside the hysteresis band again.** The eoc bench with VREF valid from
 the start began at 4.15 V, between the two trips, and 7 of 30 samples at ff_hot started with EOC
 high. It now starts at 4.00 V and steps to 4.15 V.
@@ -528,6 +596,32 @@ ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/c
 the comparator and reference of commit 38ebb40 the efficiency still holds (89.3 to 92.4%), the
 reverse charge is 3.0 to 5.6%, and at ss_hot and 3.0 V the receiver breaks down to 27 mA with 84%
 reverse charge (rx, extracted).
+
+**Extracted minimum on-time outlasts the forward current at ss_hot.** On the extraction of the
+present layout (``make pex`` on commit 1a8c3b2) the rx run at ss_hot, 3.0 V and 50 mA, with the
+loop frozen at 1.6 us as on that commit, lands 55.0 mA with 77.8% and 19.4% reverse charge, and
+in its first microsecond some cycles return charge to the battery (41 mA net out of it over the
+cycle at 1.03 us) while the coil current peaks at up to 305 mA. The comparator's nodes were saved
+in that run and in the same run on the schematic, which gives 49.4 mA, 92.5% and 1.25% reverse
+charge. Two delays grow in the extraction:
+
+- The minimum on-time (MINON high) is 36.4 ns against 25.0 ns on the schematic.
+- The switch turns on 28.4 ns after its AC node falls onto the body diode, against 18.0 ns.
+
+Together they take 65 ns of the 73.7 ns half cycle. Every gate pulse then lasts 43.8 ns, the
+minimum on-time and the release, so the comparator never decides a turn-off. A switch that turns
+on late in a short forward lobe is still held on when the current reverses. The battery then
+drives the coil backwards through that NMOS and the other leg's PMOS at VBAT/L (5.4 mA/ns), which
+reached -268 mA at 0.94 us, and the next half cycle starts from that current with its own switch
+late again. The delay node DLY carries 15.9 fF of wiring in the extraction (5.5 fF to GND, 2.3 fF
+to GNLATE, 2.0 fF to AC, the rest below 2 fF each) on a starved 0.5/20 NMOS that is weakest at
+ss_hot and 3.0 V. With only those capacitors taken out of the extraction the minimum on-time is
+28.0 ns, the start-up breakdown is gone, and the run gives 47.2 mA, 85.4% and 6.8% reverse
+charge (rx, ss_hot, 3.0 V, 50 mA, extracted). What is left is the late turn-on and the slow
+turn-off recorded above. DLY must be drawn short next to its inverter and capacitor, or the
+delay capacitor sized with the drawn load counted, so that the minimum on-time ends before the
+forward current does at ss_hot. The comparator and layout are being reworked, so this was not
+changed here.
 
 Receiver model
 --------------
