@@ -129,22 +129,25 @@ def turn_off_lateness(time, forward_current, gate, threshold, windows):
     zero, over every gate pulse that rises in the windows. Negative when the gate falls first.
 
     At light load the current comes in bursts, and the zero that counts is the end of the burst
-    in which the gate turned on. A gate that rises into reverse current is late from its rise.
+    in which the gate turned on. A gate that rises into reverse current counts from the end of
+    the next forward lobe, and the reverse charge row judges the reverse current itself.
     """
     rises = crossings(time, gate, threshold, "rise")
     falls = crossings(time, gate, threshold, "fall")
     zeros = crossings(time, forward_current, 0.0, "fall")
+    ups = crossings(time, forward_current, 0.0, "rise")
     worst = None
     for start, stop in windows:
         for rise in rises[(rises >= start) & (rises < stop)]:
             fall = falls[falls > rise]
             if not len(fall):
                 raise MeasurementError(f"the gate that rose at {rise:g} s never falls")
-            # a gate that turns on into reverse current is late from its rise
+            # a gate that turns on into reverse current waits for the next forward lobe
+            start = rise
             if np.interp(rise, time, forward_current) <= 0:
-                zero = [rise]
-            else:
-                zero = zeros[zeros >= rise]
+                forward = ups[ups >= rise]
+                start = forward[0] if len(forward) else np.inf
+            zero = zeros[zeros >= start]
             if not len(zero):
                 raise MeasurementError(f"the current never falls through zero after {rise:g} s")
             lateness = fall[0] - zero[0]

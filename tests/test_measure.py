@@ -142,10 +142,11 @@ def test_turn_off_lateness_follows_the_current_sign():
     time = grid(points=20000)
     current = 0.0785 * np.sin(OMEGA * time)
     windows = [(PERIOD * 0.75, PERIOD * 1.75)]
-    # the gate turns on 1 ns into reverse current
-    gate = np.where(((time % PERIOD) > 1e-9) & ((time % PERIOD) < PERIOD / 2), 3.7, 0.0)
+    # on through the whole reverse lobe, which counts against the next forward lobe's end
+    gate = np.where(((time % PERIOD) > 1e-9) & ((time % PERIOD) < PERIOD / 2 + 2e-9), 3.7, 0.0)
     late = measure.turn_off_lateness(time, -current, gate, 0.7, windows)
-    assert late == pytest.approx(PERIOD / 2 - 1e-9, abs=0.1e-9)
+    assert late == pytest.approx(-PERIOD / 2 + 2e-9, abs=0.1e-9)
+    assert measure.turn_off_lateness(time, current, gate, 0.7, windows) == pytest.approx(2e-9, abs=0.05e-9)
 
 
 def test_turn_off_lateness_picks_worst_in_both_orders():
