@@ -122,9 +122,12 @@ XMPS3 GNXB GNX VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * MINIMUM ON-TIME
-* A starved inverter into a MOS capacitor delays GN by about 10 ns.
-XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, sets the delay
-XMND1 DLY GNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, sets the delay
+* A copy of the input bias empties the delay capacitor, which gives about
+* 10 ns at every corner. A starved inverter took 25 ns at ss_hot and 3.0 V
+* (36 ns on its first drawing), and the light-load bursts had ended by then.
+XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, recharges after the pulse
+XMND1 DLY GNS DM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMND4 DM VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 5 uA, a copy of XMN0
 XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay capacitor
 XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

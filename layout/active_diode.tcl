@@ -68,7 +68,8 @@ set subcircuits {
         XMPS3  p 2     0.5  1   GNXB    GNX     VBAT
         XMNS3  n 1     0.5  1   GNXB    GNX     GND
         XMPD1  p 0.5   12   1   DLY     GNS     VBAT
-        XMND1  n 0.5   20   1   DLY     GNS     GND
+        XMND1  n 1     0.5  1   DLY     GNS     DM
+        XMND4  n 16    1.25 4   DM      VG      GND
         XMCD1  n 2     4    1   GND     DLY     GND
         XMPD2  p 1     0.5  1   GNLATE  DLY     VBAT
         XMND2  n 1     0.5  1   GNLATE  DLY     GND
@@ -189,14 +190,14 @@ set bands {
     }
     output XCMP n {
         @6 XMNOB XMNO6 XMNO5 XMNO4 XMNO3 XMNO2 XMNO1 XMNT2 XMNT1 XMN2A+XMN2B
-        @82.75 XMNM3 XMNM2 XMNM1 XMND3 XMND2 XMCD1 XMND1~ @124 XMNS2 XMNS1
+        @82.75 XMNM3 XMNM2 XMNM1 XMND3 XMND2 XMCD1 XMND1~ XMND4 @124 XMNS2 XMNS1
     } p {
         @6 XMPOB XMPO6 XMPO5 XMPO4 XMPO3 XMPO2 XMPO1 XMPT2 XMPT1 XMPZH XMP2A+XMP2B
         XMPTS XMPT XMPTB XMPM3 XMPM2 XMPM1 XMPD3 XMPD2 XMPD1~ @124 XMPS2 XMPS1
     } {
         O5 0  ACHI 0  T1 0  DA 0  RA 0  RB 0  IB 0  DLY 0  GN 0  OUT 1  MINON 1
         GNLATEB 1  GNS 1  ONOKB 2  O3 2  ENB 2  Z 2  TB 2  GNLATE 2  OUTB 3  O2 3
-        OFFQ 3  GNB 3  O4 4  O1 4  T1M 4  MINONB 4  M1 4  T 5
+        OFFQ 3  GNB 3  O4 4  O1 4  T1M 4  MINONB 4  M1 4  T 5  DM 0  VG 7
     }
     input XCMP p {
         @6 XMPOS XMPBB XMPBD XMPSW XMPDA+XMPDB XMPLA+XMPLB XMPBE
