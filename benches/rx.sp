@@ -28,10 +28,11 @@ CEOC eoc 0 0.1p
 * cycles. The charge current is filtered over about one cycle. The loop waits
 * for the start's own transient to pass, 0.3 us at 50 mA and 0.7 us at light
 * load, where the link's starting energy holds each switch on through its
-* whole current lobe for about 0.6 us. The light-load gain is three times
-* higher, because there the charge current moves only about 15% for 1% of
-* drive at ff_hot, and the loop's time constant would otherwise be 2 to 3 us.
-.param loopgain={icharge < 0.01 ? 1.8e7 : 6e6} tfilter=150n
+* whole current lobe for about 0.6 us. The light-load gain is six times
+* higher, because there the charge current moves little with the drive (at
+* ss_cold the loop at three times was still climbing at the end of the run,
+* 4.37 mA), and the loop's time constant would otherwise be 2 to 3 us.
+.param loopgain={icharge < 0.01 ? 3.6e7 : 6e6} tfilter=150n
 .param tstart={icharge < 0.01 ? 0.7u : 0.3u}
 .param tmeasure={icharge < 0.01 ? 2.4u : 1.6u}
 BSENSE 0 chargesense I = i(VOUT)

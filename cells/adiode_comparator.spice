@@ -35,10 +35,11 @@ XMPLB SB IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=12 ad=3.48 as=4.0
 
 * REVERSE-CURRENT OFFSET
 * Extra current into RB moves the trip below GND, so the switch opens
-* before the current reverses. The offset leads the zero by about the
+* before the current reverses. The offset leads the zero by most of the
 * comparator's delay on its drawn loads at the slow corners, so it errs
-* early elsewhere, which costs little.
-XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ three units, about 23 to 33 mV
+* early elsewhere, which costs little. A third unit left one of 30 samples
+* at tt letting go at the 50 mA peak.
+XMPOS OS IB VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, about 17 to 24 mV
 XMPSW RB RCCB OS VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset switch
 
 * SECOND STAGE
@@ -122,12 +123,13 @@ XMPS3 GNXB GNX VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 
 * MINIMUM ON-TIME
-* A copy of the input bias empties the delay capacitor, which gives about
-* 10 ns at every corner. A starved inverter took 25 ns at ss_hot and 3.0 V
-* (36 ns on its first drawing), and the light-load bursts had ended by then.
+* A copy of the input bias empties the delay capacitor, so the minimum
+* on-time follows the bias and not the supply. A starved inverter held it
+* for 21 to 26 ns on the drawn cell, and for 36 ns at ss_hot and 3.0 V on
+* the first drawing, by which time a light-load burst had ended.
 XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, recharges after the pulse
 XMND1 DLY GNS DM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMND4 DM VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 5 uA, a copy of XMN0
+XMND4 DM VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 12.5 uA, a copy of an input device
 XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay capacitor
 XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

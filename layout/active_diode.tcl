@@ -19,7 +19,7 @@ set subcircuits {
         XMPDB  p 4     2    2   RB      RB      SB
         XMPLA  p 24    2    12  SA      IB      VBAT
         XMPLB  p 24    2    12  SB      IB      VBAT
-        XMPOS  p 6     2    3   OS      IB      VBAT
+        XMPOS  p 4     2    2   OS      IB      VBAT
         XMPSW  p 1     0.5  1   RB      RCCB    OS
         XMPT   p 10    2    5   T       IB      VBAT
         XMPTB  p 18    2    9   TB      IB      VBAT
@@ -69,7 +69,7 @@ set subcircuits {
         XMNS3  n 1     0.5  1   GNXB    GNX     GND
         XMPD1  p 0.5   12   1   DLY     GNS     VBAT
         XMND1  n 1     0.5  1   DLY     GNS     DM
-        XMND4  n 16    1.25 4   DM      VG      GND
+        XMND4  n 40    1.25 5   DM      VG      GND
         XMCD1  n 2     4    1   GND     DLY     GND
         XMPD2  p 1     0.5  1   GNLATE  DLY     VBAT
         XMND2  n 1     0.5  1   GNLATE  DLY     GND
