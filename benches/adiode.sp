@@ -1,10 +1,5 @@
 * one active diode with its bias reference, driven by the coil current's shape at its zero crossings
 
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/bias_reference.spice
-.include $ROOT/cells/active_diode.spice
-.include $ROOT/cells/active_diode_wiring.spice
-
 .param icharge=0.05
 .param fsw=6.78e6
 .param ipk={3.14159265/2*icharge}
@@ -29,7 +24,6 @@ RGNX gnx 0 1k
 RPH ph 0 1k
 RSEL sel 0 1k
 RFORCE force 0 1k
-XWIRE ac gn 0 active_diode_wiring
 
 * BRIDGE
 * The PMOS are held off. Their body diodes take AC up to the battery when

@@ -1,7 +1,4 @@
 * Transmit current limit on both legs, drain current ramped through the trip
-.include $ROOT/cells/current_limit.spice
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode_wiring.spice
 
 * BATTERY
 * The limit's own supply is taken through VIDD.
@@ -23,15 +20,11 @@ VPH1 ph1_src 0 PULSE(0 {vdd} {start} 1n 1n 66n {period})
 RPH1 ph1_src ph1 100
 VPH2 ph2_src 0 PULSE(0 {vdd} {start + period/2} 1n 1n 66n {period})
 RPH2 ph2_src ph2 100
-VIN in 0 0
 
 * LEGS
-XDRV1 in ph1 tx force gn1 vbat 0 lowside_driver
-XDRV2 in ph2 tx force gn2 vbat 0 lowside_driver
-XSW1 ac1 gn1 0 power_nmos
-XSW2 ac2 gn2 0 power_nmos
-XWIRE1 ac1 gn1 0 active_diode_wiring
-XWIRE2 ac2 gn2 0 active_diode_wiring
+* Each active diode's comparator is disabled and unbiased, as in transmit.
+XAD1 ac1 gn1 gn2 ph1 tx force 0 vbat vbat 0 active_diode
+XAD2 ac2 gn2 gn1 ph2 tx force 0 vbat vbat 0 active_diode
 XLIMIT ac1 ac2 gn1 gn2 ph1 ph2 tx trip vlimit 0 current_limit
 CTRIP trip 0 50f
 

@@ -1,19 +1,14 @@
 * AC node capacitance, PMOS gate capacitance and coupling switch for the receiver model
 
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode.spice
-.include $ROOT/cells/active_diode_wiring.spice
-.include $ROOT/cells/gate_driver.spice
-
 * AC NODE
-* AC1 rises from GND to VBAT with both switches of its leg off and the drawn
-* wiring on its ports. PMOS2's gate rises with it from GND to VBAT, as its
-* coupling switch makes it follow AC1, with its drain at VBAT.
+* AC1 rises from GND to VBAT with both switches of its leg off. The active
+* diode is disabled and unbiased, so its driver holds the NMOS gate low.
+* PMOS2's gate rises with AC1 from GND to VBAT, as its coupling switch makes
+* it follow AC1, with its drain at VBAT.
 VSUP vbat 0 {vdd}
 VLOW low 0 0
 XP ac1 vbat vbat gp2 vbat power_pmos
-XN1 ac1 low 0 power_nmos
-XW1 ac1 low 0 active_diode_wiring
+XN1 ac1 gn1 low low low low low vbat vbat 0 active_diode
 VAC1 ac1 0 PWL(0 0 20n 0 30n {vdd})
 VGP2 gp2 0 PWL(0 0 20n 0 30n {vdd})
 

@@ -1,10 +1,5 @@
 Belcoil mode control sequences through the shorted state, with the drivers and bridge
 
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode.spice
-.include $ROOT/cells/active_diode_wiring.spice
-.include $ROOT/cells/current_limit.spice
-
 * BATTERY
 * ramps from 0 V with the host unpowered, then holds
 VBAT vbat_src 0 PWL(0 0 0.4u {vdd})
@@ -46,9 +41,6 @@ XHS2 PH2P AC1 GP2 TX HOLD VBAT 0 highside_driver
 XAD1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IB1 VBAT 0 active_diode
 XAD2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IB2 VBAT 0 active_diode
 XPP AC1 AC2 GP1 GP2 VBAT power_pmos
-
-XWIRE1 AC1 GN1 0 active_diode_wiring
-XWIRE2 AC2 GN2 0 active_diode_wiring
 XLIMIT AC1 AC2 GN1 GN2 PH1N PH2N TX TRIP VBAT 0 current_limit
 
 * estimated wire load of the control lines to both legs, FORCE to one each

@@ -1,9 +1,5 @@
 * Belcoil parking with one PMOS gate held 2 V below the battery
 
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode.spice
-.include $ROOT/cells/active_diode_wiring.spice
-
 * BATTERY
 VBAT vbat_src 0 PWL(0 0 0.4u {vdd})
 RBAT vbat_src VBAT 50m
@@ -39,8 +35,6 @@ XHS2 PH2P AC1 GP2 TX HOLD VBAT 0 highside_driver
 XAD1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IB1 VBAT 0 active_diode
 XAD2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IB2 VBAT 0 active_diode
 XPP AC1 AC2 GP1 GP2 VBAT power_pmos
-XWIRE1 AC1 GN1 0 active_diode_wiring
-XWIRE2 AC2 GN2 0 active_diode_wiring
 CWF1 FORCE1 0 50f
 CWF2 FORCE2 0 50f
 CWH HOLD 0 0.1p

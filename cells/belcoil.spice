@@ -1,11 +1,6 @@
 * BELCOIL TOP
-.include power_bridge.spice
-.include active_diode.spice
-.include active_diode_wiring.spice
-.include gate_driver.spice
-.include eoc_comparator.spice
-.include bias_reference.spice
-.include current_limit.spice
+* Every block below is a cell of signoff/belcoil.toml, which writes each one
+* into the run from its own file, so this file includes none of them.
 
 .subckt belcoil VBAT GND AC1 AC2 MODE PD CLK VREF EOC
 
@@ -25,8 +20,6 @@ XPMOS AC1 AC2 GP1 GP2 VBAT power_pmos
 * LOW SIDE
 XDIODE1 AC1 GN1 GN2 PH1N TX FORCE1 ENC IBC1 VBAT GND active_diode
 XDIODE2 AC2 GN2 GN1 PH2N TX FORCE2 ENC IBC2 VBAT GND active_diode
-XWIRE1 AC1 GN1 GND active_diode_wiring
-XWIRE2 AC2 GN2 GND active_diode_wiring
 
 * CURRENT LIMIT
 XLIMIT AC1 AC2 GN1 GN2 PH1N PH2N TX TRIP VBAT GND current_limit
