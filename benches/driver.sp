@@ -1,8 +1,5 @@
 Belcoil gate drivers and non-overlap into the power bridge, transmitting
 
-.include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode.spice
-
 * BATTERY
 VBAT vbat_src 0 {vdd}
 RBAT vbat_src VBAT 50m

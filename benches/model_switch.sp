@@ -1,7 +1,6 @@
 * power switch on-resistance and threshold for the receiver model
 
 .include $ROOT/cells/power_bridge.spice
-.include $ROOT/cells/active_diode.spice
 
 * The receive run's current peak at 50 mA, pi/2 times the charge current
 .param ipeak=78.5m
