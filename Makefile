@@ -9,26 +9,18 @@ ICHARGE ?=
 JOBS ?= $(shell nproc)
 
 AT := $(if $(VBAT),--at vdd=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(ICHARGE),--at icharge=$(ICHARGE))
-BENCHES := tx txrx wake eoc pd bias startup coldstart release adiode driver modes stuck limit
+BENCHES := rx tx txrx wake eoc pd bias startup coldstart release adiode driver modes stuck limit
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx $(BENCHES) crossings records extracted curves layout pex picture osdi model charge-curve test check
+.PHONY: $(BENCHES) crossings records curves layout pex picture osdi model charge-curve test check
 
 # BENCHES
-# rx runs one point, 50 mA at the corner's battery unless VBAT or ICHARGE is
-# given. Both are always passed, because the rows name points of their own.
-CORNER_VDD = $(shell python3 -c 'import tomllib; print(next((c["vdd"] for c in tomllib.load(open("signoff/belcoil.limits.toml", "rb"))["corner"] if c["name"] == "$(CORNER)"), ""))')
-RXAT = --at vdd=$(or $(VBAT),$(CORNER_VDD)) --at icharge=$(or $(ICHARGE),0.05) $(if $(TEMP),--at temp=$(TEMP))
-
-rx:
-	$(if $(or $(VBAT),$(CORNER_VDD)),,$(error no corner $(CORNER) in signoff/belcoil.limits.toml))
-	@start=$$(date +%s); \
-	signoff sim $(CONFIG) rx --corner $(CORNER) -j 1 $(RXAT); \
-	status=$$?; echo "make rx: $$(( $$(date +%s) - start )) s"; exit $$status
-
-$(BENCHES):
+# Each runs at the corner's own points, or at the points given by VBAT, TEMP
+# and ICHARGE, which signoff then applies to every row of the bench. Every
+# bench runs the active diode's extraction, so the extraction is built first.
+$(BENCHES): pex
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 $(AT); \
 	status=$$?; echo "make $@: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -36,7 +28,7 @@ $(BENCHES):
 # CROSSINGS
 # Each block's shortest bench at the crossings that the sign-off corners leave
 # out, once, outside CI. doc/crossings.rst records the result.
-crossings:
+crossings: pex
 	mkdir -p build/crossings
 	python3 -m belcoil.crossings $(CONFIG) signoff/belcoil.limits.toml build/crossings/crossings.toml
 	@signoff run build/crossings/crossings.toml -j $(JOBS) > build/crossings/run.log 2>&1; \
@@ -45,20 +37,11 @@ crossings:
 # RECORDED WHOLE-CIRCUIT RUNS
 # A MODE step with the coil driven, and the shorted state under a Belcoil
 # transmitting at 4.2 V, parked and tripped, once, outside CI.
-records:
+records: pex
 	mkdir -p build/records
 	python3 -m belcoil.crossings --records $(CONFIG) signoff/belcoil.limits.toml build/records/records.toml
 	signoff sim build/records/records.toml modestep --corner tt -j 1
 	signoff sim build/records/records.toml parked --corner ss_hot --at parked=0,1 -j 2
-
-# EXTRACTED ACTIVE DIODE
-# The receive and active-diode rows on the drawn active diode's extraction, at
-# the sign-off corners, once, outside CI. doc/crossings.rst records the result.
-extracted: pex
-	mkdir -p build/extracted_runs
-	python3 -m belcoil.crossings --extracted $(CONFIG) signoff/belcoil.limits.toml build/extracted_runs/extracted.toml
-	@signoff run build/extracted_runs/extracted.toml -j $(JOBS) > build/extracted_runs/run.log 2>&1; \
-	status=$$?; cat build/extracted_runs/run.log; exit $$status
 
 # LAYOUT
 layout: build/layout/active_diode.gds
@@ -92,7 +75,7 @@ $(OSDI): model/belcoil.va
 	openvaf $< -o $@
 
 # the model and the transistor receiver at one corner, 3.7 V and 50 mA
-model: $(OSDI)
+model: $(OSDI) pex
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --at vdd=3.7; \
 	status=$$?; echo "make model: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -104,7 +87,7 @@ model: $(OSDI)
 CHARGE_RUN := build/charge_curve
 MODEL_PARAMETERS := build/signoff/belcoil.sim.model_parameters/spec/model_parameters/tt/model_parameters.spice
 
-charge-curve: $(OSDI)
+charge-curve: $(OSDI) pex
 	signoff sim $(CONFIG) model_parameters --corner tt -j 1
 	@test -s $(MODEL_PARAMETERS) || { echo "make $@: no $(MODEL_PARAMETERS)" >&2; exit 1; }
 	mkdir -p $(CHARGE_RUN)
@@ -122,7 +105,7 @@ charge-curve: $(OSDI)
 # the termination at tt, and the wake-up waveform, once, outside CI. A point
 # whose run fails is printed as failed and left out of the plot, so the
 # sweeps' own verdicts do not stop the target.
-curves:
+curves: pex
 	-signoff sim $(CONFIG) rx --corner tt --at vdd=3.7 --at icharge=0.005,0.01,0.02,0.035,0.05 -j $(JOBS)
 	-signoff sim $(CONFIG) tx --corner tt --at vdd=4.2 --at rterm=10,20,40,80,160 -j $(JOBS)
 	-signoff sim $(CONFIG) wake --corner tt --at vdd=3.0 -j 1
@@ -135,7 +118,8 @@ test:
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test layout osdi
+# the benches of signoff/belcoil.toml run the active diode's extraction
+check: test pex osdi
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
