@@ -1,7 +1,6 @@
 """Write the configurations of the runs outside CI from the project's own."""
 
 import argparse
-import os
 import sys
 import tomllib
 
@@ -21,20 +20,6 @@ RECORDS = [
     {"name": "modestep", "deck": "benches/modestep.sp", "post": "python3 -m belcoil.post modestep"},
     {"name": "parked", "deck": "benches/parked.sp", "post": "python3 -m belcoil.post parked"},
 ]
-
-# Runs of the drawn active diode's extraction at the sign-off corners, with
-# every row of their benches as the sign-off states it
-EXTRACTED_BENCHES = ["rx", "adiode"]
-EXTRACTED_CELL = {
-    "layout": "build/layout/active_diode.gds",
-    "parasitics": "c",
-    "extracted": "build/pex/active_diode.spice",
-}
-# the extraction carries the port wiring that the schematic runs add beside it
-NO_WIRING = """* Written by belcoil/crossings.py: the extraction carries the port wiring.
-.subckt active_diode_wiring AC GN GND
-.ends active_diode_wiring
-"""
 
 # Row keys that tie a row to the sign-off corners or to a mismatch run; a
 # reason stays, because it also says why a deck does not use {vdd}
@@ -106,44 +91,13 @@ def record_config(project, limits):
     return "\n\n".join(parts) + "\n"
 
 
-def extracted_config(project, limits, wiring):
-    """The sign-off corners and rows of the receive and active-diode benches, on the extraction."""
-    cells = []
-    for cell in project.get("cell", []):
-        if cell["name"] == "active_diode":
-            cell = dict(cell, **EXTRACTED_CELL)
-        elif cell["name"] == "active_diode_wiring":
-            cell = dict(cell, schematic=wiring)
-        cells.append(cell)
-    names = {cell["name"] for cell in cells}
-    if not {"active_diode", "active_diode_wiring"} <= names:
-        raise ValueError("the configuration has no active_diode or active_diode_wiring cell")
-
-    benches = [bench for bench in project.get("bench", []) if bench["name"] in EXTRACTED_BENCHES]
-    missing = set(EXTRACTED_BENCHES) - {bench["name"] for bench in benches}
-    if missing:
-        raise ValueError(f"benches not in the configuration: {', '.join(sorted(missing))}")
-    rows = [row for row in limits.get("spec", []) + project.get("spec", [])
-            if row["figure"].split(".")[0] in EXTRACTED_BENCHES]
-
-    parts = header(project, limits)
-    parts += [table("corner", corner) for corner in limits["corner"]]
-    parts += [table("cell", cell) for cell in cells]
-    parts += [table("bench", bench) for bench in benches]
-    parts += [table("spec", row) for row in rows]
-    return "\n\n".join(parts) + "\n"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Configuration of the runs outside CI")
     parser.add_argument("project")
     parser.add_argument("limits")
     parser.add_argument("output")
-    mode = parser.add_mutually_exclusive_group()
-    mode.add_argument("--records", action="store_true", help="the recorded whole-circuit runs")
-    mode.add_argument("--extracted", action="store_true", help="the receive and active-diode rows on the extraction")
+    parser.add_argument("--records", action="store_true", help="the recorded whole-circuit runs")
     arguments = parser.parse_args(argv)
-    wiring = os.path.join(os.path.dirname(arguments.output), "active_diode_no_wiring.spice")
     try:
         with open(arguments.project, "rb") as handle:
             project = tomllib.load(handle)
@@ -151,8 +105,6 @@ def main(argv=None):
             limits = tomllib.load(handle)
         if arguments.records:
             text = record_config(project, limits)
-        elif arguments.extracted:
-            text = extracted_config(project, limits, wiring)
         else:
             text = crossing_config(project, limits)
     except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
@@ -161,9 +113,6 @@ def main(argv=None):
     with open(arguments.output, "w") as handle:
         handle.write("# Written by belcoil/crossings.py from the sign-off configuration; do not edit.\n")
         handle.write(text)
-    if arguments.extracted:
-        with open(wiring, "w") as handle:
-            handle.write(NO_WIRING)
     return 0
 
 
