@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-Three make targets run benches that CI leaves out, once, and their results are recorded here with
+Two make targets run benches that CI leaves out, once, and their results are recorded here with
 the commit they ran on. Each writes a configuration of its own into ``build/`` with
 ``belcoil/crossings.py``, from ``signoff/belcoil.toml`` and the locked limits, so they simulate
 the same cells as the sign-off run.
@@ -120,13 +120,12 @@ leaves out every row that sets its temperature or battery.
 Extracted active diode
 ----------------------
 
-``make extracted`` draws and extracts the active diode (``make pex``, capacitance only, parallel
-fingers merged) and runs the rx and adiode benches with that extraction in place of the active
-diode's schematic, at the four sign-off corners, with every row that reads those two benches as
-the sign-off states it, mismatch samples included. The extraction carries its own port wiring, so
-the schematic runs' ``active_diode_wiring`` is emptied there. Every other cell is simulated from its
-schematic. Every figure below is from the run of commit 38ebb40 (rx and adiode, extracted), with
-the comparator and bias reference that CI signs off on the schematic.
+Before the sign-off runs took the extraction, a separate target (``make extracted``, since
+removed) ran the rx and adiode benches on the active diode's merged extraction (``make pex``,
+capacitance only) at the four sign-off corners, with every row that reads those two benches,
+mismatch samples included, and every other cell on its schematic. Every figure below is from its
+run of commit 38ebb40 (rx and adiode, extracted). Every bench of ``signoff/belcoil.toml`` now runs
+the extraction, and ``doc/bench_times.rst`` names the run that replaces these figures.
 
 .. list-table::
    :header-rows: 1

@@ -303,3 +303,16 @@ Review of the first cut
        high-side driver on it: rows ``stuck_gate_leg_off`` (that leg's NMOS gate stays below
        0.5 V) and ``stuck_gate_other_leg_parks`` (the other leg's NMOS gate within 0.5 V of
        VBAT), at every corner.
+   * - A6
+     - Each whole-circuit run printed about 30 "redefinition of .subckt, ignored" warnings,
+       because the leaf files included one another and the top included them again. ngspice
+       keeps the first definition, so an edit or a planted fault in a later copy could be
+       ignored.
+     - medium
+     - Fixed. The top cell includes none of the blocks, which signoff writes into every run from
+       their own files, and each deck includes only the subcircuits that signoff does not
+       supply. Nine warnings remain in each whole-circuit run, all for the gate helpers
+       (``gd_inv``, ``gd_nand2``, ``gd_nand3``, ``gd_nand4``, ``gd_nor2``), which signoff
+       writes once with each cell that uses them, from the same file.
+     - The run log of every bench, for instance each rx run of the sign-off run in
+       ``doc/bench_times.rst`` (nine warnings, all from signoff's netlists of the cells).

@@ -519,9 +519,10 @@ whole-circuit bench the receiver at 50 mA gave 88.1% and 7.5% reverse charge at 
 the layout of commit 68324ec). The schematic gives 95.0% and 0.5% at tt. Four layouts have
 been tried (the first drawing at 17.6 ns of turn-off delay at tt, the redraw in netlist order at
 16.5 ns at ss_cold, the turn-off path placed first at 15.5 ns, and the shared drain strips, short
-tracks and resized second stage at 11.9 ns), and each is recorded above. Until the routing keeps Z
-and RB within their own devices' columns, the whole-circuit benches run the active diode's
-schematic with the drawn port wiring added, and the extracted receiver is listed as unmet. On the
+tracks and resized second stage at 11.9 ns), and each is recorded above. While the routing did not
+keep Z and RB within their own devices' columns, the whole-circuit benches ran the active diode's
+schematic with the drawn port wiring added, and the extracted receiver was listed as unmet. Every
+bench now runs the extraction, and the rows it misses fail the sign-off run. On the
 fourth layout, at every sign-off corner, the efficiency holds (89.6 to 92.9% at 3.7 V and 50 mA)
 and the reverse charge does not (2.6 to 6.1%), and the amplitude loop lands outside its 5% at
 ss_cold and ss_hot (rx, extracted, ``make extracted`` on commit e53d14f, ``doc/crossings.rst``). With

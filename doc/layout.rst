@@ -93,8 +93,9 @@ comparator above its budget (see ``doc/failures.rst``).
 
 The adiode bench at 50 mA gives these figures with the schematic and the extraction (the deck
 that signoff writes, run at each corner on the layout of commit 4803438, and the same deck with the
-schematic active diode and no port wiring). The whole-circuit benches therefore run the schematic
-with the drawn port wiring added, and the extracted receiver is listed in ``signoff/pending``.
+schematic active diode and no port wiring). Every bench of ``signoff/belcoil.toml`` runs the
+merged extraction (``make pex``), so the rows that the late turn-off misses fail there
+(``doc/bench_times.rst`` names the run).
 
 ============  ========  ========  =========  =========  ========  ========  ========  ========
 Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
