@@ -149,28 +149,9 @@ that must span an interleaved array:
 * GNS reaches the body detector's pull-up switch in the input band and the latches in the logic
   band. About 9 fF of it lies in the field poly and gate contacts of the two long delay devices.
 
-The adiode bench at 50 mA gives these figures on the extraction and on the schematic (the deck
-that signoff writes from ``make extracted``'s configuration, run on the layout of commit 0d100f0
-with the comparator of main's commit 2efed59, and the same deck with the schematic active diode and
-no port wiring; nominal devices). The first drawing's figures, 11.9 ns of turn-off delay at
-ss_cold and 3 to 6% reverse charge, were taken with the one-unit offset and no longer apply.
-
-============  ========  ========  =========  =========  ========  ========  ========  ========
-Figure        tt sch.   tt extr.  ss_cold    ss_cold    ss_hot    ss_hot    ff_hot    ff_hot
-                                  sch.       extr.      sch.      extr.     sch.      extr.
-============  ========  ========  =========  =========  ========  ========  ========  ========
-delay_ns      5.14      6.34      5.82       7.38       6.07      7.66      4.39      5.60
-late_ns       -2.42     -1.15     -2.19      -0.54      -1.98     -0.31     -1.84     -0.59
-reverse_pct   0         0         0          0          0         0         0         0
-vos_mv        26.69     26.46     23.47      23.23      33.22     32.88     26.87     26.69
-idd_ua        68.09     68.55     52.91      53.24      65.18     65.72     105.75    106.35
-pulse_faults  0         0         0          0          0         0         0         0
-============  ========  ========  =========  =========  ========  ========  ========  ========
-
-The drawn loads add 1.2 to 1.6 ns to the turn-off delay, which leaves ss_cold and ss_hot above
-the 7 ns row. The offset still leads the current's zero at every corner, so no reverse charge
-flows at 50 mA. With 30 mismatch samples on the extraction the offset stays above 19.3 mV at
-ss_cold and 28.9 mV at ss_hot at 3 sigma. At tt one sample did not turn the switch on in the
-measured half cycle (its drain fell to -0.83 V on the body diode and no turn-off was measured),
-which is still open. The supply current at ff_hot is above the 80 uA row on the schematic as well
-as on the extraction.
+Every bench of ``signoff/belcoil.toml`` runs this extraction (the cell's layout key, on the merged
+netlist of ``make pex``), so the sign-off run's turn-off figures are those of the drawn core. On
+this drawing the adiode bench at 50 mA gives 6.9 ns of turn-off delay at tt, 8.0 ns at ss_cold and
+8.1 ns at ss_hot, with 1.3, 2.2 and 2.3 ns of lateness, no more than 0.5% reverse charge, and 3.1
+to 4.3 ns of lateness at three sigma of 30 samples (adiode, extracted, two-unit offset, run
+outside CI). The first drawing took 11.9 ns at ss_cold.
