@@ -129,7 +129,7 @@ XMNS3 GNXB GNX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * the first drawing, by which time a light-load burst had ended.
 XMPD1 DLY GNS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starved, recharges after the pulse
 XMND1 DLY GNS DM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMND4 DM VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 12.5 uA, a copy of an input device
+XMND4 DM VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.25 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 7.5 uA, three fingers of an input device
 XMCD1 GND DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay capacitor
 XMPD2 GNLATE DLY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 XMND2 GNLATE DLY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

@@ -303,16 +303,105 @@ Review of the first cut
        high-side driver on it: rows ``stuck_gate_leg_off`` (that leg's NMOS gate stays below
        0.5 V) and ``stuck_gate_other_leg_parks`` (the other leg's NMOS gate within 0.5 V of
        VBAT), at every corner.
-   * - A6
+
+Review of the extracted receiver
+--------------------------------
+
+The first cut's records of the extracted receiver were read against the specification, and a
+second set of cases came from the changes that the plan then made (turn-off on the drawn core,
+light load, the layout script, a light-load mode).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - D1
+     - The drawn cell's schematic carries no wire loads: 6.7 ns of turn-off delay at ss_cold on
+       the schematic against 11.9 ns on the first drawing's extraction.
+     - high
+     - Fixed. The comparator was designed against the first drawing's extracted loads
+       (attached to the schematic's nets in the design runs), and the active_diode cell of
+       ``signoff/belcoil.toml`` now takes its layout key, so every bench runs the extraction
+       and no schematic stands in for the drawn cell.
+     - Every row of the adiode and whole-circuit benches, on the extraction.
+   * - D2
+     - The extracted receiver breaks down at ss_hot and 3.0 V (27 mA, 84% reverse charge).
+     - high
+     - Fixed. The first drawing's 15.9 fF on the delay node stretched the minimum on-time to
+       36 ns and the turn-on to 28 ns, so a late switch was held past the zero and the battery
+       drove the coil backwards (``doc/failures.rst``). The redraw and the minimum on-time
+       from a copy of the input bias remove it.
+     - ``receive_turn_off_late``, ``reverse_charge`` and ``charge_current_50ma`` at ss_hot.
+   * - D3
+     - Light load rings in bursts, and the gate pulse outlasts a burst at ss_hot.
+     - high
+     - Fixed in part. The minimum on-time now comes from a bias copy and the rx loop keeps
+       regulating through the measured cycles, so every corner lands within 5% at 5 mA.
+       The light-load rule is a row of its own and is not met at every corner.
+     - ``charge_current_5ma``, ``reverse_charge``, ``single_pulse`` and ``light_load_lead`` at
+       5 mA.
+   * - D4
+     - The layout script is a general placer and router (1040 lines).
+     - medium
+     - Fixed. ``layout/active_diode.tcl`` places each device group and lane by hand (865 lines,
+       ``doc/layout.rst``), and stops on any crossing or overlap.
+     - DRC, LVS and the missing-via fault in ``signoff/active_diode.toml``.
+   * - D5
+     - ``make rx CORNER=tt`` exits 1 on a good run, because ``--at icharge=0.05`` also judges
+       the 5 mA rows at 50 mA.
+     - medium
+     - Fixed. ``make rx`` passes only the points given, so each row runs at its own point. The
+       command's judging of a row's own point under ``--at`` stays open as a 'tool:' row.
+     - ``signoff/pending``.
+   * - D6
+     - Gate charge bounds light-load efficiency (11.7 to 20.9% returned at 5 mA).
+     - low
+     - Not built. The light-load mode lies beyond the specification.
+     - Not covered yet (``receive_light_stretch`` prints the efficiency).
+   * - D7
      - Each whole-circuit run printed about 30 "redefinition of .subckt, ignored" warnings,
        because the leaf files included one another and the top included them again. ngspice
        keeps the first definition, so an edit or a planted fault in a later copy could be
        ignored.
+     - low
+     - Fixed for the project's files. The top cell includes none of the blocks, which signoff
+       writes into every run from their own files, and each deck includes only the subcircuits
+       that signoff does not supply. Nine warnings remain in each whole-circuit run, all for the
+       gate helpers (``gd_inv``, ``gd_nand2``, ``gd_nand3``, ``gd_nand4``, ``gd_nor2``), which
+       signoff writes once with each cell that uses them, from the same file. They are listed
+       as a 'tool:' row.
+     - The run log of every whole-circuit bench; ``signoff/pending``.
+   * - D8
+     - The reverse-charge budget assumed a sine, though the current falls through zero at
+       9.1 to 9.7 mA/ns.
+     - high
+     - Fixed. The budget is S dt^2 / 2: at most 3 ns of net lateness at 50 mA on the
+       extraction, and 4.8 ns (3%) at three sigma of mismatch.
+     - ``adiode_late``, ``adiode_late_spread`` and ``receive_turn_off_late``.
+   * - T1
+     - The light-load minimum on-time rule left out the release delay.
+     - high
+     - The rule counts the gate's fall against the burst's zero, so the release is in it.
+     - ``light_load_lead`` (rx, 5 mA).
+   * - T2
+     - At 5 mA an offset loop has nothing to act on.
+     - high
+     - The offset is fixed, and the light-load edge has its own means: a minimum on-time set
+       by a copy of the input bias instead of a starved inverter.
+     - ``light_load_lead`` and ``reverse_charge`` at 5 mA.
+   * - T3
+     - A light-load subarray mode changes an offset loop's gain fivefold.
      - medium
-     - Fixed. The top cell includes none of the blocks, which signoff writes into every run from
-       their own files, and each deck includes only the subcircuits that signoff does not
-       supply. Nine warnings remain in each whole-circuit run, all for the gate helpers
-       (``gd_inv``, ``gd_nand2``, ``gd_nand3``, ``gd_nand4``, ``gd_nor2``), which signoff
-       writes once with each cell that uses them, from the same file.
-     - The run log of every bench, for instance each rx run of the sign-off run in
-       ``doc/bench_times.rst`` (nine warnings, all from signoff's netlists of the cells).
+     - Not applicable. No subarray mode and no offset loop are built.
+     - None needed.
+   * - T4
+     - The minimum on-time chain is timing-critical wiring.
+     - medium
+     - Fixed. The chain is drawn as short lanes (DLY 4.9 fF, GNLATE 7 fF), and the delay is set
+       by a bias current into the 24 fF delay capacitor.
+     - ``light_load_lead``, and the wiring table in ``doc/layout.rst``.

@@ -338,8 +338,50 @@ count then finds more zero crossings than half cycles and reads 34 faults. The l
 needs its own treatment (a smaller node capacitance, or the ringing damped), not only a
 load-dependent offset. This is still open and listed.
 
+**Drawn loads put the turn-off 6 to 8 ns late.** With the first drawing's extracted wire loads
+attached to the comparator's and driver's nets (14 to 94 fF), the one-unit offset left the
+turn-off 5.96 ns late at tt and 7.73 ns at ss_cold, with 3.99 and 5.34% reverse charge (adiode,
+50 mA, schematic with those loads). The first stage took 4.4 ns from the input's crossing to RB
+crossing RA at tt, the second stage 3.0 ns and the driver 1.2 ns, and more current was not open,
+because the comparator already misses its current row at ff_hot. Two units of offset gave 3.31
+and 4.68 ns, three units 1.97 ns at ss_cold and 1.95 ns at ss_hot. On the redraw three units led
+at every corner (0.31 to 1.15 ns early), but one of 30 samples at tt let go at the 78.5 mA peak of
+the adiode bench, where the switch drop (31.5 mV) is only 5 mV above that offset, and a larger
+offset also shortens conduction at loads between the two rows. The offset is two units, which
+gives 1.27, 2.16 and 2.27 ns of lateness at tt, ss_cold and ss_hot and 3.1 to 4.3 ns at three
+sigma (adiode, extracted). No offset loop was built.
+
+**Z released before the end of the minimum on-time.** To let the light-load edge follow the
+decision instead of a whole turn-off delay after the minimum on-time, Z was held only until the
+delay node fell past a high-threshold inverter, about two thirds of the minimum on-time. At 5 mA
+and ss_hot it landed 3.02 mA on the schematic without wire loads, against 4.97 mA with the hold
+to the end (rx, 3.0 V), and 9.53 mA on the first drawing's loads, so it was not kept.
+
+**Minimum on-time set by the supply.** A starved inverter into a MOS capacitor gave a minimum
+on-time of 21 to 26 ns on the drawn cell (adiode, extracted, ss_cold and tt), not the 10 ns
+intended, and longer still at ss_hot and 3.0 V. At 5 mA, where each burst of current lasts about
+30 ns, the receive run at ss_hot collapsed to 1.74 mA with 225% reverse charge and six half cycles
+without a pulse (rx, extracted). The delay capacitor is now emptied by a copy of the input bias.
+With 5 uA the ss_hot run landed 5.10 mA with 2.26% reverse charge, but ss_cold gave 6.30% with the
+gate falling 5.6 ns after the burst's zero. With 12.5 uA (one input device's copy) every corner
+gives no reverse charge at 5 mA and the gate falls 7.0 to 13.6 ns before the burst's zero, and
+ff_hot at 4.2 V and 50 mA gives 94.8%, but at ff_hot and 3.7 V, where impact ionization in the
+bias chain raises the copy by about 1.7 times, the switch let go at the end of the minimum on-time
+in runs of half cycles, and the loop cycled between that state and full conduction (56.6 mA, rx,
+extracted). With 7.5 uA ff_hot at 3.7 V gives 49.7 mA at 94.6%, and ss_cold and ss_hot at 5 mA
+give no reverse charge with the gate 4.6 and 4.2 ns before the burst's zero (rx, extracted). The
+shorter conduction needs more drive at light load, and the receive loop at ss_cold was still
+climbing at the end of the run (4.37 mA), so its light-load gain was doubled.
+
 Gate drivers and mode control
 -----------------------------
+
+**Release latch flipped within one time step.** At ff_hot, 4.2 V and 50 mA the receiver parked
+for 80 ns in one half cycle and landed 43.8 mA (rx, three units of offset, first drawing's loads).
+HOLD had risen with no request: the mode control's release latch, whose nodes carried only their
+minimum gates, went from set to clear within a single 0.7 ns time step at a gate's fall, with its
+clear input low throughout. With 5 fF of wiring on each node of the release and current-limit
+latches the same run holds, and lands 49.9 mA at 94.6% with 0.07% reverse charge.
 
 **Parameter named `ln`.** ngspice reads it as the logarithm, and the netlist failed to expand. The
 length parameters are now `lenp` and `lenn`.

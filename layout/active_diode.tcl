@@ -69,7 +69,7 @@ set subcircuits {
         XMNS3  n 1     0.5  1   GNXB    GNX     GND
         XMPD1  p 0.5   12   1   DLY     GNS     VBAT
         XMND1  n 1     0.5  1   DLY     GNS     DM
-        XMND4  n 40    1.25 5   DM      VG      GND
+        XMND4  n 24    1.25 3   DM      VG      GND
         XMCD1  n 2     4    1   GND     DLY     GND
         XMPD2  p 1     0.5  1   GNLATE  DLY     VBAT
         XMND2  n 1     0.5  1   GNLATE  DLY     GND

@@ -154,25 +154,26 @@ Set up a Python environment once, then run the receiver at the typical corner an
     make rx CORNER=tt
     make check
 
-`make rx` runs one receive point, 50 mA into the corner's battery, prints its figures and says how
-long it took (about 5 minutes on one core). `make rx CORNER=ss_hot VBAT=3.0 TEMP=85 ICHARGE=0.005`
-runs another point, and `make tx`, `make txrx`, `make limit`, `make wake`, `make eoc` and the other
-bench targets do the same for their benches. The receive bench starts the link at its steady state with the rectifier
-conducting, regulates the primary amplitude on the charge current as a transmitter's power control
-would, and keeps regulating while it measures the 6 cycles from 1.6 us. At 5 mA the loop starts at
-0.7 us, once the start's own transient has passed, with three times the gain, and the bench
-measures 10 cycles from 2.4 us, because the light-load ringing varies from cycle to cycle. The
-charge and efficiency figures leave out what the 1 uF decoupling capacitor takes up in the window. `make check` runs the unit tests of
-the measurement package, draws the layout, and then runs `signoff run` on
+`make rx` runs the receive bench at each of its rows' own points at the corner (3.7 V and 50 mA,
+and the corner's battery at 50 mA and at 5 mA), one run a core, and prints the figures and rows.
+`make rx CORNER=ss_hot VBAT=3.0 TEMP=85 ICHARGE=0.005` runs one given point; signoff then judges
+every rx row at that point, so the rows of the other charge current miss there. `make tx`,
+`make txrx`, `make limit`, `make wake`, `make eoc` and the other bench targets do the same for
+their benches, and each builds the active diode's extraction first. The receive bench starts the
+link at its steady state with the rectifier conducting, regulates the primary amplitude on the
+charge current as a transmitter's power control would, and keeps regulating while it measures the
+6 cycles from 1.6 us. At 5 mA the loop starts at 0.7 us, once the start's own transient has passed,
+with six times the gain, and the bench measures 10 cycles from 2.4 us, because the light-load
+ringing varies from cycle to cycle. The charge and efficiency figures leave out what the 1 uF
+decoupling capacitor takes up in the window. `make check` runs the unit tests of the measurement
+package, draws and extracts the layout, and then runs `signoff run` on
 every configuration in `signoff/`, with as many jobs as the machine has cores; it is the test
 command that CI calls.
 
-Three targets run outside CI and are recorded in `doc/crossings.rst`: `make crossings` runs each
+Two targets run outside CI and are recorded in `doc/crossings.rst`: `make crossings` runs each
 block's shortest bench at crossings of process, temperature, supply and passives that the sign-off
 corners leave out, `make records` runs a MODE step of the whole circuit with the coil driven
-and the shorted state under a Belcoil transmitting at 4.2 V, and `make extracted` runs the rx and
-adiode rows at every sign-off corner with the drawn active diode's extraction in place of its
-schematic.
+and the shorted state under a Belcoil transmitting at 4.2 V.
 
 ## Receiver model
 
@@ -228,17 +229,9 @@ holds no wire resistance, so that row does not count the straps. `make pex` merg
 490 fingers, which Magic writes as a device each, so that a whole-circuit run on the extraction
 keeps the speed of the schematic.
 
-The whole-circuit benches in `signoff/belcoil.toml` still run the active diode's schematic, with
-the drawn wiring of its switch ports (1.4 pF on AC, 0.7 pF on GN, `cells/active_diode_wiring.spice`)
-beside each active diode. On the extraction of the explicit drawing (commit 0d100f0) the
-comparator's turn-off nets carry 5 to 26 fF of wiring, and its turn-off delay at 50 mA reads 7.4 ns
-at ss_cold and 7.7 ns at ss_hot against the 7 ns budget (adiode, extracted, nominal devices; 5.8 and
-6.1 ns on the schematic). On the first drawing, `make extracted` on commit 38ebb40 gave 89.3 to
-92.4% receive efficiency at 3.7 V and 50 mA, which meets its row, but 3.0 to 5.6% reverse charge, a
-breakdown to 27 mA at ss_hot and 3.0 V, and charge currents outside the bench's 5% at ss_cold and
-ss_hot at 50 mA and at every corner at 5 mA, so the extracted receiver missed the reverse-charge,
-pulse and charge-current rows. The receive runs have not been repeated on the new drawing. `doc/crossings.rst` and `doc/layout.rst` give the figures and
-`signoff/pending` lists the part.
+Every bench in `signoff/belcoil.toml` runs the drawn active diode's merged extraction, which the
+cell's layout key names, so no schematic stands in for the drawn core. On the explicit drawing the
+comparator's turn-off nets carry 5 to 26 fF of wiring (`doc/layout.rst`).
 
 ## Required tools
 
