@@ -193,7 +193,7 @@ each power switch), `benches/model_node.sp` (AC node and PMOS gate capacitance, 
 same 2 cycles and prints both efficiencies, their low-side, PMOS and supply loss terms, and
 `error_pts`, which the row `model_agreement` holds at every corner. `make model CORNER=tt` runs it
 at one corner (about 5 minutes). The `model_parameters` bench prints the parameters alone, and its
-switch rows catch the planted power NMOS with a tenth of its fingers.
+switch rows catch the planted power PMOS with a tenth of its fingers.
 
 `make charge-curve` drives the model receiver from a fixed class-D drive on a 4.2 V battery into
 0.47 mF from 1.0 V to 4.20 V, fits the cycle-averaged charge current with a line and compares its
