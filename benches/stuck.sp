@@ -48,11 +48,12 @@ CT t1 t2 1n
 RT t2 t3 0.35
 RTERM t3 AC2 40
 
+.options klu
 .save v(VBAT) v(GN1) v(GN2) v(GP1) v(FORCE1) v(FORCE2)
 
 .control
 set num_threads=1
-tran 10n 1.5u
+tran 1n 1.5u 0 1n
 
 * The run measures the last 0.3 us, well after the park's entry.
 let vlast = v(VBAT)[length(v(VBAT))-1]
