@@ -32,10 +32,10 @@ CTRIP trip 0 50f
 * A tank current in phase with each leg's on-time: the top 150 degrees of a
 * 6.78 MHz cosine, centred 38 ns after the phase rises, scaled by AMP.
 * 200 Ohm to the battery lifts the drain while the switch is off. Leg 1 is
-* ramped from 0.8 to 2.2 A over 1.5 to 5.5 us (52 mA a cycle), then leg 2
-* over 5.5 to 9.5 us.
-VAMP1 amp1 0 PWL(0 0.8 1.5u 0.8 5.5u 2.2 5.51u 0.8)
-VAMP2 amp2 0 PWL(0 0.8 5.5u 0.8 9.5u 2.2)
+* ramped from 0.8 to 2.2 A over 1.5 to 3.5 us (104 mA a cycle), then leg 2
+* over 3.5 to 5.5 us.
+VAMP1 amp1 0 PWL(0 0.8 1.5u 0.8 3.5u 2.2 3.51u 0.8)
+VAMP2 amp2 0 PWL(0 0.8 3.5u 0.8 5.5u 2.2)
 .param centre = {start + 38n}
 BI1 0 acin1 I = u(time - start) * v(amp1) * max(cos(2 * pi * 6.78e6 * (time - centre)) - 0.26, 0) / 0.74
 BI2 0 acin2 I = u(time - start) * v(amp2) * max(-cos(2 * pi * 6.78e6 * (time - centre)) - 0.26, 0) / 0.74
@@ -45,7 +45,7 @@ VSENSE1 acin1 ac1 0
 VSENSE2 acin2 ac2 0
 
 .options klu
-.tran 0.5n 9.5u 0 0.5n
+.tran 0.5n 5.5u 0 0.5n
 
 .control
 set num_threads=1
@@ -77,8 +77,8 @@ let blank_ns = 1e9 * (twindow - tgate)
 * TRIP on each ramp: the drain current and the half cycle's peak at the first trip
 let t1 = 0
 let t2 = 0
-meas tran t1 when v(trip)=$&half rise=1 from=1.5u to=5.5u
-meas tran t2 when v(trip)=$&half rise=1 from=5.6u to=9.5u
+meas tran t1 when v(trip)=$&half rise=1 from=1.5u to=3.5u
+meas tran t2 when v(trip)=$&half rise=1 from=3.6u to=5.5u
 let i1 = 0
 let i2 = 0
 let a1 = 0
