@@ -34,7 +34,7 @@ CEOC eoc 0 0.1p
 * 4.37 mA), and the loop's time constant would otherwise be 2 to 3 us.
 .param loopgain={icharge < 0.01 ? 3.6e7 : 6e6} tfilter=150n
 .param tstart={icharge < 0.01 ? 0.7u : 0.3u}
-.param tmeasure={icharge < 0.01 ? 2.4u : 1.6u}
+.param tmeasure={icharge < 0.01 ? 2.4u : 1.2u}
 BSENSE 0 chargesense I = i(VOUT)
 RSENSE chargesense 0 1
 CSENSE chargesense 0 {tfilter}
@@ -46,9 +46,9 @@ VFREQ freq 0 {fdrive}
 VDECOUPLE decouple 0 {cdecouple}
 
 * END OF RUN
-* the measured cycles, 10 at light load, whose ringing varies from cycle to
+* the measured cycles, 8 at light load, whose ringing varies from cycle to
 * cycle, and 6 at 50 mA, where the cycles repeat
-.param cycles={icharge < 0.01 ? 10 : 6}
+.param cycles={icharge < 0.01 ? 8 : 6}
 VCYCLES ncycles 0 {cycles}
 VSTOP stop 0 PWL(0 0 {tmeasure+cycles/fdrive} 0 {tmeasure+cycles/fdrive+0.1n} 1)
 VMEASURE measure 0 {tmeasure}

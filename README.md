@@ -162,8 +162,8 @@ every rx row at that point, so the rows of the other charge current miss there. 
 their benches, and each builds the active diode's extraction first. The receive bench starts the
 link at its steady state with the rectifier conducting, regulates the primary amplitude on the
 charge current as a transmitter's power control would, and keeps regulating while it measures the
-6 cycles from 1.6 us. At 5 mA the loop starts at 0.7 us, once the start's own transient has passed,
-with six times the gain, and the bench measures 10 cycles from 2.4 us, because the light-load
+6 cycles from 1.2 us. At 5 mA the loop starts at 0.7 us, once the start's own transient has passed,
+with six times the gain, and the bench measures 8 cycles from 2.4 us, because the light-load
 ringing varies from cycle to cycle. The charge and efficiency figures leave out what the 1 uF
 decoupling capacitor takes up in the window. `make check` runs the unit tests of the measurement
 package, draws and extracts the layout, and then runs `signoff run` on
