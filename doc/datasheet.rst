@@ -215,16 +215,10 @@ Open items
 These figures are not met, or not measured, and each stands in ``signoff/pending`` with its best
 figure and reason:
 
-- Reverse charge at 5 mA: 3.73% at ss_hot against 3% (rx, schematic), where the switch conducts
-  only its minimum on-time in each burst of the light-load ringing. At 50 mA it is 0.3 to 1.3%.
-- The 5 mA receive run at ff_hot lands 4.25 mA, outside the bench's 5%, so the 5 mA charge
-  current, single-pulse, trip-clear and 70% stretch rows are not measured there. The receiver has
-  two light-load states whose charge currents differ by about 30% at the same drive. The 10 mA
-  point of the receive curve fails the same check (11.38 mA).
-- Comparator and driver current: 103.5 uA at ff_hot against the 80 uA budget.
-- The extracted active diode turns off about 4 to 5 ns later than the budget allows, so the
-  receive rows are judged on the schematic with the drawn port wiring. On the extraction the
-  reverse charge at 50 mA is 3.0 to 5.6% (``make extracted``, commit 38ebb40).
+- Comparator and driver current: about 106 uA at ff_hot against the 80 uA budget, on the drawn
+  cell as on the schematic.
+- Comparator turn-off delay: 8.0 ns at ss_cold and 8.1 ns at ss_hot against the 7 ns budget on the
+  drawn cell. The offset leads the current's zero by most of the delay, so the lateness rows hold.
 - The charge curve does not follow the closed form of the charging mode: the fit gives 388.6 mA
   and -17.81 A/s, the closed form 470.9 mA and -7.49 A/s.
 - The current limit is a first cut: its trip level is held only at 4.2 V, falls to about 1.0 A

@@ -373,6 +373,13 @@ give no reverse charge with the gate 4.6 and 4.2 ns before the burst's zero (rx,
 shorter conduction needs more drive at light load, and the receive loop at ss_cold was still
 climbing at the end of the run (4.37 mA), so its light-load gain was doubled.
 
+**Switch fault lost with the drawn switch.** The planted power NMOS with a tenth of its fingers
+patched the schematic only, and once every bench ran the extraction the command refused the
+mismatch between the two, so the model's switch row errored instead of missing. A tenth of the
+fingers in the layout table too gives a switch whose strap stripes no longer fit the array, and LVS
+fails. The fault now gives the power PMOS a tenth of its fingers, which the model's PMOS row
+catches.
+
 Gate drivers and mode control
 -----------------------------
 
@@ -519,6 +526,15 @@ runs (at most 10.3 s a run), against 4.2 before, because the cell has about thre
 devices and the run is 3.2 ms long. The cold start with VREF at 0 V at ff_hot now runs to 5.95 us
 and takes 390 s. The whole sign-off run is estimated at about 152 CPU-minutes, under the 200
 allowed and just over the 150 aimed at.
+
+**Block benches slowed by the drawn cell.** With the extraction in every bench, a sign-off run on
+the first drawing took 266 CPU-minutes. The stuck bench, whose transient had no maximum step and
+ran on the default solver, crawled for 24 minutes at ss_cold after the park began; with KLU and a
+1 ns step each corner takes about 83 s and every row holds. The limit bench, which now carries two
+whole active diodes, took about 7 minutes a run over its 9.5 us; each leg's ramp now takes 2 us
+in place of 4, which halves the run and moves the trip current by less than 10 mA (limit, tt and
+ss_hot). The receive runs at 50 mA now measure from 1.2 us, where the loop's trim is within 1% of
+its value at 1.6 us, and the 5 mA runs measure 8 cycles in place of 10.
 
 Layout
 ------
