@@ -532,8 +532,8 @@ the first drawing took 266 CPU-minutes. The stuck bench, whose transient had no 
 ran on the default solver, crawled for 24 minutes at ss_cold after the park began; with KLU and a
 1 ns step each corner takes about 83 s and every row holds. The limit bench, which now carries two
 whole active diodes, took about 7 minutes a run over its 9.5 us; each leg's ramp now takes 2 us
-in place of 4, which halves the run and moves the trip current by less than 10 mA (limit, tt and
-ss_hot). The receive runs at 50 mA now measure from 1.2 us, where the loop's trim is within 1% of
+in place of 4, which halves the run, and trips at 1.46 to 1.47 A at tt and ss_hot, within the
+1.40 to 1.47 A that the 4 us ramps gave over the corners (limit, 4.2 V). The receive runs at 50 mA now measure from 1.2 us, where the loop's trim is within 1% of
 its value at 1.6 us, and the 5 mA runs measure 8 cycles in place of 10.
 
 Layout
