@@ -6,7 +6,8 @@
 * BATTERY
 VBATTERY battery 0 {vdd}
 RBATTERY battery vbat 50m
-CDECOUPLE vbat 0 1u
+.param cdecouple=1u
+CDECOUPLE vbat 0 {cdecouple}
 VOUT vbat_pin vbat 0
 
 XDUT ac1 ac2 vbat_pin 0 belcoil_receiver rn={rn} vtn={vtn} rp={rp} vtp={vtp} ton={ton} toff={toff}
@@ -24,6 +25,7 @@ BLOOP 0 drivetrim I = {loopgain}*({icharge}-v(chargesense))*(time > {tstart})*(t
 * RECORDED PARAMETERS
 VTARGET target 0 {icharge}
 VFREQ freq 0 {fdrive}
+VDECOUPLE decouple 0 {cdecouple}
 
 * END OF RUN
 .param cycles={icharge < 0.01 ? 10 : 6}
@@ -47,7 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(target) v(freq) v(ncycles) v(drivetrim)
+save v(stop) v(ac1) v(ac2) i(vi) v(vbat) i(vout) v(xdut.gn1) v(xdut.gn2) v(target) v(freq) v(ncycles) v(decouple) v(drivetrim)
 save i(v.xdut.vn1) i(v.xdut.vn2) i(v.xdut.vp1) i(v.xdut.vp2)
 stop when v(stop) > 0.5
 run
@@ -66,12 +68,13 @@ let vbat = v(vbat)
 let target = v(target)
 let freq = v(freq)
 let cycles = v(ncycles)
+let decouple = v(decouple)
 let ac1 = v(ac1)
 let ac2 = v(ac2)
 let nmos1 = i(v.xdut.vn1)
 let nmos2 = i(v.xdut.vn2)
 let pmos1 = i(v.xdut.vp1)
 let pmos2 = i(v.xdut.vp2)
-wrdata model_rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles ac1 ac2 nmos1 nmos2 pmos1 pmos2
+wrdata model_rx.dat pin pout icoil iout gate1 gate2 vbat target freq cycles decouple ac1 ac2 nmos1 nmos2 pmos1 pmos2
 .endc
 .end

@@ -57,11 +57,14 @@ CT t1 t2 1n
 RT t2 t3 0.35
 RTERM t3 AC2 40
 
+* KLU and a 1 ns step: at the default step of about 70 ns the drawn cell left
+* HOLD set at ff_hot after the mode step, and the run found no release.
+.options klu
 .save v(VBAT) v(HOLD) v(FORCE1) v(FORCE2) v(TX) v(ENC) v(RX) v(GN1) v(GN2) v(GP1) v(GP2) i(VMODE) i(VPD)
 
 .control
 set num_threads=1
-tran 10n 3.6u
+tran 1n 3.6u 0 1n
 
 let half = v(VBAT)[length(v(VBAT))-1]/2
 

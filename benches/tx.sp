@@ -46,7 +46,10 @@ VFREQ freq 0 6.78e6
 * coil then rings down with a time constant of about 1 us, so that run goes
 * on to 2.2249 us.
 .param tstop={rterm > 1 ? 1.4874u : 2.2249u}
-.options klu
+* With the drawn active diodes the bare-tank run crawled after the trip at the
+* default tolerance and had not ended in 30 minutes; at 3e-3 it takes 146 s
+* and the 40 Ohm efficiency moves by 0.04 points (tx, txopen, tt).
+.options klu reltol=3e-3
 .tran 1n {tstop} 0 1n
 
 .control

@@ -52,12 +52,19 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit 530a37d, copied unchanged. Every figure is from the
-schematic, the model rows from the model bench, which compares the Verilog-A model with the
-transistors: the whole-circuit benches run the active diode's schematic with the drawn wiring of
-its switch ports, because on the extraction its comparator turns off about 4 to 5 ns later than
-the budget allows (see Layout below). A row reads "not measured" where a run it needs failed, here
-the 5 mA receive run at ff_hot, which lands 15.0% below its target.
+2026-12-21 on a clean clone of commit 530a37d, copied unchanged, when every bench still ran the
+active diode's schematic. Its model rows come from the model bench, which compares the Verilog-A
+model with the transistors.
+
+Every bench now runs the drawn active diode's extraction. The `.ci/run` of commit 493cf5f on a
+clean clone ended SIGNOFF FAIL: the receive runs gave 91.4 to 94.7% at 50 mA with at most 0.80%
+reverse charge and the gate at most 2.66 ns after the current's zero, and landed 4.90 to 5.11 mA
+at 5 mA with no reverse charge and the gate 4.2 to 13.6 ns before the burst's zero, at every
+corner; but the bare-tank transmit run, the model bench and the modes bench at ff_hot gave no
+figures, and the run took 252 CPU-minutes (`doc/bench_times.rst`). Its three planted faults and
+the drawn cell's missing via were each caught. The three benches were mended
+after that run and each was rerun outside CI at one or two corners; the whole run has not been
+repeated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -138,11 +145,11 @@ supply draw against the transistors', and 0.05 to 0.07 mW high on the PMOS:
 | ff_hot | 95.29 | 94.89 | 4.18 / 4.66 | 2.29 / 2.24 | 2.62 / 3.05 |
 
 The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
-which CI prints; only `SIGNOFF PASS` is signed off, and that run ended SIGNOFF OPEN with 57 of 62
-items passed and every planted fault caught. The sign-off run took 195 CPU-minutes
-(`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS, extraction and
-switch-resistance row in `signoff/active_diode.toml`. `doc/datasheet.rst` gathers the figures with
-their minimum, typical and maximum over the corners.
+which CI prints; only `SIGNOFF PASS` is signed off. The run of 530a37d ended SIGNOFF OPEN with 57 of
+62 items passed, every planted fault caught, and 195 CPU-minutes. The drawn active diode passes its
+own DRC, LVS, extraction, switch-resistance row and missing-via fault in `signoff/active_diode.toml`
+(SIGNOFF PASS in the run of 493cf5f). `doc/datasheet.rst` gathers the figures with their minimum,
+typical and maximum over the corners.
 
 ## Use
 
