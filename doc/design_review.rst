@@ -224,7 +224,7 @@ Review of the first cut
        it did not show the receiver letting go at the end of the minimum on-time at ff_hot and
        4.2 V when the input pair's bias was cut (``doc/failures.rst``).
      - adiode rows, and the 30-sample rows ``adiode_offset_spread`` and ``adiode_late_spread``
-       on the same bench at tt and ff_hot.
+       on the same bench at ss_cold and ss_hot.
    * - C5
      - Junction areas are missing in the comparator, bias and EOC cells and the low-side mux.
      - medium
