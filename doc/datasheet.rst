@@ -110,12 +110,10 @@ corners: tt (3.7 V, 25 C), ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_h
 with resistors and capacitors at their own extremes. Min and Max are the least and greatest
 figures over the corners and points that a row names, Typ the figure at tt (one for each point
 where a row names several, such as 5 and 50 mA). A mismatch row gives the mean less and plus
-three sigma over 30 fixed-seed samples in Min and Max, and no Typ. Every figure is from the schematic in the ``.ci/run`` of
-commit 530a37d on a clean clone, except the ``model_*`` rows, which come from the model bench and
-compare the Verilog-A model with the transistors in the same run. Every bench now runs the drawn
-active diode's extraction, and the first sign-off run on it (commit 493cf5f) did not complete
-(README, Results), so these figures are still the schematic's. A row reads "not measured" where one
-of its runs failed, here the 5 mA receive run at ff_hot, which lands 4.25 mA.
+three sigma over 30 fixed-seed samples in Min and Max, and no Typ. Every figure is from the
+``.ci/run`` of commit cdbe99c on a clean clone, with every bench on the drawn active diode's
+extraction, except the ``model_*`` rows, which come from the model bench and compare the Verilog-A
+model with the transistors in the same run.
 
 .. include:: characteristics.rst
 

@@ -52,45 +52,37 @@ holds the link's phasor solution.
 
 The table holds the worst value of each row of the specification over the corners that the row
 names. It is the `spec/table.md` that `signoff run signoff/belcoil.toml` wrote in the `.ci/run` of
-2026-12-21 on a clean clone of commit 530a37d, copied unchanged, when every bench still ran the
-active diode's schematic. Its model rows come from the model bench, which compares the Verilog-A
-model with the transistors.
-
-Every bench now runs the drawn active diode's extraction. The `.ci/run` of commit 493cf5f on a
-clean clone ended SIGNOFF FAIL: the receive runs gave 91.4 to 94.7% at 50 mA with at most 0.80%
-reverse charge and the gate at most 2.66 ns after the current's zero, and landed 4.90 to 5.11 mA
-at 5 mA with no reverse charge and the gate 4.2 to 13.6 ns before the burst's zero, at every
-corner; but the bare-tank transmit run, the model bench and the modes bench at ff_hot gave no
-figures, and the run took 252 CPU-minutes (`doc/bench_times.rst`). Its three planted faults and
-the drawn cell's missing via were each caught. The three benches were mended
-after that run and each was rerun outside CI at one or two corners; the whole run has not been
-repeated.
+2026-12-21 on a clean clone of commit cdbe99c, copied unchanged. Every bench runs the drawn active
+diode's extraction, although signoff's status column says "on the schematic"; the model rows come
+from the model bench, which compares the Verilog-A model with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 94.021 | % | ss_hot vdd=3.7 | 94.021 | 94.983 | met on the schematic |
-| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.983 | % | tt vdd=3.7 | 94.983 | 94.983 | met on the schematic |
-| Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 |  | % |  |  |  | not measured |
-| Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 |  |  |  |  |  | not measured |
-| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.983 | % | tt vdd=3.7 | 94.983 | 94.983 | met on the schematic (stretch) |
-| Receive efficiency at 5 mA | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.108 | % | ss_hot vdd=4.2 | 95.108 | 95.751 | met on the schematic |
-| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.535 | % | tt vdd=4.2 | 95.535 | 95.535 | met on the schematic |
-| Active rectification after PD release, 3.0 V battery | at most 10 | 1.0284 | us | ss_cold vdd=3.0 | 0.87801 | 1.0284 | met on the schematic |
+| Receive efficiency, coil terminals to a 3.7 V battery at 50 mA | at least 80 | 93.316 | % | ss_hot vdd=3.7 | 93.316 | 94.463 | met on the schematic |
+| Receive function at the typical corner, 3.7 V battery at 50 mA | at least 80 | 94.425 | % | tt vdd=3.7 | 94.425 | 94.425 | met on the schematic |
+| Active-diode reverse charge per cycle as a share of forward charge, 5 and 50 mA | at most 3 | 0.79888 | % | ss_hot icharge=0.05 | 0 | 0.79888 | met on the schematic |
+| Measured half cycles without exactly one gate pulse per active diode, 5 and 50 mA | at most 0 | 0 |  | tt icharge=0.005 | 0 | 0 | met on the schematic |
+| Receive efficiency at the typical corner, 3.7 V battery at 50 mA | at least 88 | 94.425 | % | tt vdd=3.7 | 94.425 | 94.425 | met on the schematic (stretch) |
+| Receive efficiency at 5 mA | at least 70 | 74.404 | % | ff_hot icharge=0.005 | 74.404 | 81.732 | met on the schematic (stretch) |
+| Transmit efficiency, battery to the series tank with 40 Ohm, 4.2 V | at least 85 | 95.108 | % | ss_hot vdd=4.2 | 95.108 | 95.711 | met on the schematic |
+| Transmit function at the typical corner, 4.2 V battery | at least 85 | 95.517 | % | tt vdd=4.2 | 95.517 | 95.517 | met on the schematic |
+| Active rectification after PD release, 3.0 V battery | at most 10 | 1.0357 | us | ss_hot vdd=3.0 | 1.0271 | 1.0357 | met on the schematic |
 | Current reference settled after a battery ramp from 0 V | at most 10 | 2.315 | us | ff_hot | 1.304 | 2.315 | met on the schematic |
-| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8756 | V | tt | 2.8045 | 2.8756 | met on the schematic |
-| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.42076 | uA | ff_hot temp=85 vdd=4.2 | 0.22007 | 0.42076 | met on the schematic |
+| Output voltage at which active rectification begins, from 0 V through the body diodes | at most 3 | 2.8778 | V | tt | 2.8064 | 2.8778 | met on the schematic |
+| Battery current with PD high and no coil input, 4.2 V, 85 C | at most 5 | 0.42081 | uA | ff_hot temp=85 vdd=4.2 | 0.2201 | 0.42081 | met on the schematic |
 | End-of-charge rising trip, mean and three sigma of mismatch | at least 4.14, at most 4.26 | 4.2218 | V | ss_hot, 3sigma of 30 samples | 4.1789 | 4.2218 | met on the schematic |
 | Battery current in receive mode, no coil input, no switching | at most 250 | 104.97 | uA | tt | 104.97 | 104.97 | met on the schematic |
-| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 | 0.65443 | points | ss_hot vdd=3.7 | 0.32569 | 0.65443 | met on the schematic |
-| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 49.357 | mA | ss_hot icharge=0.05 | 49.357 | 49.773 | met on the schematic |
-| Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 |  | mA |  |  |  | not measured |
-| EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 |  | V |  |  |  | not measured |
+| Model receive efficiency against the transistors, 3.7 V, 50 mA | at most 2 | 1.3689 | points | ss_hot vdd=3.7 | 1.2408 | 1.3689 | met on the schematic |
+| Charge current of the receive runs at 50 mA, within the bench's 5% of the target | at least 47.5, at most 52.5 | 48.856 | mA | ss_hot icharge=0.05 | 48.856 | 49.87 | met on the schematic |
+| Charge current of the receive runs at 5 mA, within the bench's 5% of the target | at least 4.75, at most 5.25 | 5.1127 | mA | ss_cold icharge=0.005 | 4.8955 | 5.1127 | met on the schematic |
+| Latest gate fall after the coil current's zero at 50 mA, against the 3 ns net lateness budget on the drawn core | at most 3 | 2.6638 | ns | ss_hot icharge=0.05 | 1.14 | 2.6638 | met on the schematic |
+| Earliest gate fall before the zero of its current burst at 5 mA, against the 3 ns light-load margin | at least 3 | 4.1946 | ns | ss_hot icharge=0.005 | 4.1946 | 13.617 | met on the schematic |
+| EOC stays low in the receive runs, whose VREF of 1.30 V puts the trip at 4.55 V | at most 0.5 | 3.5484e-07 | V | ss_hot icharge=0.05 | 8.1829e-08 | 3.5484e-07 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, PD release with the coil driven | at most 0 | 0 | ns | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, PD released at 0.5 us | at most 0 | 0 |  | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, through the end-of-charge trip and its release with the coil driven | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Half cycles without exactly one gate pulse in the last 10 cycles of the run, after the end-of-charge release | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.9616 | V | ff_hot vrefin=0 | 3.9616 | 3.9616 | met on the schematic |
+| Highest output voltage in a cold start with VREF at 0 V | at most 4.3 | 3.9567 | V | ff_hot vrefin=0 | 3.9567 | 3.9567 | met on the schematic |
 | Rising trip on the coarse reference, VREF left open | at least 3.6, at most 4.1 | 3.8069 | V | ff_hot | 3.8069 | 3.821 | met on the schematic |
 | Rising trip on the coarse reference, VREF left open, mean and three sigma of mismatch | at least 3.6, at most 4.1 | 3.721 | V | tt, 3sigma of 30 samples | 3.721 | 3.9183 | met on the schematic |
 | EOC at 4.10 V about 100 us after VREF, ramped from 0 V over 300 us, passes 1.1 V | at most 0.5 | 2.0018e-08 | V | ff_hot | 3.5271e-09 | 2.0018e-08 | met on the schematic |
@@ -100,56 +92,57 @@ repeated.
 | Reference output at half its final value after the battery ramp crosses 2.0 V | at most 1.5 | -0.12918 | us | ss_cold | -0.34371 | -0.12918 | met on the schematic |
 | Reference output settled after EN rises | at most 3 | 0.2983 | us | ss_hot | 0.27571 | 0.2983 | met on the schematic |
 | Current of the bias reference itself | at most 20 | 10.364 | uA | tt | 10.364 | 10.364 | met on the schematic |
-| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.437 | ns | ss_cold vdd=4.2 | 1.437 | 1.7786 | met on the schematic |
-| Peak coil current into the bare tank with no receiver, over the last 5 cycles, once the current limit has tripped | at most 1000 | 371.07 | mA | tt rterm=0 vdd=4.2 | 371.07 | 371.07 | met on the schematic |
+| Shortest dead time between the switches of a leg in the whole transmitter | at least 1 | 1.2785 | ns | ss_cold vdd=4.2 | 1.2785 | 1.92 | met on the schematic |
+| Peak coil current into the bare tank with no receiver, over the last 5 cycles, once the current limit has tripped | at most 1000 | 370.48 | mA | tt rterm=0 vdd=4.2 | 370.48 | 370.48 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on, through the current-limit trip into the bare tank | at most 0 | 0 | ns | tt rterm=0 vdd=4.2 | 0 | 0 | met on the schematic |
-| Current-limit latch stays low transmitting to a receiver at k = 0.3, 400 mA into 3.7 V | at most 0.5 | 2.8603e-05 | V | tt vdd=4.2 | 2.8603e-05 | 2.8603e-05 | met on the schematic |
-| Peak of the first half cycle that trips the current limit, either leg, ramped at 52 mA a cycle, 4.2 V | at most 2000 | 1465.2 | mA | ff_hot vdd=4.2 | 1413.9 | 1465.2 | met on the schematic |
-| Peak of the first half cycle that trips the current limit, lower leg, above a receiver's 1.06 A at k = 0.25, 4.2 V | at least 1060 | 1395.5 | mA | ss_cold vdd=4.2 | 1395.5 | 1446.4 | met on the schematic |
-| Peak of the first half cycle that trips the current limit at the typical corner, 4.2 V | at least 1200, at most 1600 | 1445.3 | mA | tt vdd=4.2 | 1445.3 | 1445.3 | met on the schematic |
+| Current-limit latch stays low transmitting to a receiver at k = 0.3, 400 mA into 3.7 V | at most 0.5 | 1.97e-05 | V | tt vdd=4.2 | 1.97e-05 | 1.97e-05 | met on the schematic |
+| Peak of the first half cycle that trips the current limit, either leg, ramped at 52 mA a cycle, 4.2 V | at most 2000 | 1471.4 | mA | ff_hot vdd=4.2 | 1469.6 | 1471.4 | met on the schematic |
+| Peak of the first half cycle that trips the current limit, lower leg, above a receiver's 1.06 A at k = 0.25, 4.2 V | at least 1060 | 1463.6 | mA | ss_cold vdd=4.2 | 1463.6 | 1465.6 | met on the schematic |
+| Peak of the first half cycle that trips the current limit at the typical corner, 4.2 V | at least 1200, at most 1600 | 1470.1 | mA | tt vdd=4.2 | 1470.1 | 1470.1 | met on the schematic |
 | Time TRIP is high with 0.8 A through each switch | at most 0 | 0 | ns | tt vdd=4.2 | 0 | 0 | met on the schematic |
-| Current-limit supply current while transmitting, both legs switching | at most 20 | 16.519 | uA | ff_hot vdd=4.2 | 13.958 | 16.519 | met on the schematic |
-| Current-limit supply current while parked, with both NMOS forced on | at most 0.1 | 0.0016833 | uA | ff_hot vdd=4.2 | 0.00011283 | 0.0016833 | met on the schematic |
+| Current-limit supply current while transmitting, both legs switching | at most 20 | 16.528 | uA | ff_hot vdd=4.2 | 13.956 | 16.528 | met on the schematic |
+| Current-limit supply current while parked, with both NMOS forced on | at most 0.1 | 0.0016832 | uA | ff_hot vdd=4.2 | 0.00011283 | 0.0016832 | met on the schematic |
 | Power NMOS on-resistance at the current peak, against the 0.7 Ohm budget | at most 0.7 | 0.57882 | Ohm | ss_hot icharge=0.05 | 0.4014 | 0.57882 | met on the schematic |
-| Turn-off lateness after the current reverses, against the 6 ns budget | at most 6 | 3.2055 | ns | ss_cold icharge=0.05 | -33.657 | 3.2055 | met on the schematic |
-| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 6.688 | ns | ss_cold icharge=0.05 | 6.663 | 6.688 | met on the schematic |
-| Reverse charge of one active diode, against the 2% budget | at most 2 | 0.99836 | % | ss_cold icharge=0.05 | 0 | 0.99836 | met on the schematic |
+| Turn-off lateness after the current reverses, against the 3 ns net budget on the drawn core | at most 3 | 2.2875 | ns | ss_hot icharge=0.05 | -33.139 | 2.2875 | met on the schematic |
+| Comparator turn-off delay from the input crossing, against the 7 ns budget | at most 7 | 8.156 | ns | ss_hot icharge=0.05 | 7.917 | 8.156 | missed on the schematic |
+| Reverse charge of one active diode, against the 2% budget | at most 2 | 0.48306 | % | ss_hot icharge=0.05 | 0 | 0.48306 | met on the schematic |
 | Half cycles without exactly one gate pulse, one active diode | at most 0 | 0 |  | tt icharge=0.005 | 0 | 0 | met on the schematic |
-| Reverse-current-control offset, against the 4 mV budget | at least 4 | 10.191 | mV | ss_cold icharge=0.05 | 10.191 | 14.561 | met on the schematic |
-| Comparator and driver current, against the 80 uA budget | at most 80 | 103.48 | uA | ff_hot icharge=0.05 | 49.632 | 103.48 | missed on the schematic |
-| Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 6.6011 | mV | tt, 3sigma of 30 samples | 6.6011 | 18.806 | met on the schematic |
-| Turn-off lateness, mean plus three sigma of mismatch, against the 6 ns budget | at most 6 | 4.0573 | ns | tt, 3sigma of 30 samples | 0.13408 | 4.0573 | met on the schematic |
-| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.4997 | ns | ff_hot | 1.4997 | 2.5742 | met on the schematic |
-| Longest dead time, against the 6 ns budget | at most 6 | 3.5028 | ns | ss_hot | 2.1135 | 3.5028 | met on the schematic |
-| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 22.823 | ns | ff_hot | 22.823 | 48.218 | met on the schematic |
-| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 72.12 | ns | ff_hot | 72.12 | 126.06 | met on the schematic |
+| Reverse-current-control offset, against the 4 mV budget | at least 4 | 17.06 | mV | ss_cold icharge=0.05 | 17.06 | 24.216 | met on the schematic |
+| Comparator and driver current, against the 80 uA budget | at most 80 | 104.77 | uA | ff_hot icharge=0.05 | 52.868 | 104.77 | missed on the schematic |
+| Reverse-current-control offset, mean less three sigma of mismatch, against the 4 mV budget | at least 4 | 12.966 | mV | ss_cold, 3sigma of 30 samples | 12.966 | 28.444 | met on the schematic |
+| Turn-off lateness, mean plus three sigma of mismatch, against the 4.8 ns that 3% of reverse charge allows at 9.5 mA/ns | at most 4.8 | 3.8928 | ns | ss_cold, 3sigma of 30 samples | 0.23698 | 3.8928 | met on the schematic |
+| Shortest dead time of the drivers into the power gates, no shoot-through | at least 1 | 1.6584 | ns | ff_hot | 1.6584 | 2.8054 | met on the schematic |
+| Longest dead time, against the 6 ns budget | at most 6 | 3.4832 | ns | ss_hot | 2.1227 | 3.4832 | met on the schematic |
+| HOLD ahead of FORCE on entry to the shorted state | at least 5 | 28.008 | ns | ff_hot | 28.008 | 51.474 | met on the schematic |
+| FORCE released ahead of HOLD on exit from the shorted state | at least 50 | 73.419 | ns | ff_hot | 73.419 | 132.86 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Pull-down current with MODE and PD held at VBAT, against 1 uA | at most 1 | 0.48591 | uA | ff_hot | 0.16391 | 0.48591 | met on the schematic |
 | Time a PMOS and the NMOS of its leg are both on through the mode sequences, ff, 4.2 V, -20 C | at most 0 | 0 | ns | ff_hot temp=-20 | 0 | 0 | met on the schematic |
 | Pull-down current with MODE and PD held at VBAT, against 1 uA, ff, 4.2 V, -20 C | at most 1 | 0.7716 | uA | ff_hot temp=-20 | 0.7716 | 0.7716 | met on the schematic |
-| NMOS gate of the leg whose PMOS gate is held 2 V below VBAT, parked | at most 0.5 | 1.1077e-06 | V | ff_hot | 4.0634e-08 | 1.1077e-06 | met on the schematic |
-| Drop below VBAT of the other leg's forced NMOS gate, parked with one PMOS gate held low | at most 0.5 | 0.00031074 | V | ff_hot | 1.1796e-05 | 0.00031074 | met on the schematic |
-| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.16891 | mA | tt | -0.21442 | -0.16891 | met on the schematic |
+| NMOS gate of the leg whose PMOS gate is held 2 V below VBAT, parked | at most 0.5 | 8.3731e-07 | V | tt | 3.3901e-08 | 8.3731e-07 | met on the schematic |
+| Drop below VBAT of the other leg's forced NMOS gate, parked with one PMOS gate held low | at most 0.5 | 0.00011259 | V | ff_hot | 1.6652e-05 | 0.00011259 | met on the schematic |
+| Mean charge current while the end-of-charge trip shorts the driven coil | at most 1 | -0.17044 | mA | tt | -0.20014 | -0.17044 | met on the schematic |
 | Power NMOS on-resistance of the receiver model at 78.5 mA, against the 0.7 Ohm budget | at most 0.7 | 0.57897 | Ohm | ss_hot | 0.57897 | 0.57897 | met on the schematic |
 | Power PMOS on-resistance of the receiver model at 78.5 mA, against the 1.0 Ohm budget | at most 1 | 0.76645 | Ohm | ss_hot | 0.76645 | 0.76645 | met on the schematic |
 
-The model agrees with the transistors within 0.33 to 0.65 points at 3.7 V and 50 mA (model bench,
-same CI run). Its loss terms read 0.4 to 1.1 mW low on the low side and 0.3 to 0.4 mW low on the
-supply draw against the transistors', and 0.05 to 0.07 mW high on the PMOS:
+The model agrees with the transistors within 1.24 to 1.37 points at 3.7 V and 50 mA (model bench,
+same CI run, transistors on the extraction). Its loss terms read 0.7 to 1.3 mW low on the low side
+and 0.3 to 0.4 mW low on the supply draw against the transistors', and 0.05 to 0.18 mW high on the
+PMOS:
 
 | Corner | Model (%) | Transistors (%) | Low side, model / transistors (mW) | PMOS (mW) | Supply draw (mW) |
 |---|---|---|---|---|---|
-| tt | 95.28 | 94.95 | 4.57 / 5.02 | 2.09 / 2.02 | 2.45 / 2.77 |
-| ss_cold | 95.17 | 94.85 | 5.10 / 5.58 | 1.93 / 1.86 | 2.32 / 2.60 |
-| ss_hot | 94.68 | 94.03 | 5.41 / 6.52 | 2.53 / 2.48 | 2.42 / 2.81 |
-| ff_hot | 95.29 | 94.89 | 4.18 / 4.66 | 2.29 / 2.24 | 2.62 / 3.05 |
+| tt | 95.00 | 93.74 | 4.68 / 5.42 | 2.11 / 2.03 | 2.60 / 2.97 |
+| ss_cold | 94.63 | 93.39 | 5.34 / 6.13 | 1.95 / 1.83 | 2.49 / 2.80 |
+| ss_hot | 94.30 | 92.93 | 5.72 / 7.04 | 2.54 / 2.37 | 2.53 / 2.93 |
+| ff_hot | 95.05 | 93.80 | 4.36 / 5.12 | 2.32 / 2.27 | 2.82 / 3.21 |
 
 The rows that are not met, with their best figures and reasons, are listed in `signoff/pending`,
-which CI prints; only `SIGNOFF PASS` is signed off. The run of 530a37d ended SIGNOFF OPEN with 57 of
-62 items passed, every planted fault caught, and 195 CPU-minutes. The drawn active diode passes its
-own DRC, LVS, extraction, switch-resistance row and missing-via fault in `signoff/active_diode.toml`
-(SIGNOFF PASS in the run of 493cf5f). `doc/datasheet.rst` gathers the figures with their minimum,
-typical and maximum over the corners.
+which CI prints; only `SIGNOFF PASS` is signed off. That run ended SIGNOFF OPEN with 62 of 64 items
+passed (the comparator's turn-off delay and current are open) and every planted fault caught, and
+took 189 CPU-minutes (`doc/bench_times.rst`). The drawn active diode passes its own DRC, LVS,
+extraction, switch-resistance row and missing-via fault in `signoff/active_diode.toml`.
+`doc/datasheet.rst` gathers the figures with their minimum, typical and maximum over the corners.
 
 ## Use
 
