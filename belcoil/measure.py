@@ -143,11 +143,11 @@ def turn_off_lateness(time, forward_current, gate, threshold, windows):
             if not len(fall):
                 raise MeasurementError(f"the gate that rose at {rise:g} s never falls")
             # a gate that turns on into reverse current waits for the next forward lobe
-            start = rise
+            lobe = rise
             if np.interp(rise, time, forward_current) <= 0:
                 forward = ups[ups >= rise]
-                start = forward[0] if len(forward) else np.inf
-            zero = zeros[zeros >= start]
+                lobe = forward[0] if len(forward) else np.inf
+            zero = zeros[zeros >= lobe]
             if not len(zero):
                 raise MeasurementError(f"the current never falls through zero after {rise:g} s")
             lateness = fall[0] - zero[0]
