@@ -115,8 +115,9 @@ XDL1 DR DR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XDL2 DO DR GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XDL1
 
 * VALIDITY FILTER
-* DO high (VREF below VTH) empties CF at once. Otherwise 0.12 uA from four mirror copies in
-* series charges it, so VREF is taken as valid about 40 us after it last crossed VTH.
+* DO high (VREF below VTH) or EN low empties CF at once. Otherwise 0.12 uA from four mirror
+* copies in series charges it, so VREF is taken as valid about 40 us after it last crossed VTH
+* or EN last rose.
 XFD FILT DO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA against the charging current
 XFC1 FC1 PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-width unit, four in series
 XFC2 FC2 PG FC1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XFC1

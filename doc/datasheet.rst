@@ -186,7 +186,9 @@ Application notes
 missing, or until it has stayed above about 1.1 V for about 40 us, the trip uses a coarse reference
 on the kit's vertical PNP at 3.81 to 3.82 V over the corners (eocref, schematic, CI run of commit
 530a37d, within the 3.6 to 4.1 V that corners and mismatch must hold), so a flat
-battery charges with the host off and never above 4.2 V. Every change of validity resets the trip
+battery charges with the host off and never above 4.2 V. The 40 us count starts again at every PD
+release and every return from transmit, so with the battery above the coarse trip EOC is high and
+the coil shorted for about the first 40 us after each. Every change of validity resets the trip
 and its hysteresis.
 
 **Decoupling.** Each NMOS turn-on draws its gate charge from VBAT in about 1 ns, which appears at

@@ -278,7 +278,9 @@ Review of the first cut
      - high
      - Fixed. VREF is valid only after staying above about 1.1 V for about 40 us, and every
        change of validity holds EOC low and the hysteresis off for about 1.5 us while the
-       comparator settles on the new reference.
+       comparator settles on the new reference. The 40 us count starts again at every PD release
+       and every return from transmit, so with the battery above the coarse trip EOC is high and
+       the coil shorted for about the first 40 us after each.
      - Rows ``reference_handover`` and ``reference_dip``.
    * - A3
      - A fixed 1 A transmit limit stops battery-to-battery transfer.
